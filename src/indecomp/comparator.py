@@ -1,0 +1,197 @@
+"""The continuous-time comparator with hysteresis of Nonlinear Analog Circuits, section 27.1."""
+
+from __future__ import annotations
+
+import json
+import re
+from dataclasses import dataclass, fields, replace
+from pathlib import Path
+
+from .devices import DesignError, Mos
+from .units import Quantity, UnitError, current
+
+PORTS = ("vp", "vm", "out", "ibias", "vdd", "vss")
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    device: Mos
+    drain: str
+    gate: str
+    source: str
+    body: str
+    role: str
+
+
+@dataclass(frozen=True)
+class Bias:
+    diode: Mos
+    tail: Mos
+    sink: Mos
+    mirror: Mos
+
+    polarities = {"diode": "n", "tail": "n", "sink": "n", "mirror": "p"}
+
+
+@dataclass(frozen=True)
+class Preamp:
+    pair: Mos
+    load: Mos
+
+    polarities = {"pair": "n", "load": "p"}
+
+
+@dataclass(frozen=True)
+class Decision:
+    diode: Mos
+    cross: Mos
+
+    polarities = {"diode": "n", "cross": "n"}
+
+    @property
+    def ratio(self) -> float:
+        """r = beta_B / beta_A of equation (27.6), from the drawn sizes."""
+        return (self.cross.w_um / self.cross.l_um) / (self.diode.w_um / self.diode.l_um)
+
+
+@dataclass(frozen=True)
+class Buffer:
+    tail: Mos
+    pair: Mos
+    load: Mos
+
+    polarities = {"tail": "p", "pair": "p", "load": "n"}
+
+
+@dataclass(frozen=True)
+class Inverter:
+    n: Mos
+    p: Mos
+
+    polarities = {"n": "n", "p": "p"}
+
+
+STAGES = {"bias": Bias, "preamp": Preamp, "decision": Decision, "buffer": Buffer, "inverter": Inverter}
+
+
+@dataclass(frozen=True)
+class Comparator:
+    cell: str
+    generator: str
+    ibias: Quantity
+    bias: Bias
+    preamp: Preamp
+    clamp: Mos
+    copies: Mos
+    decision: Decision
+    buffer: Buffer
+    inverter: Inverter
+
+    def __post_init__(self):
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", self.cell):
+            raise DesignError(f"cell: {self.cell!r} is not a cell name of lower-case letters, digits and _")
+        if not 1e-6 <= self.ibias.si <= 100e-6:
+            raise DesignError(f"ibias: {self.ibias.text('u')} lies outside 1 to 100 uA")
+        if self.copies.polarity != "p":
+            raise DesignError("copies.model: the current copies mirror the PMOS loads, so they must be PMOS")
+        if self.copies.l != self.preamp.load.l:
+            raise DesignError("copies.l: a copy must have the length of the load that it mirrors, preamp.load.l")
+
+    def instances(self) -> list[Instance]:
+        """Every transistor with its nets, in netlist order. The clamp's gate sits on the rail that turns it on."""
+        b, p, d, o, i = self.bias, self.preamp, self.decision, self.buffer, self.inverter
+        clamp_gate = "vss" if self.clamp.polarity == "p" else "vdd"
+        clamp_body = "vdd" if self.clamp.polarity == "p" else "vss"
+        return [
+            Instance("MB0", b.diode, "ibias", "ibias", "vss", "vss", "bias"),
+            Instance("MB1", b.tail, "tail", "ibias", "vss", "vss", "bias"),
+            Instance("MB2", b.sink, "pbias", "ibias", "vss", "vss", "bias"),
+            Instance("MB3", b.mirror, "pbias", "pbias", "vdd", "vdd", "bias"),
+            Instance("M1", p.pair, "dp", "vp", "tail", "vss", "preamp"),
+            Instance("M2", p.pair, "dm", "vm", "tail", "vss", "preamp"),
+            Instance("M3", p.load, "dp", "dp", "vdd", "vdd", "preamp"),
+            Instance("M4", p.load, "dm", "dm", "vdd", "vdd", "preamp"),
+            Instance("MC", self.clamp, "dp", clamp_gate, "dm", clamp_body, "clamp"),
+            Instance("M3C", self.copies, "vop", "dp", "vdd", "vdd", "copies"),
+            Instance("M4C", self.copies, "vom", "dm", "vdd", "vdd", "copies"),
+            Instance("M5", d.diode, "vop", "vop", "vss", "vss", "decision"),
+            Instance("M6", d.cross, "vop", "vom", "vss", "vss", "decision"),
+            Instance("M7", d.cross, "vom", "vop", "vss", "vss", "decision"),
+            Instance("M8", d.diode, "vom", "vom", "vss", "vss", "decision"),
+            Instance("MBT", o.tail, "bt", "pbias", "vdd", "vdd", "buffer"),
+            Instance("MP1", o.pair, "bo", "vop", "bt", "vdd", "buffer"),
+            Instance("MP2", o.pair, "bd", "vom", "bt", "vdd", "buffer"),
+            Instance("MN1", o.load, "bo", "bd", "vss", "vss", "buffer"),
+            Instance("MN2", o.load, "bd", "bd", "vss", "vss", "buffer"),
+            Instance("MIN", i.n, "out", "bo", "vss", "vss", "inverter"),
+            Instance("MIP", i.p, "out", "bo", "vdd", "vdd", "inverter"),
+        ]
+
+    def with_ratio_one(self) -> "Comparator":
+        """The same comparator with r = 1 (cross-coupled pair drawn as the diodes), which has no designed hysteresis."""
+        return replace(self, cell=f"{self.cell}_r1", decision=replace(self.decision, cross=replace(self.decision.diode, field="decision.cross")))
+
+    @classmethod
+    def from_record(cls, record: object) -> "Comparator":
+        if not isinstance(record, dict):
+            raise DesignError(f"design: expected an object, found {type(record).__name__}")
+        known = {field.name for field in fields(cls)}
+        unknown = set(record) - known
+        if unknown:
+            raise DesignError(f"{sorted(unknown)[0]}: unknown key")
+        for key in sorted(known):
+            if key not in record:
+                raise DesignError(f"{key}: missing")
+        values = {}
+        for key, kind in STAGES.items():
+            stage = record[key]
+            if not isinstance(stage, dict):
+                raise DesignError(f"{key}: expected an object of devices")
+            unknown = set(stage) - set(kind.polarities)
+            if unknown:
+                raise DesignError(f"{key}.{sorted(unknown)[0]}: unknown device")
+            for name in kind.polarities:
+                if name not in stage:
+                    raise DesignError(f"{key}.{name}: missing")
+            values[key] = kind(**{name: Mos.read(stage[name], f"{key}.{name}", polarity) for name, polarity in kind.polarities.items()})
+        values["clamp"] = Mos.read(record["clamp"], "clamp")
+        values["copies"] = Mos.read(record["copies"], "copies", "p")
+        for key in ("cell", "generator"):
+            if not isinstance(record[key], str):
+                raise DesignError(f"{key}: expected a string")
+        try:
+            ibias = current(record["ibias"], "ibias")
+        except UnitError as error:
+            raise DesignError(str(error)) from None
+        return cls(record["cell"], record["generator"], ibias, **values)
+
+    def record(self) -> dict:
+        out = {"cell": self.cell, "generator": self.generator, "ibias": self.ibias.text("u")}
+        for key in ("bias", "preamp", "clamp", "copies", "decision", "buffer", "inverter"):
+            part = getattr(self, key)
+            out[key] = part.record() if isinstance(part, Mos) else {name: getattr(part, name).record() for name in part.polarities}
+        out["derived"] = {"r": round(self.decision.ratio, 4)}
+        return out
+
+    @classmethod
+    def load(cls, path: str | Path) -> "Comparator":
+        path = Path(path)
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise DesignError(f"{path}: can't read the design ({error.strerror})") from None
+        try:
+            record = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise DesignError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
+        if isinstance(record, dict):
+            derived = record.pop("derived", None)
+            check = cls.from_record(record)
+            if derived is not None and derived != {"r": round(check.decision.ratio, 4)}:
+                raise DesignError(f"derived: {derived} disagrees with the sizes, which give r = {check.decision.ratio:.4f}")
+            return check
+        return cls.from_record(record)
+
+    def save(self, path: str | Path) -> None:
+        Path(path).write_text(json.dumps(self.record(), indent=2) + "\n")
