@@ -45,7 +45,8 @@ def build_layout(design_path: Path, out: Path) -> None:
     result = subprocess.run(command, env=env, capture_output=True, text=True)
     if result.returncode != 0 or not temporary.exists():
         temporary.unlink(missing_ok=True)
-        raise DesignError(f"the layout generator failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        said = [line.removeprefix("indecomp layout: ") for line in result.stderr.splitlines() if line.startswith("indecomp layout: ")]
+        raise DesignError(said[-1] if said else f"the layout generator failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     temporary.replace(out)
 
 

@@ -95,7 +95,7 @@ class Comparator:
             raise DesignError(f"ibias: {self.ibias.text('u')} lies outside 1 to 100 uA")
         if self.copies.polarity != "p":
             raise DesignError("copies.model: the current copies mirror the PMOS loads, so they must be PMOS")
-        if self.copies.l != self.preamp.load.l:
+        if abs(self.copies.l_um - self.preamp.load.l_um) > 1e-9:
             raise DesignError("copies.l: a copy must have the length of the load that it mirrors, preamp.load.l")
 
     def instances(self) -> list[Instance]:

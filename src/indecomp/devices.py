@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .units import Quantity, length
+from .units import Quantity, UnitError, length
 
 # sg13g2_tech_mod.json of the kit: nmos_minW, nmos_minL, pmos_minW, pmos_minL
 KIT = "ihp-sg13g2"
@@ -79,7 +79,11 @@ class Mos:
         for key in ("model", "w", "l"):
             if key not in record:
                 raise DesignError(f"{field}.{key}: missing")
-        device = cls(record["model"], length(record["w"], f"{field}.w"), length(record["l"], f"{field}.l"), record.get("ng", 1), field)
+        try:
+            w, l = length(record["w"], f"{field}.w"), length(record["l"], f"{field}.l")
+        except UnitError as error:
+            raise DesignError(str(error)) from None
+        device = cls(record["model"], w, l, record.get("ng", 1), field)
         if polarity and device.polarity != polarity:
             raise DesignError(f"{field}.model: this device must be {'NMOS' if polarity == 'n' else 'PMOS'}, not {device.model}")
         return device

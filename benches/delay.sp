@@ -1,0 +1,22 @@
+comparator propagation delay
+.param phase=20n edge=100p
+.param t_rise={phase} t_high={2*phase} t_fall={3*phase} t_end={4*phase}
+.param cross_rise={t_rise + edge*vref/(vref + od)}
+.param cross_fall={t_fall + edge*(vdd - vref)/(vdd - vref + od)}
+
+vsupply vdd 0 {vdd}
+ibias vdd ibias {ibias}
+vvm vm 0 {vref}
+vvp vp 0 pwl(0 0 {t_rise} 0 {t_rise + edge} {vref + od} {t_high} {vref + od} {t_high + edge} {vdd}
++ {t_fall} {vdd} {t_fall + edge} {vref - od})
+xdut vp vm out ibias vdd 0 comparator
+cload out 0 {cload}
+
+* nanoseconds since vp crossed vref in each phase
+bsince_rise since_rise 0 v = (time - {cross_rise})*1e9
+bsince_fall since_fall 0 v = (time - {cross_fall})*1e9
+
+.tran 10p {t_end}
+.meas tran tpd_rise_ns find v(since_rise) when v(out)={vdd/2} rise=1 from={t_rise} to={t_high}
+.meas tran tpd_fall_ns find v(since_fall) when v(out)={vdd/2} fall=1 from={t_fall} to={t_end}
+.end

@@ -1,0 +1,60 @@
+# Indecomp
+
+Indecomp sizes and generates fast continuous-time comparators on IHP SG13G2 at 1.2 V, for capacitive and current-sense readout chips that must detect a threshold in under 3 ns. Each block is a typed Python object whose fields carry units, and the same object writes the block's SPICE subcircuit, GDS and LEF.
+
+The first block is the comparator of Nonlinear Analog Circuits, section 27.1. An NMOS preamplifier with PMOS diode loads converts vp - vm into two currents (equation (27.1)). A small PMOS clamp between the preamplifier drains keeps the losing side from cutting off (Figure 27.14). PMOS copies of the load currents drive the decision circuit, whose diodes M5 and M8 and cross-coupled pair M6 and M7 give positive feedback with hysteresis set by r = beta_B / beta_A (equation (27.6)). A PMOS differential pair with an NMOS mirror load and an inverter turn the low-swing decision outputs into a rail-to-rail `out`. Every device is sg13_lv_nmos or sg13_lv_pmos.
+
+| port | direction | description |
+| --- | --- | --- |
+| vp | input | non-inverting input |
+| vm | input | inverting input, normally the reference |
+| out | output | high when vp is above vm by more than the upper trip point |
+| ibias | input | 10 uA bias current into an NMOS diode, drawn from the testbench's supply |
+| vdd | supply | 1.2 V |
+| vss | supply | ground and substrate |
+
+The specification is the table in `signoff/comparator.limits.toml`, a locked copy that the project never edits. Its binding rows must hold at tt, ss and ff, each at 0 and 85 C, on the extracted netlist.
+
+## Use on a fresh machine
+
+```
+make test    # installs the Python packages into .venv and runs the test suite
+make         # builds every view and runs the sign-off
+```
+
+Both commands do their own set-up. They need these tools on PATH: python3 (3.11), ngspice, KLayout, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the installed sign-off command. `signoff run signoff/comparator.toml` judges the views against the specification. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items, and each of them stands in `signoff/pending` with its reason.
+
+`.ci/run` does the same on a clean clone: it installs what it uses, runs `make test`, builds every view from source, runs `signoff run` whole and prints `signoff/pending`.
+
+## Views
+
+| view | file | written by |
+| --- | --- | --- |
+| design | designs/comparator.json | by hand for the first cut, later by `indecomp size` |
+| SPICE subcircuit | build/spice/comparator.spice | `indecomp netlist` |
+| GDS | build/gds/comparator.gds | `indecomp layout`, which runs KLayout with the kit's SG13_dev PCells |
+| LEF | build/lef/comparator.lef, committed as views/comparator.lef | `indecomp lef`, from the GDS |
+
+Build a single view with, for example, `.venv/bin/python -m indecomp.cli netlist designs/comparator.json -o build/spice/comparator.spice`. A design file with a wrong unit, an unknown device, a device of another kit or a width under the kit's minimum is refused with the name of the field, and no view is written.
+
+## Testbenches
+
+| bench | deck | figures |
+| --- | --- | --- |
+| delay | benches/delay.sp | tpd_rise_ns, tpd_fall_ns |
+| trip | benches/trip.sp | trip_rise_mv, trip_fall_mv, hysteresis_mv, offset_mv |
+| supply | benches/supply.sp | idd_out_high_ua, idd_out_low_ua |
+
+The decks take every stimulus value from the corner parameters that `signoff` supplies, so that `signoff sim signoff/comparator.toml BENCH --schematic` runs them on the schematic while designing.
+
+## Repository
+
+| path | contents |
+| --- | --- |
+| src/indecomp/ | units, devices, the comparator design, netlist, layout, LEF, ngspice runner, command line |
+| designs/ | sized designs |
+| benches/ | ngspice testbenches |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| views/ | committed LEF |
+| docs/ | first-cut sizing report and the design-review table |
+| tests/ | test suite, with cases/ for inputs the project writes and fixtures/ for files from elsewhere |
