@@ -369,16 +369,18 @@ class Generator:
         pair_rows = [Row(pairs=[(a, a), (b, b), (dummy, dummy)], open=False), Row(pairs=[(b, b), (a, a), (dummy, dummy)], open=False)]
 
         # matched devices in fixed rows, the rest packed around them
+        # the copies and the buffer pair sit in the lowest PMOS row, just over the decision row, because
+        # vop and vom are the slowest nodes and every micron of their wiring adds to the delay
         pmos_clamp = self.design.clamp.polarity == "p"
         nmos_rows = [Row(pairs=[(tile("M6"), tile("M7")), (tile("M5"), tile("M8")), (tile("MN1"), tile("MN2"))], open=False)]
-        pmos_rows = [Row(pairs=[(tile("MP1"), tile("MP2"))]),
-                     Row(tile("MC") if pmos_clamp else None, [(tile("M3"), tile("M4")), (tile("M3C"), tile("M4C"))], open=False)]
+        pmos_rows = [Row(pairs=[(tile("M3C"), tile("M4C")), (tile("MP1"), tile("MP2"))], open=False),
+                     Row(tile("MC") if pmos_clamp else None, [(tile("M3"), tile("M4"))])]
         half = max(row.half_width() for row in pair_rows + nmos_rows + pmos_rows)
         self.pack(nmos_rows, [instances[name] for name in ("MB1", "MB0", "MB2", "MIN", *(() if pmos_clamp else ("MC",)))], half)
-        self.pack(pmos_rows, [instances[name] for name in ("MBT", "MB3", "MIP")], half)
+        self.pack(pmos_rows, [instances[name] for name in ("MBT", "MB3", "MIP")], half, at=1)
         return [Region("nmos", "ptap", "vss", nmos_rows), Region("pmos", "ntap", "vdd", pmos_rows), Region("pair", "ptap", "vss", pair_rows)]
 
-    def pack(self, rows, instances, half):
+    def pack(self, rows, instances, half, at=0):
         """Fold each device into tiles no wider than the cell, then fill the open rows first fit, adding rows below."""
         tiles = []
         for instance in instances:
@@ -401,7 +403,7 @@ class Generator:
                 row.extras.pop()
             else:
                 added.append(Row(extras=[tile]))
-        rows[:0] = added
+        rows[at:at] = added
 
     def channel_nets(self):
         """{(region, channel): nets}: a terminal below its row uses the channel under the row, one above it the channel over it."""
