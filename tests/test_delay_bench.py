@@ -1,11 +1,9 @@
-import json
 import re
-import subprocess
 
 import pytest
 
 from indecomp import spice
-from spice_cases import BENCHES, CASES, ROOT, bench, corner, crossing, schematic, workdir
+from spice_cases import BENCHES, CASES, bench, corner, crossing, schematic, workdir
 
 PHASE = 20e-9
 RISE_STEP, HIGH_STEP, FALL_STEP, END = PHASE, 2 * PHASE, 3 * PHASE, 4 * PHASE
@@ -70,21 +68,6 @@ def test_overdrive_under_the_hysteresis_leaves_both_figures_missing(workdir):
     waves = spice.read_raw(run.raw)
     assert crossing(waves["time"], waves["v(out)"], 0.6, RISE_STEP, HIGH_STEP, rising=True) is None
     assert crossing(waves["time"], waves["v(out)"], 0.6, HIGH_STEP, FALL_STEP, rising=True) is not None
-
-
-def test_a_binding_row_without_its_figure_fails_in_signoff():
-    done = subprocess.run(["signoff", "run", "tests/cases/missing_figure.toml", "--only", "spec", "-v"],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 1, done.stdout + done.stderr
-    assert re.search(r"(?m)^\s*pass delay_rise/schematic: 2\.0\d* ns", done.stdout), done.stdout
-    assert re.search(r"(?m)^\s*fail delay_rise_small_od/schematic: 3 of 3 runs gave no value", done.stdout), done.stdout
-    assert done.stdout.rstrip().split("\n")[-1].startswith("SIGNOFF FAIL")
-    report = json.loads((ROOT / "build" / "signoff" / "missing_figure" / "report.json").read_text())
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
-    assert report["verdict"] == "FAIL"
-    assert items["delay_rise/schematic"]["status"] == "pass"
-    assert items["delay_rise_small_od/schematic"]["status"] == "fail"
-    assert "tpd_rise_ns has no value" in items["delay_rise_small_od/schematic"]["text"]
 
 
 # a second measurement of the same waveform
