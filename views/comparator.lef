@@ -1,3 +1,4 @@
+# comparator: written by indecomp lef from the cell's GDS, do not edit
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

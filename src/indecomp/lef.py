@@ -175,7 +175,7 @@ def abstract(layout: db.Layout, cell: db.Cell, pins: dict[str, tuple[str, str]])
                for name, shapes in polygons.items()}
 
     writer = Writer(layout.dbu)
-    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+    lines = [f"# {cell.name}: written by indecomp lef from the cell's GDS, do not edit", "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {cell.name}",
              "  CLASS BLOCK ;",
              f"  ORIGIN {writer.number(-box.left)} {writer.number(-box.bottom)} ;",
