@@ -546,8 +546,7 @@ class Generator:
     def rings(self):
         for region in self.regions:
             outer, inner = region.outer, region.inner
-            sides = [pya.Box(outer.left, outer.bottom, outer.right, inner.bottom), pya.Box(outer.left, inner.top, outer.right, outer.top),
-                     pya.Box(outer.left, inner.bottom, inner.left, inner.top), pya.Box(inner.right, inner.bottom, outer.right, inner.top)]
+            sides = [*region.edges(), pya.Box(outer.left, inner.bottom, inner.left, inner.top), pya.Box(inner.right, inner.bottom, outer.right, inner.top)]
             for side in sides:
                 self.add(ACTIV, side)
                 self.add(METAL1, side)

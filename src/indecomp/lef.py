@@ -3,12 +3,12 @@
 from __future__ import annotations
 
 import math
-import os
 from pathlib import Path
 
 import klayout.db as db
 
 from .devices import DesignError
+from .netlist import write_atomic
 
 # layer numbers of sg13g2.map in the kit's klayout/tech folder
 METALS = {
@@ -193,12 +193,4 @@ def abstract(layout: db.Layout, cell: db.Cell, pins: dict[str, tuple[str, str]])
 
 
 def write_lef(gds: Path, out: Path, cell: str, pins: dict[str, tuple[str, str]] = PINS) -> None:
-    text = abstract(*read_cell(gds, cell), pins)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    temporary = out.with_name(out.name + ".tmp")
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, out)
-    finally:
-        temporary.unlink(missing_ok=True)
+    write_atomic(Path(out), abstract(*read_cell(gds, cell), pins))

@@ -25,5 +25,8 @@ def write_atomic(path: Path, text: str) -> None:
     """Write through a temporary file, so that a failed build leaves the old view whole."""
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(path.name + ".tmp")
-    temporary.write_text(text)
-    temporary.replace(path)
+    try:
+        temporary.write_text(text)
+        temporary.replace(path)
+    finally:
+        temporary.unlink(missing_ok=True)
