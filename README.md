@@ -56,5 +56,5 @@ The decks take every stimulus value from the corner parameters that `signoff` su
 | benches/ | ngspice testbenches |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | views/ | committed LEF |
-| docs/ | first-cut sizing report and the design-review table |
+| doc/ | first-cut report, the design-review table (design_review.rst) and the studies of the first cut (studies/, each deck with the command that runs it) |
 | tests/ | test suite, with cases/ for inputs the project writes and fixtures/ for files from elsewhere |
