@@ -4,16 +4,14 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import study
 from indecomp import spice
 
-ROOT = Path(__file__).resolve().parents[2]
-CELL = ROOT / "build" / "spice" / "comparator.spice"
-LIMITS = ROOT / "signoff" / "comparator.limits.toml"
-DECK = ROOT / "doc" / "studies" / "input_pair_op.sp"
-WORK = ROOT / "build" / "studies" / "input_pair_op"
+CELL = study.SCHEMATIC
+DECK = Path(__file__).with_suffix(".sp")
+WORK = study.work("input_pair_op")
 
 STEP = 0.1e-3
-WORKERS = 4
 FIGURES = ("id_ua", "gm_ms", "gm_over_id", "iss_ua", "iss_over_gm_mv")
 TERMINALS = ("gds_ms", "gmb_ms", "vgs_mv", "vds_mv", "vsb_mv")
 
@@ -27,14 +25,12 @@ def operating_point(corner: spice.Corner, folder: str, dvp: float = 0.0) -> dict
 
 
 def main() -> int:
-    if not CELL.is_file():
-        print(f"{CELL.relative_to(ROOT)} is missing; `make views` builds it", file=sys.stderr)
-        return 1
-    signoff = spice.corners(LIMITS)
+    study.require(CELL)
+    signoff = spice.corners(study.LIMITS)
     room = dataclasses.replace(signoff["tt_0c"], name="tt_27c", temp=27.0)
     corners = {"tt_27c": room, **signoff}
 
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(study.WORKERS) as pool:
         points = {name: pool.submit(operating_point, corner, name) for name, corner in corners.items()}
         above = pool.submit(operating_point, room, "tt_27c_above", STEP)
         below = pool.submit(operating_point, room, "tt_27c_below", -STEP)
@@ -71,8 +67,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except spice.SpiceError as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    study.main(main)

@@ -6,19 +6,16 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import study
 from indecomp import spice
 from indecomp.comparator import Comparator
 from indecomp.netlist import subcircuit
 
-ROOT = Path(__file__).resolve().parents[2]
-DESIGN = ROOT / "designs" / "comparator.json"
-LIMITS = ROOT / "signoff" / "comparator.limits.toml"
-BENCH = ROOT / "benches" / "trip.sp"
-WORK = ROOT / "build" / "studies" / "offset_split"
+BENCH = study.BENCHES / "trip.sp"
+WORK = study.work("offset_split")
 
 CORNER = "tt_0c"
 SEEDS = range(1, 41)
-WORKERS = 4
 
 GROUPS = {
     "decision": ("M5", "M6", "M7", "M8"),
@@ -49,13 +46,13 @@ def trip(group: str, cell: Path, corner: spice.Corner, seed: int) -> dict:
 
 
 def main() -> int:
-    design = Comparator.load(DESIGN)
+    design = Comparator.load(study.DESIGN)
     names = {instance.name for instance in design.instances()}
     grouped = [name for members in GROUPS.values() for name in members]
     if sorted(grouped) != sorted(names):
         print(f"the groups do not split the devices {sorted(names)} exactly once", file=sys.stderr)
         return 1
-    corner = spice.corners(LIMITS)[CORNER]
+    corner = spice.corners(study.LIMITS)[CORNER]
 
     # variants
     WORK.mkdir(parents=True, exist_ok=True)
@@ -65,7 +62,7 @@ def main() -> int:
         cells[group].write_text(variant(design, set(members)))
 
     # runs
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=study.WORKERS) as pool:
         futures = {group: [pool.submit(trip, group, cell, corner, seed) for seed in SEEDS] for group, cell in cells.items()}
         results = {group: [future.result() for future in runs] for group, runs in futures.items()}
 
@@ -95,13 +92,8 @@ def main() -> int:
     if ALL in sigmas:
         print(f"| {ALL} | {sigmas[ALL]:.2f} |")
 
-    if failures:
-        print(f"{len(failures)} of {len(SEEDS) * len(cells)} runs gave no figure:", file=sys.stderr)
-        for failure in failures:
-            print(f"  {failure}", file=sys.stderr)
-        return 1
-    return 0
+    return study.failed(failures, len(SEEDS) * len(cells))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    study.main(main)

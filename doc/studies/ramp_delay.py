@@ -2,14 +2,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import study
 from indecomp import spice
 
-ROOT = Path(__file__).resolve().parents[2]
-CELL = ROOT / "build" / "spice" / "comparator.spice"
-LIMITS = ROOT / "signoff" / "comparator.limits.toml"
-BENCHES = ROOT / "benches"
-DECK = ROOT / "doc" / "studies" / "ramp_delay.sp"
-WORK = ROOT / "build" / "studies" / "ramp_delay"
+CELL = study.SCHEMATIC
+DECK = Path(__file__).with_suffix(".sp")
+WORK = study.work("ramp_delay")
 
 CORNER = "tt_0c"
 SLOPES = (0.02, 0.04, 0.2, 0.4, 2, 20)
@@ -17,7 +15,6 @@ CHECKED = 0.2
 SPAN = 25e-3
 HOLD = 20e-9
 TMAX = 50e-12
-WORKERS = 4
 
 # the bench's own 0.1 mV grid would leave up to 5 ns of error at 0.02 mV/ns, so its fine part is cut to 1 uV
 TRIP_GRID = {"span": 15e-3, "fine_step": 1e-6}
@@ -35,15 +32,13 @@ def ramp(corner: spice.Corner, trip: float, slope: float, tmax: float) -> float:
 
 
 def main() -> int:
-    if not CELL.is_file():
-        print(f"{CELL.relative_to(ROOT)} is missing; `make views` builds it", file=sys.stderr)
-        return 1
-    corner = spice.corners(LIMITS)[CORNER]
+    study.require(CELL)
+    corner = spice.corners(study.LIMITS)[CORNER]
 
     # trip point first, because every ramp is timed from it
-    with ThreadPoolExecutor(WORKERS) as pool:
-        trip_run = pool.submit(spice.run, BENCHES / "trip.sp", WORK / "trip", corner.changed(**TRIP_GRID), [CELL])
-        step_run = pool.submit(spice.run, BENCHES / "delay.sp", WORK / "step", corner, [CELL])
+    with ThreadPoolExecutor(study.WORKERS) as pool:
+        trip_run = pool.submit(spice.run, study.BENCHES / "trip.sp", WORK / "trip", corner.changed(**TRIP_GRID), [CELL])
+        step_run = pool.submit(spice.run, study.BENCHES / "delay.sp", WORK / "step", corner, [CELL])
         trip_mv = trip_run.result().figure("trip_rise_mv")
         delays = {slope: pool.submit(ramp, corner, trip_mv * 1e-3, slope, TMAX) for slope in SLOPES}
         halved = pool.submit(ramp, corner, trip_mv * 1e-3, CHECKED, TMAX / 2)
@@ -77,8 +72,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except spice.SpiceError as error:
-        print(error, file=sys.stderr)
-        sys.exit(1)
+    study.main(main)

@@ -6,19 +6,15 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import study
 from indecomp import spice
 
-ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/comparator.toml"
-LAYOUT = ROOT / "build" / "gds" / "comparator.gds"
-EXTRACTED = ROOT / "build" / "extracted" / "comparator.spice"
-SCHEMATIC = ROOT / "build" / "spice" / "comparator.spice"
-LIMITS = ROOT / "signoff" / "comparator.limits.toml"
-BENCH = ROOT / "benches" / "delay.sp"
-WORK = ROOT / "build" / "studies" / "wiring_removed"
+EXTRACTED = study.ROOT / "build" / "extracted" / "comparator.spice"
+BENCH = study.BENCHES / "delay.sp"
+WORK = study.work("wiring_removed")
 
 CASES = [("tt_0c", 0.65), ("tt_0c", 0.85), ("ss_85c", 0.85)]
-WORKERS = 4
 
 # with "rc" parasitics the other pieces of a net are named NET__*
 DECISION_NETS = re.compile(r"(vop|vom)(__\w+)?", re.I)
@@ -67,15 +63,10 @@ def delay(name: str, cell: Path, corner: spice.Corner, vref: float) -> dict:
 
 
 def main() -> int:
-    if not LAYOUT.is_file():
-        print(f"{LAYOUT.relative_to(ROOT)} is missing, so there is nothing to extract; run make views first", file=sys.stderr)
-        return 2
-    if not SCHEMATIC.is_file():
-        print(f"{SCHEMATIC.relative_to(ROOT)} is missing; run make views first", file=sys.stderr)
-        return 2
+    study.require(study.LAYOUT, study.SCHEMATIC)
 
     # extraction
-    done = subprocess.run(["signoff", "extract", CONFIG], cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    done = subprocess.run(["signoff", "extract", CONFIG], cwd=study.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if done.returncode != 0 or not EXTRACTED.is_file():
         print(f"signoff extract failed (exit {done.returncode}):\n{done.stdout}", file=sys.stderr)
         return 1
@@ -93,11 +84,11 @@ def main() -> int:
         text, removed[name] = stripped(lines, choice)
         cells[name] = WORK / f"{name.replace(' ', '_')}.spice"
         cells[name].write_text(text)
-    cells["schematic"], removed["schematic"] = SCHEMATIC, None
+    cells["schematic"], removed["schematic"] = study.SCHEMATIC, None
 
     # runs
-    corners = spice.corners(LIMITS)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    corners = spice.corners(study.LIMITS)
+    with ThreadPoolExecutor(max_workers=study.WORKERS) as pool:
         futures = {(name, corner, vref): pool.submit(delay, name.replace(" ", "_"), cell, corners[corner], vref)
                    for name, cell in cells.items() for corner, vref in CASES}
         results = {key: future.result() for key, future in futures.items()}
@@ -114,13 +105,8 @@ def main() -> int:
         else:
             print(f"| {name} | {corner} | {vref:.2f} | {capacitance} | {result['rise']:.3f} | {result['fall']:.3f} |")
 
-    if failures:
-        print(f"{len(failures)} of {len(results)} runs gave no figure:", file=sys.stderr)
-        for failure in failures:
-            print(f"  {failure}", file=sys.stderr)
-        return 1
-    return 0
+    return study.failed(failures, len(results))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    study.main(main)
