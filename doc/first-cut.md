@@ -19,7 +19,7 @@ The hand estimate of the static current is 10 + 50 + 50 + 5 + 20 = 135 uA, again
 
 The input pair (40/0.3 um, 8 fingers) runs near weak inversion at 25 uA, so that its VGS stays low and the tail keeps its headroom at vref 0.5 V. At tt and 27 C the input-pair study (Studies of the first cut) gives g_m = 0.623 mS and g_m/I_D = 25 per volt for M1 at balance, so I_SS/g_m = 80 mV. The decision devices are 0.6/0.3 um (M5, M8) and 0.88/0.3 um (M6, M7), so r = 1.467, and equation (27.6) predicts V_SPH = 80 mV x 0.467 / 2.467 = 15.1 mV. Over the sign-off corners I_SS/g_m runs from 72 to 94 mV, and the plain prediction from 13.7 to 17.7 mV. The trip bench on the schematic gives 7.5 to 12.05 mV over the corners and 9.75 mV at tt_0c, which is the over-prediction of design-review finding DR1. The ratio was chosen for about 10 mV at tt on the schematic.
 
-Small decision devices in strong inversion were chosen because the decision nodes set the delay. The losing node must climb about 0.4 V on the difference current g_m (od - V_SPH), which is a few microamperes. Their area (0.18 and 0.26 um2) makes them the largest source of offset. In the offset study (Studies of the first cut), 40 samples at tt_0c on the schematic with the kit's mismatch left on one group at a time, the decision devices alone give an offset sigma of 3.95 mV, against 1.39 mV from the input pair, 1.49 mV from the loads and copies and 0.02 mV from all the other devices together.
+Small decision devices in strong inversion were chosen because the decision nodes set the delay. The losing node must climb from near ground to about the threshold of the cross-coupled device on the difference current g_m (od - V_SPH), which is a few microamperes. Their area (0.18 and 0.26 um2) makes them the largest source of offset. In the offset study (Studies of the first cut), 40 samples at tt_0c on the schematic with the kit's mismatch left on one group at a time, the decision devices alone give an offset sigma of 3.95 mV, against 1.39 mV from the input pair, 1.49 mV from the loads and copies and 0.02 mV from all the other devices together.
 
 ## Results
 
