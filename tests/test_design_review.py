@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 from docutils import nodes
-from docutils.core import publish_doctree, publish_string
+from docutils.core import publish_doctree, publish_from_doctree
 
 ROOT = Path(__file__).resolve().parents[1]
 REVIEW = ROOT / "doc" / "design_review.rst"
@@ -34,11 +34,12 @@ def review_rows(path: Path, pending: set[str]) -> dict[str, dict[str, str]]:
 
     warnings = io.StringIO()
     settings = {"report_level": 2, "halt_level": 5, "warning_stream": warnings, "_disable_config": True}
-    publish_string(text, source_path=str(path), writer_name="html5", settings_overrides=settings)
+    doctree = publish_doctree(text, source_path=str(path), settings_overrides=settings)
+    publish_from_doctree(doctree, writer_name="html5", settings_overrides=settings)
     if warnings.getvalue():
         raise ReviewError(f"{path.name}: docutils warns: {warnings.getvalue().strip().splitlines()[0]}")
 
-    tables = list(publish_doctree(text, settings_overrides=settings).findall(nodes.table))
+    tables = list(doctree.findall(nodes.table))
     if len(tables) != 1:
         raise ReviewError(f"{path.name}: {len(tables)} tables, one expected")
     rows = [[entry.astext().strip() for entry in row.findall(nodes.entry)] for row in tables[0].findall(nodes.row)]
