@@ -12,7 +12,7 @@ SPICE := build/spice/comparator.spice
 GDS := build/gds/comparator.gds
 LEF := build/lef/comparator.lef
 
-.PHONY: all views test lef-view
+.PHONY: all views test lef-view size
 
 all: views
 	signoff run signoff/comparator.toml
@@ -24,6 +24,11 @@ test: | $(INSTALLED)
 
 lef-view: $(LEF)
 	cp $(LEF) views/comparator.lef
+
+# fresh tables, then the design, which is committed and so left out of all
+size: | $(INSTALLED)
+	python -m indecomp.cli gmid
+	python -m indecomp.cli size
 
 # python environment
 # the venv sees the machine's site packages, so klayout, numpy and pandas are reused where present

@@ -18,12 +18,12 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - Equation (27.6) with r taken as the drawn width ratio over-predicts V_SPH. On the first cut r is 1.467 and I_SS/g_m is 80 mV at tt and 27 C (input-pair study), so the plain equation gives 15.1 mV, and 13.7 to 17.7 mV over the sign-off corners, while the trip bench on the extracted first cut gives 7.55 mV at ff_85c and 12.1 mV at ss_85c (``signoff run signoff/comparator.toml``). The output conductances and the drain-voltage difference between the diode M5 and the cross-coupled M7 together exceed r - 1.
      - high
      - The sizing tool applies (27.6) with an effective ratio found from the table currents of M5 to M8 and of the copies at the drain voltages of the trip point, with g_m multiplied by the current division of the clamp. The worked case of Nonlinear Analog Circuits, section 27.1 (24.2 mV) is the zero-conductance limit of the same function, and the loop compares the prediction with DC sweeps at every corner.
-     - Not built. Pending as ``own:sizing_tool`` and ``comparator:spec:hysteresis_prediction``. The plain prediction is in First-cut comparator, section Preamp and hysteresis.
+     - tests/test_sizing.py: ``test_worked_case_of_section_27_1`` and ``test_worked_case_as_the_zero_conductance_limit`` (24.2 mV both ways), ``test_a_ratio_just_above_one_gives_no_hysteresis`` (r = 1.028 predicts none, and the trip bench agrees), ``test_drain_voltages_in_both_orders`` and ``test_prediction_against_the_trip_bench``. The row hysteresis_prediction runs in every sign-off and is met at all six corners on the extracted netlist of the sized design, with errors of -1.7 to -3.0 % (``signoff run signoff/comparator.toml``). In the sizing loop the prediction lies within 2.4 % of the schematic trip bench at every corner (Sizing of the comparator).
    * - DR2
      - Mismatch moves V_SPH as much as it moves the offset. The first cut's decision devices (0.18 and 0.26 um2) give an offset of 13.7 mV (\|mean\| + 3 sigma of 40 samples, tt_85c) and a V_SPH whose mean - 3 sigma is 2.5 mV at tt_0c, under the 6 mV floor (``signoff run signoff/comparator.toml``). The decision devices alone give an offset sigma of 3.95 mV at tt_0c, against 1.39 mV from the input pair (offset study).
      - high
-     - The decision devices are sized by area from the kit's mismatch parameters, V_SPH is centred in its window, and a 40-sample trip run at tt_0c is part of the sizing loop. hysteresis_mismatch is kept as a stretch row that the sizing aims at.
-     - The offset row (binding) and the hysteresis_mismatch row (stretch) run 40 samples at tt_0c and tt_85c in every sign-off. Both miss on the first cut and are pending as ``comparator:spec:offset`` and ``own:stretch_hysteresis_mismatch``. The sizing by area is pending as ``own:sizing_tool``.
+     - The decision devices are sized by area from the kit's mismatch parameters, V_SPH is centred in its window, and a 40-sample trip run at tt_0c is part of the sizing loop. hysteresis_mismatch is kept as a stretch row that the sizing aims at. The sizing tool reads the mismatch parameters from the kit, searches decision lengths of 0.3 to 0.75 um, and runs 40 samples at tt_0c in each iteration of its loop. It kept L 0.3 um, because the delay row is shorter than the offset row (DR12).
+     - The offset row (binding) and the hysteresis_mismatch row (stretch) run 40 samples at tt_0c and tt_85c in every sign-off. The sized design misses both, with an offset of 14.3 mV at tt_85c and a mean - 3 sigma of V_SPH of 3.0 mV at tt_0c (``signoff run signoff/comparator.toml``), and they are pending as ``comparator:spec:offset`` and ``own:stretch_hysteresis_mismatch``. The offset model reads the decision group 1.7 times low, pending as ``own:sizing_offset_model``.
    * - DR3
      - The period formula of the capacitance-to-time interface used the step delay. In a sketch at 1 pF and a 100 ns period the sense node ramped at 0.4 to 0.67 mV/ns, the delay past the trip point was 9.6 to 12.5 ns against 2.8 ns for a 20 mV step, and the period predicted with the step delay was 71 ns against about 92 ns (23 %).
      - high
@@ -38,7 +38,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - Removing the clamp barely moves the delay. In a sketch, removing a 0.3/1 um PMOS clamp changed both delays by less than 1.5 % at tt, ss and ff, and removing a 1/0.13 um clamp made the comparator faster (1.33 to 1.22 ns rising) because the gain rose and V_SPH fell.
      - medium
      - The clamp is sized for the recovery of the cut-off side, never so that the fault fires. The sizing loop records the delays with and without the clamp at every corner, for both edges and all three values of vref, and a fault that is not caught stays pending with those delays.
-     - Not built. Pending as ``own:fault_no_clamp`` and ``own:sizing_tool``.
+     - The sizing loop ran the delay bench on the schematic of the sized design with and without the clamp at every corner and vref, and designs/comparator.json records both. Without the clamp the rising delay grows by 10 to 21 % (1.90 to 2.30 ns at tt_0c, vref 0.65 V) and the falling delay shrinks by 4 to 10 %, so on this design the clamp speeds the rising edge, unlike the sketch. The fault is pending as ``own:fault_no_clamp``.
    * - DR6
      - A delay measure that never sees its edge voids the run or takes a later edge. In a sketch with the overdrive under V_SPH the comparator did not switch at the rising step, ngspice printed a failed measure that voids a run once another line uses it, and in another sketch the rising measure took the later step to vdd and printed 20.5 ns from the wrong phase.
      - high
@@ -58,7 +58,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - The post script of the trip bench had two sources for its data. One part of the plan had it read only the deck's output and another had it read the prediction from the design JSON, so the predicted value that the row hysteresis_prediction holds within 30 % had no single source.
      - medium
      - The post script reads both, the deck's output in ``$SIGNOFF_DIR`` and the committed design JSON, and exits non-zero when either is missing or garbled.
-     - Not built. Pending as ``own:hysteresis_post_script``.
+     - benches/trip_post.py, run by ``signoff`` after each run of the trip bench. tests/test_trip_post.py holds predictions just inside and just outside 30 % against the row's limits, the sign of the figure, the choice of corner and vref in both orders, and a missing log, a log without hysteresis_mv, a garbled value, a missing design, a garbled design and a design without the corner or the vref, each of which must fail.
    * - DR10
      - A sketch's ngspice ran two threads. Its ramp run used 204 s of CPU in 103 s of wall time, so the budget in core-minutes was off by a factor of 2.
      - low
@@ -68,17 +68,17 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - A copy ratio above 1 makes the comparator slower at equal supply. Halving the preamp tail to 25 uA and tripling the copies (k = 3) kept the supply at 140 uA at tt_0c, but slowed the schematic delays from 1.86/2.11 to 2.75/3.13 ns at tt_0c and drew 150.6 uA at ff_85c. With the decision current held, the delays grew by 83 % (sketch on the first cut).
      - high
      - k is a variable of the sizing loop, and the delay model contains the pole of dp and dm, which carry the drains of the input pair and the gates of the load and of k copies.
-     - Not built. Pending as ``own:sizing_tool``.
+     - The delay model of indecomp.sizing contains the dp and dm pole with the gates of the load and of the copies. Its search keeps k at 1, so k as a variable is pending as ``own:sizing_tool``.
    * - DR12
      - Offset, delay and current pull against each other. The decision devices scaled by 6.6 in area at the same W/L gave an offset of 8.1 mV on the schematic at tt_0c, but delays of 3.32/4.00 ns at tt_0c and 7.99/7.05 ns at ss_85c with vref 0.85 V before extraction, and buying that delay back with current was estimated at about 230 uA of supply (sketch on the first cut).
      - high
      - The sizing tool closes a first-order budget of offset, decision-node capacitance and current before its loop, works first the levers that do not load vop and vom (the layout of the decision group, a lower gm/ID of the decision devices, a narrower spread of V_SPH), and reports the best figure of each row when no point meets them all.
-     - Not built. Pending as ``own:sizing_tool`` and ``own:compact_decision_group``. The rows that it must close are pending as ``comparator:spec:offset``, ``comparator:spec:delay_rise``, ``comparator:spec:delay_fall``, ``comparator:spec:icmr_rise`` and ``comparator:spec:icmr_fall``.
+     - indecomp size estimates offset, the decision-node capacitance in its delay model, and supply for each point of its search before the loop, and writes the rows that the loop's runs miss into designs/comparator.json (delay 111 % and offset 68 % past the aims with margin). The levers of layout and of V_SPH spread are pending as ``own:compact_decision_group`` and ``own:sizing_tool``. The rows that it must close are pending as ``comparator:spec:offset``, ``comparator:spec:delay_rise``, ``comparator:spec:delay_fall``, ``comparator:spec:icmr_rise`` and ``comparator:spec:icmr_fall``.
    * - DR13
      - The crossings missed the worst case, at the top of the input range. With vref 0.85 V the extracted first cut draws 153.1 uA at ff_85c and 151.2 uA at ff_0c with out high (``signoff sim signoff/comparator.toml supply --at vref=0.5,0.85``), while the supply rows ran at vref 0.65 V only. At fs_85c with vref 0.85 V the input pair has 27 mV across M1, and the extracted delays are 7.26/5.74 ns, 34 % worse than the worst sign-off corner (sketch).
      - high
      - The supply rows are also held at vref 0.5 and 0.85 V (supply_icmr_out_high and supply_icmr_out_low, added to the locked limits). The crossings run the delay bench at vref 0.5 and 0.85 V and the supply bench at vref 0.85 V at the sf and fs processes, and the headroom of the input pair at fs_85c with vref 0.85 V is a constraint of the sizing tool.
-     - The two rows run in every sign-off. supply_icmr_out_low is met (146.6 uA worst, ff_85c with vref 0.85 V), and supply_icmr_out_high is pending as ``comparator:spec:supply_icmr_out_high``. The crossings are pending as ``own:crossings`` and the headroom constraint as ``own:sizing_tool``.
+     - The two rows run in every sign-off. On the sized design both are met, at 143.3 uA (out high) and 139.7 uA (out low) worst, ff_85c with vref 0.85 V (``signoff run signoff/comparator.toml``). The crossings are pending as ``own:crossings`` and the headroom constraint as ``own:sizing_tool``.
    * - DR14
      - An out-of-reach row could not be set in the project's configuration. A project row named offset with out_of_reach gives SIGNOFF ERROR because the locked row holds the name, a row under a new name leaves the locked row open, and ``signoff validate`` accepts an out_of_reach list of 2 records where 3 are needed (sketch).
      - high

@@ -21,6 +21,7 @@ CASES = ROOT / "tests" / "cases"
 def record():
     design = json.loads(DESIGN.read_text())
     design.pop("derived")
+    design.pop("sizing")
     return design
 
 
@@ -137,7 +138,9 @@ def test_copy_length_in_other_prefix(record):
 
 def test_design_reads_back_as_written():
     design = Comparator.load(DESIGN)
-    assert design.record() == json.loads(DESIGN.read_text())
+    written = json.loads(DESIGN.read_text())
+    written.pop("sizing")
+    assert design.record() == written
 
 
 @pytest.mark.parametrize("change, field", [
@@ -213,3 +216,20 @@ def test_subcircuit_nets_reach_every_port():
     design = Comparator.load(DESIGN)
     nets = {net for instance in design.instances() for net in (instance.drain, instance.gate, instance.source, instance.body)}
     assert set(PORTS) <= nets
+
+
+def test_sizing_section_must_be_an_object(tmp_path):
+    record = json.loads(DESIGN.read_text())
+    record["sizing"] = ["not", "an", "object"]
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(DesignError, match="sizing: expected an object"):
+        Comparator.load(path)
+
+
+def test_a_design_without_its_sizing_section_still_loads(tmp_path):
+    record = json.loads(DESIGN.read_text())
+    record.pop("sizing")
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(record))
+    assert Comparator.load(path) == Comparator.load(DESIGN)

@@ -99,7 +99,7 @@ def edited(tmp_path, old, new):
     ("     - high\n", "     - severe\n", "DR1 has severity 'severe'"),
     ("   * - DR2\n", "   * - DR1\n", "DR1 appears twice"),
     ("``own:kit_rules``", "``own:kit_checks``", "own:kit_checks, which is not a row"),
-    ("Not built. Pending as ``own:hysteresis_post_script``.", "Not built.", "DR9 is not built and names no pending row"),
+    ("Not built. Pending as ``own:kit_rules``.", "Not built.", "DR15 is not built and names no pending row"),
     ("Its ramp run used 204 s of CPU in 103 s of wall time, so the budget in core-minutes was off by a factor of 2.", "",
      "the failing case of DR10 gives no number"),
     ("     - covered by\n", "     - covered\n", "the columns are"),

@@ -169,6 +169,21 @@ def test_a_failed_measure_has_no_value(workdir):
         run.figure("never_printed")
 
 
+@pytest.mark.parametrize("raw", [False, True])
+def test_a_deck_without_a_control_block_runs_once(workdir, raw):
+    deck = TINY.replace(".op", "vpulse in 0 pulse(0 1 1n 1n 1n 5n 10n)\nrin in 0 1k\n.tran 10p 20n\n"
+                               ".meas tran seen when v(in)=0.5 rise=1")
+    run = spice.run(deck, workdir, corner(), raw=raw)
+    assert run.log.count("No. of Data Rows") == 1
+    assert run.values["seen"] == pytest.approx(1.5e-9, rel=1e-3)
+    assert (run.raw is not None) is raw
+
+
+def test_a_deck_with_its_own_control_block_keeps_it():
+    text = spice.compose(TINY.replace(".op", ".control\nop\nprint v(mid)\n.endc"), corner())
+    assert "quit" not in text
+
+
 # log and raw readers
 
 def test_values_read_only_plain_numbers():

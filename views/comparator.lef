@@ -7,14 +7,14 @@ MACRO comparator
   CLASS BLOCK ;
   ORIGIN 9.610 0.100 ;
   FOREIGN comparator ;
-  SIZE 19.220 BY 77.240 ;
+  SIZE 19.220 BY 73.180 ;
   SYMMETRY X Y ;
   PIN vp
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT -5.385 68.960 5.385 69.200 ;
+        RECT -5.385 64.900 5.385 65.140 ;
     END
   END vp
   PIN vm
@@ -22,7 +22,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT -5.385 60.020 5.385 60.260 ;
+        RECT -5.385 55.960 5.385 56.200 ;
     END
   END vm
   PIN out
@@ -30,7 +30,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT -6.360 1.540 0.560 1.780 ;
+        RECT -5.740 44.140 -4.820 44.380 ;
     END
   END out
   PIN ibias
@@ -38,7 +38,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT -3.785 14.780 2.140 15.020 ;
+        RECT -3.785 14.460 2.140 14.700 ;
     END
   END ibias
   PIN vdd
@@ -46,7 +46,7 @@ MACRO comparator
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT -9.210 56.680 9.210 57.040 ;
+        RECT -9.210 52.620 9.210 52.980 ;
     END
   END vdd
   PIN vss
@@ -60,436 +60,436 @@ MACRO comparator
   OBS
     LAYER Metal1 ;
       RECT -9.210 0.000 9.210 0.360 ;
-      RECT -9.210 0.360 -8.850 7.720 ;
-      RECT -9.210 7.720 9.210 7.960 ;
-      RECT -9.210 7.960 -8.850 14.340 ;
-      RECT -9.210 14.340 9.210 14.580 ;
-      RECT -9.210 14.580 -8.850 20.960 ;
-      RECT -9.210 20.960 9.210 21.200 ;
-      RECT -9.210 21.200 -8.850 28.460 ;
-      RECT -9.210 28.460 9.210 28.700 ;
-      RECT -9.210 28.700 -8.850 29.000 ;
-      RECT -9.210 29.000 9.210 29.360 ;
-      RECT -9.210 30.360 9.210 30.720 ;
-      RECT -9.210 30.720 -8.850 36.960 ;
-      RECT -9.210 36.960 9.210 37.200 ;
-      RECT -9.210 37.200 -8.850 43.580 ;
-      RECT -9.210 43.580 9.210 43.820 ;
-      RECT -9.210 43.820 -8.850 49.760 ;
-      RECT -9.210 49.760 9.210 50.000 ;
-      RECT -9.210 50.000 -8.850 55.700 ;
-      RECT -9.210 55.700 9.210 55.940 ;
-      RECT -9.210 55.940 -8.850 56.680 ;
-      RECT -9.210 56.680 9.210 57.040 ;
-      RECT -9.210 58.040 9.210 58.400 ;
-      RECT -9.210 58.400 -8.850 59.580 ;
-      RECT -9.210 59.580 9.210 59.820 ;
-      RECT -9.210 59.820 -8.850 69.400 ;
-      RECT -9.210 69.400 9.210 69.640 ;
-      RECT -9.210 69.640 -8.850 76.680 ;
-      RECT -9.210 76.680 9.210 77.040 ;
-      RECT -8.250 23.280 -6.980 23.540 ;
-      RECT -8.250 27.900 -6.070 28.160 ;
-      RECT -8.050 61.020 -6.070 61.280 ;
-      RECT -8.050 61.280 -7.790 66.640 ;
-      RECT -8.050 66.640 -6.070 66.900 ;
-      RECT -8.050 69.960 -6.070 70.220 ;
-      RECT -8.050 70.220 -7.790 75.580 ;
-      RECT -8.050 75.580 -6.070 75.840 ;
-      RECT -7.765 21.840 7.310 22.080 ;
-      RECT -7.680 23.720 -7.520 27.900 ;
+      RECT -9.210 0.360 -8.850 7.560 ;
+      RECT -9.210 7.560 9.210 7.800 ;
+      RECT -9.210 7.800 -8.850 14.020 ;
+      RECT -9.210 14.020 9.210 14.260 ;
+      RECT -9.210 14.260 -8.850 20.640 ;
+      RECT -9.210 20.640 9.210 20.880 ;
+      RECT -9.210 20.880 -8.850 28.140 ;
+      RECT -9.210 28.140 9.210 28.380 ;
+      RECT -9.210 28.380 -8.850 28.680 ;
+      RECT -9.210 28.680 9.210 29.040 ;
+      RECT -9.210 30.040 9.210 30.400 ;
+      RECT -9.210 30.400 -8.850 36.640 ;
+      RECT -9.210 36.640 9.210 36.880 ;
+      RECT -9.210 36.880 -8.850 43.260 ;
+      RECT -9.210 43.260 9.210 43.500 ;
+      RECT -9.210 43.500 -8.850 51.640 ;
+      RECT -9.210 51.640 9.210 51.880 ;
+      RECT -9.210 51.880 -8.850 52.620 ;
+      RECT -9.210 52.620 9.210 52.980 ;
+      RECT -9.210 53.980 9.210 54.340 ;
+      RECT -9.210 54.340 -8.850 55.520 ;
+      RECT -9.210 55.520 9.210 55.760 ;
+      RECT -9.210 55.760 -8.850 65.340 ;
+      RECT -9.210 65.340 9.210 65.580 ;
+      RECT -9.210 65.580 -8.850 72.620 ;
+      RECT -9.210 72.620 9.210 72.980 ;
+      RECT -8.250 22.960 -6.980 23.220 ;
+      RECT -8.250 27.580 -6.070 27.840 ;
+      RECT -8.050 56.960 -6.070 57.220 ;
+      RECT -8.050 57.220 -7.790 62.580 ;
+      RECT -8.050 62.580 -6.070 62.840 ;
+      RECT -8.050 65.900 -6.070 66.160 ;
+      RECT -8.050 66.160 -7.790 71.520 ;
+      RECT -8.050 71.520 -6.070 71.780 ;
+      RECT -7.765 21.520 7.310 21.760 ;
+      RECT -7.680 23.400 -7.520 27.580 ;
       RECT -7.655 2.540 -6.755 2.800 ;
       RECT -7.655 5.160 -5.845 5.420 ;
-      RECT -7.480 61.460 -7.320 66.640 ;
-      RECT -7.480 70.400 -7.320 75.580 ;
+      RECT -7.480 57.400 -7.320 62.580 ;
+      RECT -7.480 66.340 -7.320 71.520 ;
       RECT -7.410 0.660 -7.000 0.900 ;
-      RECT -7.355 21.400 -4.875 21.640 ;
+      RECT -7.355 21.080 -5.030 21.320 ;
       RECT -7.085 2.980 -6.925 5.160 ;
-      RECT -6.800 23.280 -6.070 23.540 ;
-      RECT -6.800 23.540 -6.640 27.720 ;
-      RECT -6.800 61.280 -6.640 66.460 ;
-      RECT -6.800 70.220 -6.640 75.400 ;
-      RECT -6.600 9.160 3.650 9.420 ;
-      RECT -6.600 13.780 6.600 14.040 ;
+      RECT -6.800 22.960 -6.070 23.220 ;
+      RECT -6.800 23.220 -6.640 27.400 ;
+      RECT -6.800 57.220 -6.640 62.400 ;
+      RECT -6.800 66.160 -6.640 71.340 ;
+      RECT -6.670 46.460 -5.770 46.720 ;
+      RECT -6.670 49.080 -4.350 49.340 ;
+      RECT -6.600 9.000 3.650 9.260 ;
+      RECT -6.600 13.460 6.600 13.720 ;
       RECT -6.575 2.540 -5.845 2.800 ;
       RECT -6.575 2.800 -6.415 4.980 ;
-      RECT -6.170 38.400 4.220 38.660 ;
-      RECT -6.170 43.020 6.170 43.280 ;
-      RECT -6.030 9.420 -5.870 13.600 ;
-      RECT -5.770 23.280 -3.110 23.540 ;
-      RECT -5.770 24.200 -3.110 24.460 ;
-      RECT -5.770 61.020 -4.700 61.280 ;
-      RECT -5.770 66.640 -3.110 66.900 ;
-      RECT -5.770 69.960 -4.700 70.220 ;
-      RECT -5.770 75.580 -3.110 75.840 ;
-      RECT -5.600 38.840 -5.440 43.020 ;
-      RECT -5.570 33.780 -4.600 34.040 ;
-      RECT -5.570 34.900 -3.110 35.160 ;
+      RECT -6.425 43.700 -6.015 43.940 ;
+      RECT -6.370 31.140 -3.615 31.380 ;
+      RECT -6.360 1.540 -5.440 1.780 ;
+      RECT -6.170 38.080 4.220 38.340 ;
+      RECT -6.170 42.700 6.170 42.960 ;
+      RECT -6.100 46.900 -5.940 49.080 ;
+      RECT -6.030 9.260 -5.870 13.280 ;
+      RECT -5.770 22.960 -3.110 23.220 ;
+      RECT -5.770 23.940 -3.110 24.200 ;
+      RECT -5.770 56.960 -4.700 57.220 ;
+      RECT -5.770 62.580 -3.110 62.840 ;
+      RECT -5.770 65.900 -4.700 66.160 ;
+      RECT -5.770 71.520 -3.110 71.780 ;
+      RECT -5.600 38.520 -5.440 42.700 ;
+      RECT -5.590 46.460 -4.350 46.720 ;
+      RECT -5.590 46.720 -5.430 48.900 ;
+      RECT -5.570 33.460 -4.600 33.720 ;
+      RECT -5.570 34.580 -3.110 34.840 ;
       RECT -5.545 2.540 4.705 2.800 ;
-      RECT -5.545 7.160 7.655 7.420 ;
-      RECT -5.235 32.340 -0.705 32.580 ;
-      RECT -5.200 23.720 -5.040 24.200 ;
-      RECT -5.200 61.460 -5.040 66.640 ;
-      RECT -5.200 70.400 -5.040 75.580 ;
-      RECT -5.175 31.460 -2.535 31.700 ;
-      RECT -5.020 15.780 -2.250 16.040 ;
-      RECT -5.020 20.400 -1.340 20.660 ;
-      RECT -5.000 34.220 -4.840 34.900 ;
-      RECT -4.975 2.800 -4.815 6.980 ;
-      RECT -4.590 22.720 2.425 22.960 ;
-      RECT -4.590 67.200 4.590 67.440 ;
-      RECT -4.590 76.140 4.590 76.380 ;
-      RECT -4.520 23.540 -4.360 24.020 ;
-      RECT -4.520 61.020 -3.110 61.280 ;
-      RECT -4.520 61.280 -4.360 66.460 ;
-      RECT -4.520 69.960 -3.110 70.220 ;
-      RECT -4.520 70.220 -4.360 75.400 ;
-      RECT -4.490 37.400 4.490 37.640 ;
-      RECT -4.450 16.220 -4.290 20.400 ;
-      RECT -4.420 33.780 -3.110 34.040 ;
-      RECT -4.420 34.040 -4.260 34.720 ;
-      RECT -4.220 38.660 -4.060 42.840 ;
-      RECT -4.050 52.520 -1.390 52.780 ;
-      RECT -4.050 55.140 -1.390 55.400 ;
-      RECT -3.965 58.700 3.965 58.940 ;
-      RECT -3.965 68.080 3.965 68.320 ;
-      RECT -3.840 23.720 -3.680 24.200 ;
-      RECT -3.840 34.220 -3.680 34.900 ;
-      RECT -3.840 61.460 -3.680 66.640 ;
-      RECT -3.840 70.400 -3.680 75.580 ;
-      RECT -3.650 9.600 -3.490 13.780 ;
-      RECT -3.480 52.960 -3.320 55.140 ;
-      RECT -2.870 51.520 0.875 51.760 ;
-      RECT -2.840 38.840 -2.680 43.020 ;
-      RECT -2.835 50.200 6.370 50.440 ;
-      RECT -2.835 68.520 2.425 68.760 ;
-      RECT -2.810 23.280 -1.740 23.540 ;
-      RECT -2.810 24.340 -0.150 24.600 ;
-      RECT -2.810 33.780 -1.740 34.040 ;
-      RECT -2.810 36.400 -0.150 36.660 ;
-      RECT -2.810 61.020 -1.740 61.280 ;
-      RECT -2.810 66.640 -0.150 66.900 ;
-      RECT -2.810 69.960 -1.740 70.220 ;
-      RECT -2.810 75.580 -0.150 75.840 ;
-      RECT -2.800 52.780 -2.640 54.960 ;
-      RECT -2.595 2.980 -2.435 7.160 ;
-      RECT -2.480 33.220 -2.070 33.460 ;
-      RECT -2.425 22.280 4.590 22.520 ;
-      RECT -2.425 60.460 2.835 60.700 ;
-      RECT -2.240 23.720 -2.080 24.340 ;
-      RECT -2.240 34.220 -2.080 36.400 ;
-      RECT -2.240 61.460 -2.080 66.640 ;
-      RECT -2.240 70.400 -2.080 75.580 ;
-      RECT -2.120 52.960 -1.960 55.140 ;
-      RECT -2.070 15.780 -1.340 16.040 ;
-      RECT -2.070 16.040 -1.910 20.220 ;
-      RECT -2.030 44.580 2.030 44.840 ;
-      RECT -2.030 49.200 2.030 49.460 ;
-      RECT -1.855 15.220 2.835 15.460 ;
-      RECT -1.625 8.600 3.280 8.840 ;
-      RECT -1.560 23.280 -0.150 23.540 ;
-      RECT -1.560 23.540 -1.400 24.160 ;
-      RECT -1.560 33.780 -0.150 34.040 ;
-      RECT -1.560 34.040 -1.400 36.220 ;
-      RECT -1.560 61.020 -0.150 61.280 ;
-      RECT -1.560 61.280 -1.400 66.460 ;
-      RECT -1.560 69.960 -0.150 70.220 ;
-      RECT -1.560 70.220 -1.400 75.400 ;
-      RECT -1.460 38.660 -1.300 42.840 ;
-      RECT -1.460 45.020 -1.300 49.200 ;
-      RECT -1.415 59.140 1.005 59.380 ;
-      RECT -1.270 9.420 -1.110 13.600 ;
-      RECT -1.090 52.520 0.180 52.780 ;
-      RECT -1.090 53.640 1.090 53.900 ;
-      RECT -1.040 15.780 5.020 16.040 ;
-      RECT -1.040 20.400 5.020 20.660 ;
-      RECT -1.005 67.640 1.005 67.880 ;
-      RECT -0.880 23.720 -0.720 24.340 ;
-      RECT -0.880 34.220 -0.720 36.400 ;
-      RECT -0.880 61.460 -0.720 66.640 ;
-      RECT -0.880 70.400 -0.720 75.580 ;
-      RECT -0.660 51.960 -0.250 52.200 ;
-      RECT -0.570 1.980 0.150 2.220 ;
-      RECT -0.520 52.960 -0.360 53.640 ;
-      RECT -0.470 16.220 -0.310 20.400 ;
-      RECT -0.215 2.800 -0.055 6.980 ;
-      RECT -0.150 31.020 3.915 31.260 ;
-      RECT -0.150 44.020 2.835 44.260 ;
-      RECT -0.150 56.140 1.815 56.380 ;
-      RECT -0.080 38.840 0.080 43.020 ;
-      RECT -0.080 44.840 0.080 49.020 ;
-      RECT 0.150 23.280 1.560 23.540 ;
-      RECT 0.150 24.340 2.810 24.600 ;
-      RECT 0.150 33.780 1.560 34.040 ;
-      RECT 0.150 36.400 2.810 36.660 ;
-      RECT 0.150 61.020 1.560 61.280 ;
-      RECT 0.150 66.640 2.810 66.900 ;
-      RECT 0.150 69.960 1.560 70.220 ;
-      RECT 0.150 75.580 2.810 75.840 ;
-      RECT 0.260 50.640 5.120 50.880 ;
-      RECT 0.360 52.520 1.090 52.780 ;
-      RECT 0.360 52.780 0.520 53.460 ;
-      RECT 0.705 31.900 5.235 32.140 ;
-      RECT 0.720 23.720 0.880 24.340 ;
-      RECT 0.720 34.220 0.880 36.400 ;
-      RECT 0.720 61.460 0.880 66.640 ;
-      RECT 0.720 70.400 0.880 75.580 ;
-      RECT 1.110 9.600 1.270 13.780 ;
-      RECT 1.300 38.660 1.460 42.840 ;
-      RECT 1.300 45.020 1.460 49.200 ;
-      RECT 1.390 52.520 4.050 52.780 ;
-      RECT 1.390 55.140 4.050 55.400 ;
-      RECT 1.400 23.540 1.560 24.160 ;
-      RECT 1.400 34.040 1.560 36.220 ;
-      RECT 1.400 61.280 1.560 66.460 ;
-      RECT 1.400 70.220 1.560 75.400 ;
-      RECT 1.515 51.080 2.870 51.320 ;
-      RECT 1.740 23.280 2.810 23.540 ;
-      RECT 1.740 33.780 2.810 34.040 ;
-      RECT 1.740 61.020 2.810 61.280 ;
-      RECT 1.740 69.960 2.810 70.220 ;
-      RECT 1.840 8.160 5.890 8.400 ;
-      RECT 1.910 16.040 2.070 20.220 ;
-      RECT 1.960 52.960 2.120 55.140 ;
-      RECT 2.070 32.780 2.480 33.020 ;
-      RECT 2.080 23.720 2.240 24.340 ;
-      RECT 2.080 34.220 2.240 36.400 ;
-      RECT 2.080 61.460 2.240 66.640 ;
-      RECT 2.080 70.400 2.240 75.580 ;
-      RECT 2.165 2.980 2.325 7.160 ;
-      RECT 2.535 37.840 5.435 38.080 ;
-      RECT 2.640 52.780 2.800 54.960 ;
-      RECT 2.680 38.840 2.840 43.020 ;
-      RECT 3.110 23.280 5.770 23.540 ;
-      RECT 3.110 24.200 5.770 24.460 ;
-      RECT 3.110 33.780 4.420 34.040 ;
-      RECT 3.110 34.900 5.570 35.160 ;
-      RECT 3.110 61.020 4.520 61.280 ;
-      RECT 3.110 66.640 5.770 66.900 ;
-      RECT 3.110 69.960 4.520 70.220 ;
-      RECT 3.110 75.580 5.770 75.840 ;
-      RECT 3.320 52.960 3.480 55.140 ;
-      RECT 3.490 9.420 3.650 13.600 ;
-      RECT 3.680 23.720 3.840 24.200 ;
-      RECT 3.680 34.220 3.840 34.900 ;
-      RECT 3.680 61.460 3.840 66.640 ;
-      RECT 3.680 70.400 3.840 75.580 ;
-      RECT 3.830 9.160 6.600 9.420 ;
-      RECT 4.060 38.660 4.220 42.840 ;
-      RECT 4.260 34.040 4.420 34.720 ;
-      RECT 4.290 16.220 4.450 20.400 ;
-      RECT 4.350 52.520 5.590 52.780 ;
-      RECT 4.350 55.140 6.670 55.400 ;
-      RECT 4.360 23.540 4.520 24.020 ;
-      RECT 4.360 61.280 4.520 66.460 ;
-      RECT 4.360 70.220 4.520 75.400 ;
-      RECT 4.400 38.400 6.170 38.660 ;
-      RECT 4.545 2.800 4.705 6.980 ;
-      RECT 4.600 33.780 5.570 34.040 ;
-      RECT 4.700 61.020 5.770 61.280 ;
-      RECT 4.700 69.960 5.770 70.220 ;
-      RECT 4.840 34.220 5.000 34.900 ;
+      RECT -5.545 7.000 7.655 7.260 ;
+      RECT -5.235 32.020 -0.705 32.260 ;
+      RECT -5.200 23.400 -5.040 23.940 ;
+      RECT -5.200 57.400 -5.040 62.580 ;
+      RECT -5.200 66.340 -5.040 71.520 ;
+      RECT -5.080 46.900 -4.920 49.080 ;
+      RECT -5.020 15.460 -2.250 15.720 ;
+      RECT -5.020 18.080 -1.340 18.340 ;
+      RECT -5.000 33.900 -4.840 34.580 ;
+      RECT -4.975 2.800 -4.815 6.820 ;
+      RECT -4.590 22.400 2.425 22.640 ;
+      RECT -4.590 63.140 4.590 63.380 ;
+      RECT -4.590 72.080 4.590 72.320 ;
+      RECT -4.520 23.220 -4.360 23.760 ;
+      RECT -4.520 56.960 -3.110 57.220 ;
+      RECT -4.520 57.220 -4.360 62.400 ;
+      RECT -4.520 65.900 -3.110 66.160 ;
+      RECT -4.520 66.160 -4.360 71.340 ;
+      RECT -4.490 37.080 4.490 37.320 ;
+      RECT -4.450 15.900 -4.290 18.080 ;
+      RECT -4.420 33.460 -3.110 33.720 ;
+      RECT -4.420 33.720 -4.260 34.400 ;
+      RECT -4.220 38.340 -4.060 42.520 ;
+      RECT -4.050 46.460 -1.390 46.720 ;
+      RECT -4.050 49.080 -1.390 49.340 ;
+      RECT -3.965 54.640 3.965 54.880 ;
+      RECT -3.965 64.020 3.965 64.260 ;
+      RECT -3.840 23.400 -3.680 23.940 ;
+      RECT -3.840 33.900 -3.680 34.580 ;
+      RECT -3.840 57.400 -3.680 62.580 ;
+      RECT -3.840 66.340 -3.680 71.520 ;
+      RECT -3.650 9.440 -3.490 13.460 ;
+      RECT -3.480 46.900 -3.320 49.080 ;
+      RECT -2.870 45.460 0.875 45.700 ;
+      RECT -2.840 38.520 -2.680 42.700 ;
+      RECT -2.835 64.460 2.425 64.700 ;
+      RECT -2.810 22.960 -1.740 23.220 ;
+      RECT -2.810 24.090 -0.150 24.350 ;
+      RECT -2.810 33.460 -1.740 33.720 ;
+      RECT -2.810 36.080 -0.150 36.340 ;
+      RECT -2.810 56.960 -1.740 57.220 ;
+      RECT -2.810 62.580 -0.150 62.840 ;
+      RECT -2.810 65.900 -1.740 66.160 ;
+      RECT -2.810 71.520 -0.150 71.780 ;
+      RECT -2.800 46.720 -2.640 48.900 ;
+      RECT -2.595 2.980 -2.435 7.000 ;
+      RECT -2.480 32.900 -2.070 33.140 ;
+      RECT -2.425 21.960 4.590 22.200 ;
+      RECT -2.425 56.400 2.835 56.640 ;
+      RECT -2.240 23.400 -2.080 24.090 ;
+      RECT -2.240 33.900 -2.080 36.080 ;
+      RECT -2.240 57.400 -2.080 62.580 ;
+      RECT -2.240 66.340 -2.080 71.520 ;
+      RECT -2.120 46.900 -1.960 49.080 ;
+      RECT -2.070 15.460 -1.340 15.720 ;
+      RECT -2.070 15.720 -1.910 17.900 ;
+      RECT -1.855 14.900 2.835 15.140 ;
+      RECT -1.625 8.440 3.280 8.680 ;
+      RECT -1.560 22.960 -0.150 23.220 ;
+      RECT -1.560 23.220 -1.400 23.910 ;
+      RECT -1.560 33.460 -0.150 33.720 ;
+      RECT -1.560 33.720 -1.400 35.900 ;
+      RECT -1.560 56.960 -0.150 57.220 ;
+      RECT -1.560 57.220 -1.400 62.400 ;
+      RECT -1.560 65.900 -0.150 66.160 ;
+      RECT -1.560 66.160 -1.400 71.340 ;
+      RECT -1.460 38.340 -1.300 42.520 ;
+      RECT -1.415 55.080 1.005 55.320 ;
+      RECT -1.270 9.260 -1.110 13.280 ;
+      RECT -1.090 46.460 0.180 46.720 ;
+      RECT -1.090 48.080 1.090 48.340 ;
+      RECT -1.040 15.460 5.020 15.720 ;
+      RECT -1.040 20.080 5.020 20.340 ;
+      RECT -1.005 63.580 1.005 63.820 ;
+      RECT -0.880 23.400 -0.720 24.090 ;
+      RECT -0.880 33.900 -0.720 36.080 ;
+      RECT -0.880 57.400 -0.720 62.580 ;
+      RECT -0.880 66.340 -0.720 71.520 ;
+      RECT -0.660 45.900 -0.250 46.140 ;
+      RECT -0.570 1.980 0.560 2.220 ;
+      RECT -0.520 46.900 -0.360 48.080 ;
+      RECT -0.470 15.900 -0.310 20.080 ;
+      RECT -0.215 2.800 -0.055 6.820 ;
+      RECT -0.150 52.080 1.815 52.320 ;
+      RECT -0.080 38.520 0.080 42.700 ;
+      RECT 0.150 22.960 1.560 23.220 ;
+      RECT 0.150 24.090 2.810 24.350 ;
+      RECT 0.150 33.460 1.560 33.720 ;
+      RECT 0.150 36.080 2.810 36.340 ;
+      RECT 0.150 56.960 1.560 57.220 ;
+      RECT 0.150 62.580 2.810 62.840 ;
+      RECT 0.150 65.900 1.560 66.160 ;
+      RECT 0.150 71.520 2.810 71.780 ;
+      RECT 0.295 30.700 3.915 30.940 ;
+      RECT 0.360 46.460 1.090 46.720 ;
+      RECT 0.360 46.720 0.520 47.900 ;
+      RECT 0.705 31.580 5.235 31.820 ;
+      RECT 0.720 23.400 0.880 24.090 ;
+      RECT 0.720 33.900 0.880 36.080 ;
+      RECT 0.720 57.400 0.880 62.580 ;
+      RECT 0.720 66.340 0.880 71.520 ;
+      RECT 1.110 9.440 1.270 13.460 ;
+      RECT 1.300 38.340 1.460 42.520 ;
+      RECT 1.390 46.460 4.050 46.720 ;
+      RECT 1.390 49.080 4.050 49.340 ;
+      RECT 1.400 23.220 1.560 23.910 ;
+      RECT 1.400 33.720 1.560 35.900 ;
+      RECT 1.400 57.220 1.560 62.400 ;
+      RECT 1.400 66.160 1.560 71.340 ;
+      RECT 1.515 45.020 2.870 45.260 ;
+      RECT 1.740 22.960 2.810 23.220 ;
+      RECT 1.740 33.460 2.810 33.720 ;
+      RECT 1.740 56.960 2.810 57.220 ;
+      RECT 1.740 65.900 2.810 66.160 ;
+      RECT 1.840 8.000 5.890 8.240 ;
+      RECT 1.910 15.720 2.070 19.900 ;
+      RECT 1.960 46.900 2.120 49.080 ;
+      RECT 2.070 32.460 2.480 32.700 ;
+      RECT 2.080 23.400 2.240 24.090 ;
+      RECT 2.080 33.900 2.240 36.080 ;
+      RECT 2.080 57.400 2.240 62.580 ;
+      RECT 2.080 66.340 2.240 71.520 ;
+      RECT 2.165 2.980 2.325 7.000 ;
+      RECT 2.535 37.520 5.435 37.760 ;
+      RECT 2.640 46.720 2.800 48.900 ;
+      RECT 2.680 38.520 2.840 42.700 ;
+      RECT 3.110 22.960 5.770 23.220 ;
+      RECT 3.110 23.940 5.770 24.200 ;
+      RECT 3.110 33.460 4.420 33.720 ;
+      RECT 3.110 34.580 5.570 34.840 ;
+      RECT 3.110 56.960 4.520 57.220 ;
+      RECT 3.110 62.580 5.770 62.840 ;
+      RECT 3.110 65.900 4.520 66.160 ;
+      RECT 3.110 71.520 5.770 71.780 ;
+      RECT 3.320 46.900 3.480 49.080 ;
+      RECT 3.490 9.260 3.650 13.280 ;
+      RECT 3.680 23.400 3.840 23.940 ;
+      RECT 3.680 33.900 3.840 34.580 ;
+      RECT 3.680 57.400 3.840 62.580 ;
+      RECT 3.680 66.340 3.840 71.520 ;
+      RECT 3.830 9.000 6.600 9.260 ;
+      RECT 4.060 38.340 4.220 42.520 ;
+      RECT 4.260 33.720 4.420 34.400 ;
+      RECT 4.290 15.900 4.450 20.080 ;
+      RECT 4.350 46.460 7.030 46.720 ;
+      RECT 4.350 51.080 7.030 51.340 ;
+      RECT 4.360 23.220 4.520 23.760 ;
+      RECT 4.360 57.220 4.520 62.400 ;
+      RECT 4.360 66.160 4.520 71.340 ;
+      RECT 4.400 38.080 6.170 38.340 ;
+      RECT 4.545 2.800 4.705 6.820 ;
+      RECT 4.600 33.460 5.570 33.720 ;
+      RECT 4.600 44.580 5.840 44.820 ;
+      RECT 4.700 56.960 5.770 57.220 ;
+      RECT 4.700 65.900 5.770 66.160 ;
+      RECT 4.840 33.900 5.000 34.580 ;
       RECT 4.885 2.540 7.655 2.800 ;
-      RECT 4.920 52.960 5.080 55.140 ;
-      RECT 5.040 23.720 5.200 24.200 ;
-      RECT 5.040 61.460 5.200 66.640 ;
-      RECT 5.040 70.400 5.200 75.580 ;
-      RECT 5.430 52.780 5.590 54.960 ;
-      RECT 5.440 38.840 5.600 43.020 ;
+      RECT 4.920 46.720 5.080 50.900 ;
+      RECT 5.040 23.400 5.200 23.940 ;
+      RECT 5.040 57.400 5.200 62.580 ;
+      RECT 5.040 66.340 5.200 71.520 ;
+      RECT 5.440 38.520 5.600 42.700 ;
       RECT 5.590 1.100 6.420 1.340 ;
-      RECT 5.770 52.520 6.670 52.780 ;
-      RECT 5.870 9.600 6.030 13.780 ;
-      RECT 5.940 52.960 6.100 55.140 ;
-      RECT 6.070 23.280 8.250 23.540 ;
-      RECT 6.070 27.900 8.250 28.160 ;
-      RECT 6.070 61.020 8.050 61.280 ;
-      RECT 6.070 66.640 8.050 66.900 ;
-      RECT 6.070 69.960 8.050 70.220 ;
-      RECT 6.070 75.580 8.050 75.840 ;
-      RECT 6.640 23.540 6.800 27.720 ;
-      RECT 6.640 61.280 6.800 66.460 ;
-      RECT 6.640 70.220 6.800 75.400 ;
-      RECT 6.925 2.980 7.085 7.160 ;
-      RECT 7.320 61.460 7.480 66.640 ;
-      RECT 7.320 70.400 7.480 75.580 ;
-      RECT 7.520 23.720 7.680 27.900 ;
-      RECT 7.790 61.280 8.050 66.640 ;
-      RECT 7.790 70.220 8.050 75.580 ;
-      RECT 8.850 0.360 9.210 7.720 ;
-      RECT 8.850 7.960 9.210 14.340 ;
-      RECT 8.850 14.580 9.210 20.960 ;
-      RECT 8.850 21.200 9.210 28.460 ;
-      RECT 8.850 28.700 9.210 29.000 ;
-      RECT 8.850 30.720 9.210 36.960 ;
-      RECT 8.850 37.200 9.210 43.580 ;
-      RECT 8.850 43.820 9.210 49.760 ;
-      RECT 8.850 50.000 9.210 55.700 ;
-      RECT 8.850 55.940 9.210 56.680 ;
-      RECT 8.850 58.400 9.210 59.580 ;
-      RECT 8.850 59.820 9.210 69.400 ;
-      RECT 8.850 69.640 9.210 76.680 ;
+      RECT 5.870 9.440 6.030 13.460 ;
+      RECT 6.070 22.960 8.250 23.220 ;
+      RECT 6.070 27.580 8.250 27.840 ;
+      RECT 6.070 56.960 8.050 57.220 ;
+      RECT 6.070 62.580 8.050 62.840 ;
+      RECT 6.070 65.900 8.050 66.160 ;
+      RECT 6.070 71.520 8.050 71.780 ;
+      RECT 6.300 46.900 6.460 51.080 ;
+      RECT 6.640 23.220 6.800 27.400 ;
+      RECT 6.640 57.220 6.800 62.400 ;
+      RECT 6.640 66.160 6.800 71.340 ;
+      RECT 6.925 2.980 7.085 7.000 ;
+      RECT 7.320 57.400 7.480 62.580 ;
+      RECT 7.320 66.340 7.480 71.520 ;
+      RECT 7.520 23.400 7.680 27.580 ;
+      RECT 7.790 57.220 8.050 62.580 ;
+      RECT 7.790 66.160 8.050 71.520 ;
+      RECT 8.850 0.360 9.210 7.560 ;
+      RECT 8.850 7.800 9.210 14.020 ;
+      RECT 8.850 14.260 9.210 20.640 ;
+      RECT 8.850 20.880 9.210 28.140 ;
+      RECT 8.850 28.380 9.210 28.680 ;
+      RECT 8.850 30.400 9.210 36.640 ;
+      RECT 8.850 36.880 9.210 43.260 ;
+      RECT 8.850 43.500 9.210 51.640 ;
+      RECT 8.850 51.880 9.210 52.620 ;
+      RECT 8.850 54.340 9.210 55.520 ;
+      RECT 8.850 55.760 9.210 65.340 ;
+      RECT 8.850 65.580 9.210 72.620 ;
     LAYER Metal2 ;
       RECT -8.200 0.030 -8.000 0.750 ;
-      RECT -8.200 28.610 -8.000 29.330 ;
-      RECT -8.200 30.390 -8.000 31.110 ;
-      RECT -8.200 56.290 -8.000 57.010 ;
-      RECT -8.200 58.070 -8.000 58.790 ;
-      RECT -8.200 76.290 -8.000 77.010 ;
-      RECT -7.715 21.810 -7.515 23.560 ;
-      RECT -7.305 0.630 -7.105 21.670 ;
-      RECT -7.260 27.880 -7.060 28.730 ;
-      RECT -7.160 59.550 -6.960 61.300 ;
-      RECT -7.160 69.370 -6.960 70.240 ;
-      RECT -6.850 5.140 -6.650 7.990 ;
+      RECT -8.200 28.290 -8.000 29.010 ;
+      RECT -8.200 30.070 -8.000 30.790 ;
+      RECT -8.200 52.230 -8.000 52.950 ;
+      RECT -8.200 54.010 -8.000 54.730 ;
+      RECT -8.200 72.230 -8.000 72.950 ;
+      RECT -7.715 21.490 -7.515 23.240 ;
+      RECT -7.305 0.630 -7.105 21.350 ;
+      RECT -7.260 27.560 -7.060 28.410 ;
+      RECT -7.160 55.490 -6.960 57.240 ;
+      RECT -7.160 65.310 -6.960 66.180 ;
+      RECT -6.850 5.140 -6.650 7.830 ;
       RECT -6.700 0.030 -6.500 0.750 ;
-      RECT -6.700 28.610 -6.500 29.330 ;
-      RECT -6.700 30.390 -6.500 31.110 ;
-      RECT -6.700 56.290 -6.500 57.010 ;
-      RECT -6.700 58.070 -6.500 58.790 ;
-      RECT -6.700 76.290 -6.500 77.010 ;
-      RECT -6.535 21.370 -6.335 23.560 ;
+      RECT -6.700 28.290 -6.500 29.010 ;
+      RECT -6.700 30.070 -6.500 30.790 ;
+      RECT -6.700 52.230 -6.500 52.950 ;
+      RECT -6.700 54.010 -6.500 54.730 ;
+      RECT -6.700 72.230 -6.500 72.950 ;
+      RECT -6.535 21.050 -6.335 23.240 ;
+      RECT -6.320 31.110 -6.120 46.740 ;
       RECT -6.310 1.510 -6.110 2.820 ;
-      RECT -5.335 59.990 -5.135 61.300 ;
-      RECT -5.335 68.930 -5.135 70.240 ;
+      RECT -5.690 1.510 -5.490 44.410 ;
+      RECT -5.610 49.060 -5.410 51.910 ;
+      RECT -5.335 55.930 -5.135 57.240 ;
+      RECT -5.335 64.870 -5.135 66.180 ;
+      RECT -5.280 21.050 -5.080 31.410 ;
       RECT -5.200 0.030 -5.000 0.750 ;
-      RECT -5.200 56.290 -5.000 57.010 ;
-      RECT -5.200 58.070 -5.000 58.790 ;
-      RECT -5.200 76.290 -5.000 77.010 ;
-      RECT -5.185 32.310 -4.985 34.060 ;
-      RECT -5.125 21.370 -4.925 31.730 ;
-      RECT -4.540 22.690 -4.340 23.560 ;
-      RECT -4.540 24.180 -4.340 28.730 ;
-      RECT -4.540 66.620 -4.340 67.470 ;
-      RECT -4.540 75.560 -4.340 76.410 ;
-      RECT -4.440 34.880 -4.240 37.670 ;
-      RECT -3.915 58.670 -3.715 61.300 ;
-      RECT -3.915 68.050 -3.715 70.240 ;
-      RECT -3.865 31.430 -3.665 34.060 ;
-      RECT -3.735 14.750 -3.535 16.060 ;
+      RECT -5.200 52.230 -5.000 52.950 ;
+      RECT -5.200 54.010 -5.000 54.730 ;
+      RECT -5.200 72.230 -5.000 72.950 ;
+      RECT -5.185 31.990 -4.985 33.740 ;
+      RECT -5.070 44.110 -4.870 46.740 ;
+      RECT -4.540 22.370 -4.340 23.240 ;
+      RECT -4.540 23.920 -4.340 28.410 ;
+      RECT -4.540 62.560 -4.340 63.410 ;
+      RECT -4.540 71.500 -4.340 72.350 ;
+      RECT -4.440 34.560 -4.240 37.350 ;
+      RECT -3.915 54.610 -3.715 57.240 ;
+      RECT -3.915 63.990 -3.715 66.180 ;
+      RECT -3.865 31.110 -3.665 33.740 ;
+      RECT -3.735 14.430 -3.535 15.740 ;
       RECT -3.700 0.030 -3.500 0.750 ;
-      RECT -3.700 28.610 -3.500 29.330 ;
-      RECT -3.700 30.390 -3.500 31.110 ;
-      RECT -3.700 56.290 -3.500 57.010 ;
-      RECT -3.700 76.290 -3.500 77.010 ;
-      RECT -3.280 20.380 -3.080 21.230 ;
-      RECT -2.820 51.490 -2.620 52.800 ;
-      RECT -2.820 55.120 -2.620 55.970 ;
-      RECT -2.785 31.430 -2.585 50.470 ;
-      RECT -2.785 59.990 -2.585 68.790 ;
-      RECT -2.375 22.250 -2.175 23.560 ;
-      RECT -2.375 33.190 -2.175 51.790 ;
-      RECT -2.375 60.430 -2.175 61.300 ;
-      RECT -2.375 68.490 -2.175 70.240 ;
+      RECT -3.700 28.290 -3.500 29.010 ;
+      RECT -3.700 30.070 -3.500 30.790 ;
+      RECT -3.700 52.230 -3.500 52.950 ;
+      RECT -3.700 72.230 -3.500 72.950 ;
+      RECT -3.280 18.060 -3.080 20.910 ;
+      RECT -2.820 45.430 -2.620 46.740 ;
+      RECT -2.820 49.060 -2.620 51.910 ;
+      RECT -2.785 22.370 -2.585 32.290 ;
+      RECT -2.785 55.930 -2.585 64.730 ;
+      RECT -2.375 21.930 -2.175 23.240 ;
+      RECT -2.375 32.870 -2.175 45.730 ;
+      RECT -2.375 56.370 -2.175 57.240 ;
+      RECT -2.375 64.430 -2.175 66.180 ;
       RECT -2.200 0.030 -2.000 0.750 ;
-      RECT -2.200 28.610 -2.000 29.330 ;
-      RECT -2.200 30.390 -2.000 31.110 ;
-      RECT -2.200 56.290 -2.000 57.010 ;
-      RECT -2.200 58.070 -2.000 58.790 ;
-      RECT -2.200 76.290 -2.000 77.010 ;
-      RECT -1.805 15.190 -1.605 16.060 ;
-      RECT -1.580 24.320 -1.380 28.730 ;
-      RECT -1.580 36.380 -1.380 37.230 ;
-      RECT -1.580 66.620 -1.380 67.470 ;
-      RECT -1.580 75.560 -1.380 76.410 ;
-      RECT -1.575 8.570 -1.375 9.440 ;
-      RECT -1.365 51.490 -1.165 59.410 ;
-      RECT -1.075 37.370 -0.875 38.680 ;
-      RECT -0.955 22.690 -0.755 34.060 ;
-      RECT -0.955 59.110 -0.755 61.300 ;
-      RECT -0.955 67.610 -0.755 70.240 ;
+      RECT -2.200 28.290 -2.000 29.010 ;
+      RECT -2.200 30.070 -2.000 30.790 ;
+      RECT -2.200 52.230 -2.000 52.950 ;
+      RECT -2.200 54.010 -2.000 54.730 ;
+      RECT -2.200 72.230 -2.000 72.950 ;
+      RECT -1.805 14.870 -1.605 15.740 ;
+      RECT -1.580 24.070 -1.380 28.410 ;
+      RECT -1.580 36.060 -1.380 36.910 ;
+      RECT -1.580 62.560 -1.380 63.410 ;
+      RECT -1.580 71.500 -1.380 72.350 ;
+      RECT -1.575 8.410 -1.375 9.280 ;
+      RECT -1.365 45.430 -1.165 55.350 ;
+      RECT -1.075 37.050 -0.875 38.360 ;
+      RECT -0.955 22.370 -0.755 23.240 ;
+      RECT -0.955 31.990 -0.755 33.740 ;
+      RECT -0.955 55.050 -0.755 57.240 ;
+      RECT -0.955 63.550 -0.755 66.180 ;
       RECT -0.700 0.030 -0.500 0.750 ;
-      RECT -0.700 76.290 -0.500 77.010 ;
-      RECT -0.555 51.930 -0.355 58.370 ;
+      RECT -0.700 28.290 -0.500 29.010 ;
+      RECT -0.700 30.070 -0.500 30.790 ;
+      RECT -0.700 72.230 -0.500 72.950 ;
+      RECT -0.555 45.870 -0.355 54.310 ;
       RECT -0.520 1.950 -0.320 2.820 ;
-      RECT -0.510 43.000 -0.310 43.850 ;
-      RECT -0.510 59.110 -0.310 68.350 ;
-      RECT -0.100 1.950 0.100 8.870 ;
-      RECT -0.100 13.760 0.100 14.610 ;
-      RECT -0.100 21.810 0.100 31.290 ;
-      RECT -0.100 43.990 0.100 44.860 ;
-      RECT -0.100 49.180 0.100 50.030 ;
-      RECT -0.100 53.620 0.100 56.410 ;
-      RECT -0.100 58.670 0.100 67.910 ;
-      RECT 0.310 1.510 0.510 50.910 ;
-      RECT 0.310 56.110 0.510 58.970 ;
-      RECT 0.310 67.170 0.510 76.410 ;
-      RECT 0.625 51.490 0.825 52.800 ;
-      RECT 0.755 22.250 0.955 34.060 ;
-      RECT 0.755 59.110 0.955 61.300 ;
-      RECT 0.755 67.610 0.955 70.240 ;
+      RECT -0.510 55.050 -0.310 64.290 ;
+      RECT -0.100 13.440 0.100 14.290 ;
+      RECT -0.100 42.680 0.100 43.530 ;
+      RECT -0.100 48.060 0.100 52.350 ;
+      RECT -0.100 54.610 0.100 63.850 ;
+      RECT 0.310 1.950 0.510 8.710 ;
+      RECT 0.310 52.050 0.510 54.910 ;
+      RECT 0.310 63.110 0.510 72.350 ;
+      RECT 0.345 21.490 0.545 30.970 ;
+      RECT 0.625 45.430 0.825 46.740 ;
+      RECT 0.755 21.930 0.955 33.740 ;
+      RECT 0.755 55.050 0.955 57.240 ;
+      RECT 0.755 63.550 0.955 66.180 ;
       RECT 0.800 0.030 1.000 0.750 ;
-      RECT 0.800 56.290 1.000 57.010 ;
-      RECT 0.800 58.070 1.000 58.790 ;
-      RECT 0.800 76.290 1.000 77.010 ;
-      RECT 0.955 7.140 1.155 7.990 ;
-      RECT 1.380 24.320 1.580 28.730 ;
-      RECT 1.380 36.380 1.580 37.230 ;
-      RECT 1.380 66.620 1.580 67.470 ;
-      RECT 1.380 75.560 1.580 76.410 ;
-      RECT 1.565 51.050 1.765 56.410 ;
-      RECT 1.890 8.130 2.090 16.060 ;
-      RECT 1.890 20.380 2.090 21.230 ;
-      RECT 2.175 22.690 2.375 23.560 ;
-      RECT 2.175 32.750 2.375 51.350 ;
-      RECT 2.175 60.430 2.375 61.300 ;
-      RECT 2.175 68.490 2.375 70.240 ;
+      RECT 0.800 52.230 1.000 52.950 ;
+      RECT 0.800 54.010 1.000 54.730 ;
+      RECT 0.800 72.230 1.000 72.950 ;
+      RECT 0.955 6.980 1.155 7.830 ;
+      RECT 1.380 24.070 1.580 28.410 ;
+      RECT 1.380 36.060 1.580 36.910 ;
+      RECT 1.380 62.560 1.580 63.410 ;
+      RECT 1.380 71.500 1.580 72.350 ;
+      RECT 1.565 44.990 1.765 52.350 ;
+      RECT 1.890 7.970 2.090 15.740 ;
+      RECT 1.890 20.060 2.090 20.910 ;
+      RECT 2.175 22.370 2.375 23.240 ;
+      RECT 2.175 32.430 2.375 45.290 ;
+      RECT 2.175 56.370 2.375 57.240 ;
+      RECT 2.175 64.430 2.375 66.180 ;
       RECT 2.300 0.030 2.500 0.750 ;
-      RECT 2.300 56.290 2.500 57.010 ;
-      RECT 2.300 58.070 2.500 58.790 ;
-      RECT 2.300 76.290 2.500 77.010 ;
-      RECT 2.585 15.190 2.785 44.290 ;
-      RECT 2.585 60.430 2.785 69.230 ;
-      RECT 2.620 51.050 2.820 52.800 ;
-      RECT 2.620 55.120 2.820 55.970 ;
-      RECT 3.030 8.570 3.230 67.470 ;
-      RECT 3.665 30.990 3.865 34.060 ;
-      RECT 3.715 58.670 3.915 61.300 ;
-      RECT 3.715 68.050 3.915 70.240 ;
+      RECT 2.300 52.230 2.500 52.950 ;
+      RECT 2.300 54.010 2.500 54.730 ;
+      RECT 2.300 72.230 2.500 72.950 ;
+      RECT 2.585 14.870 2.785 37.790 ;
+      RECT 2.585 56.370 2.785 65.170 ;
+      RECT 2.620 44.990 2.820 46.740 ;
+      RECT 2.620 49.060 2.820 51.910 ;
+      RECT 3.030 8.410 3.230 63.410 ;
+      RECT 3.665 30.670 3.865 33.740 ;
+      RECT 3.715 54.610 3.915 57.240 ;
+      RECT 3.715 63.990 3.915 66.180 ;
       RECT 3.800 0.030 4.000 0.750 ;
-      RECT 3.800 28.610 4.000 29.330 ;
-      RECT 3.800 56.290 4.000 57.010 ;
-      RECT 3.800 76.290 4.000 77.010 ;
-      RECT 4.240 34.880 4.440 37.670 ;
-      RECT 4.340 22.250 4.540 23.560 ;
-      RECT 4.340 24.180 4.540 28.730 ;
-      RECT 4.340 66.620 4.540 67.470 ;
-      RECT 4.340 75.560 4.540 76.410 ;
-      RECT 4.870 50.610 5.070 52.800 ;
-      RECT 4.985 31.870 5.185 34.060 ;
-      RECT 5.115 8.130 5.315 9.440 ;
-      RECT 5.135 59.990 5.335 61.300 ;
-      RECT 5.135 68.930 5.335 70.240 ;
-      RECT 5.185 37.810 5.385 38.680 ;
+      RECT 3.800 28.290 4.000 29.010 ;
+      RECT 3.800 52.230 4.000 52.950 ;
+      RECT 3.800 72.230 4.000 72.950 ;
+      RECT 4.240 34.560 4.440 37.350 ;
+      RECT 4.340 21.930 4.540 23.240 ;
+      RECT 4.340 23.920 4.540 28.410 ;
+      RECT 4.340 62.560 4.540 63.410 ;
+      RECT 4.340 71.500 4.540 72.350 ;
+      RECT 4.650 37.490 4.850 44.850 ;
+      RECT 4.985 31.550 5.185 33.740 ;
+      RECT 5.115 7.970 5.315 9.280 ;
+      RECT 5.135 55.930 5.335 57.240 ;
+      RECT 5.135 64.870 5.335 66.180 ;
+      RECT 5.185 37.490 5.385 38.360 ;
       RECT 5.300 0.030 5.500 0.750 ;
-      RECT 5.300 28.610 5.500 29.330 ;
-      RECT 5.300 30.390 5.500 31.110 ;
-      RECT 5.300 56.290 5.500 57.010 ;
-      RECT 5.300 58.070 5.500 58.790 ;
-      RECT 5.300 76.290 5.500 77.010 ;
-      RECT 5.410 55.120 5.610 55.970 ;
-      RECT 5.640 1.070 5.840 8.430 ;
-      RECT 6.120 50.170 6.320 52.800 ;
+      RECT 5.300 28.290 5.500 29.010 ;
+      RECT 5.300 30.070 5.500 30.790 ;
+      RECT 5.300 52.230 5.500 52.950 ;
+      RECT 5.300 54.010 5.500 54.730 ;
+      RECT 5.300 72.230 5.500 72.950 ;
+      RECT 5.590 44.550 5.790 46.740 ;
+      RECT 5.590 51.060 5.790 51.910 ;
+      RECT 5.640 1.070 5.840 8.270 ;
       RECT 6.170 1.070 6.370 2.820 ;
       RECT 6.800 0.030 7.000 0.750 ;
-      RECT 6.800 30.390 7.000 31.110 ;
-      RECT 6.800 56.290 7.000 57.010 ;
-      RECT 6.800 58.070 7.000 58.790 ;
-      RECT 6.800 76.290 7.000 77.010 ;
-      RECT 6.960 59.550 7.160 61.300 ;
-      RECT 6.960 69.370 7.160 70.240 ;
-      RECT 7.060 21.810 7.260 23.560 ;
-      RECT 7.060 27.880 7.260 28.730 ;
+      RECT 6.800 30.070 7.000 30.790 ;
+      RECT 6.800 52.230 7.000 52.950 ;
+      RECT 6.800 54.010 7.000 54.730 ;
+      RECT 6.800 72.230 7.000 72.950 ;
+      RECT 6.960 55.490 7.160 57.240 ;
+      RECT 6.960 65.310 7.160 66.180 ;
+      RECT 7.060 21.490 7.260 23.240 ;
+      RECT 7.060 27.560 7.260 28.410 ;
       RECT 8.300 0.030 8.500 0.750 ;
-      RECT 8.300 28.610 8.500 29.330 ;
-      RECT 8.300 30.390 8.500 31.110 ;
-      RECT 8.300 56.290 8.500 57.010 ;
-      RECT 8.300 58.070 8.500 58.790 ;
-      RECT 8.300 76.290 8.500 77.010 ;
+      RECT 8.300 28.290 8.500 29.010 ;
+      RECT 8.300 30.070 8.500 30.790 ;
+      RECT 8.300 52.230 8.500 52.950 ;
+      RECT 8.300 54.010 8.500 54.730 ;
+      RECT 8.300 72.230 8.500 72.950 ;
     LAYER Metal3 ;
-      RECT -9.210 29.000 9.210 29.360 ;
-      RECT -9.210 30.360 9.210 30.720 ;
-      RECT -9.210 58.040 9.210 58.400 ;
-      RECT -9.210 76.680 9.210 77.040 ;
+      RECT -9.210 28.680 9.210 29.040 ;
+      RECT -9.210 30.040 9.210 30.400 ;
+      RECT -9.210 53.980 9.210 54.340 ;
+      RECT -9.210 72.620 9.210 72.980 ;
   END
 END comparator
 

@@ -11,6 +11,7 @@ from pathlib import Path
 
 from .comparator import Comparator
 from .devices import DesignError
+from .hysteresis import ModelError
 from .netlist import subcircuit, write_atomic
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -55,6 +56,22 @@ def build_lef(gds: Path, out: Path, cell: str) -> None:
     write_lef(gds, out, cell)
 
 
+def workers() -> int:
+    return max(1, min(4, len(os.sched_getaffinity(0))))
+
+
+def size(arguments) -> None:
+    import json
+
+    from .sizing import size as run_sizing
+    command = (f"indecomp size --limits {arguments.limits.as_posix()} --start {arguments.start.as_posix()} "
+               f"--tables {arguments.tables.as_posix()}")
+    record = run_sizing(arguments.limits, arguments.start, arguments.tables, arguments.work, arguments.workers, command,
+                        say=lambda text: print(text, file=sys.stderr, flush=True))
+    Comparator.from_record({key: value for key, value in record.items() if key not in ("derived", "sizing")})
+    write_atomic(arguments.out, json.dumps(record, indent=2) + "\n")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="indecomp", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -62,6 +79,18 @@ def main(argv: list[str] | None = None) -> int:
         command = commands.add_parser(name)
         command.add_argument("design", type=Path)
         command.add_argument("-o", "--out", type=Path, required=True)
+    command = commands.add_parser("gmid", help="sweep the gm/ID tables at every corner of a limits file")
+    command.add_argument("--limits", type=Path, default=Path("signoff/comparator.limits.toml"))
+    command.add_argument("-o", "--out", type=Path, default=Path("build/gmid"))
+    command.add_argument("--workers", type=int, default=workers())
+    command = commands.add_parser("size", help="size the comparator from the gm/ID tables and a loop of runs")
+    command.add_argument("--limits", type=Path, default=Path("signoff/comparator.limits.toml"))
+    command.add_argument("--start", type=Path, default=Path("designs/comparator.json"),
+                         help="design whose stages outside the search are kept")
+    command.add_argument("--tables", type=Path, default=Path("build/gmid"))
+    command.add_argument("--work", type=Path, default=Path("build/sizing"))
+    command.add_argument("--workers", type=int, default=workers())
+    command.add_argument("-o", "--out", type=Path, default=Path("designs/comparator.json"))
     command = commands.add_parser("lef")
     command.add_argument("gds", type=Path)
     command.add_argument("-o", "--out", type=Path, required=True)
@@ -72,9 +101,14 @@ def main(argv: list[str] | None = None) -> int:
             build_netlist(arguments.design, arguments.out)
         elif arguments.command == "layout":
             build_layout(arguments.design, arguments.out)
+        elif arguments.command == "gmid":
+            from .gmid import build
+            build(arguments.limits, arguments.out, workers=arguments.workers)
+        elif arguments.command == "size":
+            size(arguments)
         else:
             build_lef(arguments.gds, arguments.out, arguments.cell)
-    except DesignError as error:
+    except (DesignError, ModelError, RuntimeError) as error:
         print(f"indecomp {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

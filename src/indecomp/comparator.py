@@ -187,6 +187,9 @@ class Comparator:
             raise DesignError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
         if isinstance(record, dict):
             derived = record.pop("derived", None)
+            sizing = record.pop("sizing", None)
+            if sizing is not None and not isinstance(sizing, dict):
+                raise DesignError(f"{path}: sizing: expected an object written by indecomp size")
             check = cls.from_record(record)
             if derived is not None and derived != {"r": round(check.decision.ratio, 4)}:
                 raise DesignError(f"derived: {derived} disagrees with the sizes, which give r = {check.decision.ratio:.4f}")

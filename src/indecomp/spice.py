@@ -134,12 +134,14 @@ def compose(deck: str, corner: Corner, cells: list[Path] = (), seed: int = SEED,
     header = [*model_lines(corner.process, mismatch), f".option seed={seed}", f".temp {corner.temp}", *params]
     header += [f'.include "{Path(cell).resolve()}"' for cell in cells]
 
-    # ngspice counts steps only in a control block, which a deck without one is given
+    # ngspice counts steps only in a control block, which a deck without one is given. Batch mode would
+    # simulate such a deck again after the block, so the block ends with quit
     limit = f"stop after {steps}"
     starts = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
     if len(starts) > 1:
         raise SpiceError("the deck has more than one control block")
-    if not starts:
+    added = not starts
+    if added:
         body += [".control", "run", ".endc"]
         starts = [len(body) - 3]
     ends = [index for index, line in enumerate(body) if line.strip().lower() == ".endc" and index > starts[0]]
@@ -148,6 +150,8 @@ def compose(deck: str, corner: Corner, cells: list[Path] = (), seed: int = SEED,
     # ngspice -r turns off every .meas in batch mode, so the raw file is written from the control block
     if raw:
         body[ends[0]:ends[0]] = ["set filetype=binary", "write run.raw"]
+    if added:
+        body.insert(len(body) - 1, "quit")
     body.insert(starts[0] + 1, limit)
     return "\n".join([title, *header, *body, *params, ".end", ""])
 

@@ -1,0 +1,264 @@
+import json
+import math
+import subprocess
+import sys
+from dataclasses import replace
+
+import numpy
+import pytest
+
+from indecomp import gmid, sizing, spice
+from indecomp.comparator import Comparator
+from indecomp.hysteresis import (IdealMirror, ModelError, Part, SquareLaw, decision_fold, effective_ratio,
+                                 preamp_large_signal, preamp_linear, switching_point)
+from spice_cases import CASES, DESIGN, LIMITS, bench, netlist, schematic, workdir  # noqa: F401
+
+# the textbook's long-channel process of Example 27.1: kp 120 uA/V^2, and a threshold of our choosing
+TEXTBOOK = SquareLaw(120e-6, 0.8)
+FIRST_CUT = CASES / "first_cut_design.json"
+
+
+@pytest.fixture(scope="module")
+def kit(tmp_path_factory):
+    """Tables at tt_0c for the lengths that the committed and the first-cut designs use in the preamp and decision
+    circuit."""
+    folder = tmp_path_factory.mktemp("gmid")
+    gmid.build(LIMITS, folder, lengths=(0.3, 0.5, 2.0), corners=("tt_0c",), workers=2)
+    corner = spice.corners(LIMITS)["tt_0c"]
+    return sizing.Kit(corner, gmid.load(sizing.NMOS, "tt_0c", folder), gmid.load(sizing.PMOS, "tt_0c", folder))
+
+
+# equation (27.6)
+
+def test_worked_case_of_section_27_1():
+    assert switching_point(40e-6, 150e-6, 1.2) * 1e3 == pytest.approx(24.2424, abs=1e-4)
+    assert round(switching_point(40e-6, 150e-6, 1.2) * 1e3, 1) == 24.2
+
+
+def test_worked_case_as_the_zero_conductance_limit():
+    fold = decision_fold(Part(TEXTBOOK, 10, 1), Part(TEXTBOOK, 12, 1), IdealMirror(), 40e-6, 5.0)
+    assert fold.ratio == pytest.approx(1.2, rel=1e-9)
+    assert round(switching_point(40e-6, 150e-6, fold.ratio) * 1e3, 1) == 24.2
+
+
+def test_no_hysteresis_at_a_ratio_of_one_or_below():
+    assert switching_point(40e-6, 150e-6, 1.0) == 0.0
+    assert switching_point(40e-6, 150e-6, 0.9) == 0.0
+    fold = decision_fold(Part(TEXTBOOK, 10, 1), Part(TEXTBOOK, 10, 1), IdealMirror(), 40e-6, 5.0)
+    assert fold.ratio == 1.0
+
+
+@pytest.mark.parametrize("i_ss, g_m, ratio", [(0.0, 150e-6, 1.2), (40e-6, -1e-6, 1.2), (40e-6, 150e-6, math.nan),
+                                              (40e-6, 150e-6, -1.0)])
+def test_switching_point_refuses_a_bad_bias(i_ss, g_m, ratio):
+    with pytest.raises(ModelError):
+        switching_point(i_ss, g_m, ratio)
+
+
+# the effective ratio
+
+@pytest.mark.parametrize("low", [0.5, 0.7])
+def test_drain_voltage_of_the_cross_coupled_device(low):
+    # M7 saturated at the low node and M6 and M8 off, so only the drain voltages of M5 (1.0 V) and M7 differ
+    device = SquareLaw(120e-6, 0.8, lam=0.2)
+    ratio = effective_ratio(Part(device, 10, 1), Part(device, 12, 1), IdealMirror(), 1.0, low)
+    assert ratio == pytest.approx(1.2 * (1 + 0.2 * low) / (1 + 0.2 * 1.0), rel=1e-9)
+
+
+def test_drain_voltages_in_both_orders():
+    device = SquareLaw(120e-6, 0.8, lam=0.2)
+    diode, cross = Part(device, 10, 1), Part(device, 12, 1)
+    lower = effective_ratio(diode, cross, IdealMirror(), 1.0, 0.5)
+    higher = effective_ratio(diode, cross, IdealMirror(), 1.0, 0.7)
+    assert lower < higher < 1.2
+
+
+def test_a_ratio_just_above_one_gives_no_hysteresis(kit, workdir, tmp_path):
+    design = Comparator.load(DESIGN)
+    diode = design.decision.diode
+    cross = replace(diode, w=sizing.length(diode.w_um + 0.02), field="decision.cross")
+    near_one = replace(design, decision=replace(design.decision, cross=cross))
+    assert 1.0 < near_one.decision.ratio < 1.03
+    predicted = sizing.predict(near_one, kit, 0.65)
+    assert predicted.ratio == 1.0 and predicted.vsph_mv == 0.0
+
+    # the schematic agrees: the two trip points fall together
+    run = bench("trip", netlist(near_one, tmp_path / "comparator.spice"), workdir, kit.corner)
+    assert run.figure("hysteresis_mv") < 0.5
+
+
+def test_the_table_ratio_lies_under_the_drawn_ratio(kit):
+    design = Comparator.load(DESIGN)
+    predicted = sizing.predict(design, kit, 0.65)
+    assert 1.0 < predicted.ratio < design.decision.ratio
+    diode, cross, mirror = sizing.decision_parts(design, kit)
+    at_trip = effective_ratio(diode, cross, mirror, predicted.high, predicted.low)
+    assert at_trip == pytest.approx(predicted.ratio, rel=1e-9)
+
+
+# equation (27.1) and the large-signal relation
+
+@pytest.mark.parametrize("relation", [preamp_linear, preamp_large_signal])
+def test_preamp_currents(relation):
+    i_ss, g_m = 40e-6, 150e-6
+    i_op, i_om = relation(0.0, i_ss, g_m)
+    assert i_op == pytest.approx(i_ss / 2) and i_om == pytest.approx(i_ss / 2)
+    up_op, up_om = relation(0.02, i_ss, g_m)
+    down_op, down_om = relation(-0.02, i_ss, g_m)
+    assert up_op > up_om and down_op < down_om
+    assert up_op == pytest.approx(down_om) and up_om == pytest.approx(down_op)
+    assert up_op + up_om == pytest.approx(i_ss)
+    step = 1e-7
+    slope = (relation(step, i_ss, g_m)[0] - relation(-step, i_ss, g_m)[0]) / (2 * step)
+    assert slope == pytest.approx(g_m / 2, rel=1e-6)
+
+
+def test_large_signal_relation_switches_fully():
+    i_ss, g_m = 40e-6, 150e-6
+    full = math.sqrt(2) * i_ss / g_m
+    i_op, i_om = preamp_large_signal(numpy.array([full * 1.01, -full * 1.01, 2.0]), i_ss, g_m)
+    assert list(i_op) == pytest.approx([i_ss, 0.0, i_ss]) and list(i_om) == pytest.approx([0.0, i_ss, 0.0])
+    inside_op, _ = preamp_large_signal(full * 0.99, i_ss, g_m)
+    assert 0.9 * i_ss < inside_op < i_ss
+    with pytest.raises(ModelError):
+        preamp_large_signal(0.0, 0.0, g_m)
+
+
+# the prediction against the schematic
+
+def test_prediction_against_the_trip_bench(kit, workdir, tmp_path):
+    design = Comparator.load(DESIGN)
+    predicted = sizing.predict(design, kit, 0.65).vsph_mv
+    run = bench("trip", schematic(tmp_path / "comparator.spice"), workdir, kit.corner)
+    measured = run.figure("hysteresis_mv")
+    assert abs(predicted - measured) / measured < 0.10
+
+
+def test_committed_prediction_is_the_tools(kit):
+    recorded = json.loads(DESIGN.read_text())["sizing"]["vsph_mv"]["tt_0c"]["0.65"]
+    assert sizing.predict(Comparator.load(DESIGN), kit, 0.65).vsph_mv == pytest.approx(recorded, abs=2e-3)
+
+
+# offset model against the offset split study (40 samples of the first cut at tt_0c)
+
+STUDY_SIGMA_MV = {"pair": 1.39, "loads and copies": 1.49, "total": 3.83}
+
+
+@pytest.mark.parametrize("group", sorted(STUDY_SIGMA_MV))
+def test_offset_model_against_the_study(kit, group):
+    model = sizing.offset_sigma(Comparator.load(FIRST_CUT), kit, sizing.kit_mismatch())
+    assert model[group] == pytest.approx(STUDY_SIGMA_MV[group], rel=0.25)
+
+
+@pytest.mark.xfail(strict=True, reason="own:sizing_offset_model: the model reads the decision group 1.7 times low")
+def test_offset_model_of_the_decision_group(kit):
+    model = sizing.offset_sigma(Comparator.load(FIRST_CUT), kit, sizing.kit_mismatch())
+    assert model["decision"] == pytest.approx(3.95, rel=0.25)
+
+
+def test_kit_mismatch_parameters():
+    found = sizing.kit_mismatch()
+    assert found["n"]["threshold"] == pytest.approx(3.9e-3) and found["p"]["threshold"] == pytest.approx(2.2e-3)
+
+
+def test_kit_mismatch_without_a_kit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(sizing.SizingError, match="PDK_ROOT"):
+        sizing.kit_mismatch()
+
+
+def test_kit_mismatch_from_a_garbled_library(monkeypatch, tmp_path):
+    library = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / sizing.MISMATCH_LIBRARY
+    library.parent.mkdir(parents=True)
+    library.write_text(".param sg13g2_lv_nmos_delvto_mm = 0.0039\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(sizing.SizingError, match="sg13g2_lv_nmos_factuo_mm"):
+        sizing.kit_mismatch()
+
+
+# choices
+
+def estimate(score, supply, label=0.3):
+    return sizing.Estimate(sizing.Point(label, 0.6, 48.0), score=score, supply_ua=supply)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_the_least_short(order):
+    items = [estimate(1.5, 120.0, 0.3), estimate(1.2, 140.0, 0.4)][::order]
+    assert sizing.choose(items).point.decision_l_um == 0.4
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_the_least_supply_among_those_that_meet(order):
+    items = [estimate(0.9, 140.0, 0.3), estimate(0.7, 120.0, 0.4), estimate(1.1, 100.0, 0.5)][::order]
+    assert sizing.choose(items).point.decision_l_um == 0.4
+
+
+def test_choose_refuses_when_nothing_can_be_built():
+    with pytest.raises(sizing.SizingError, match="no point"):
+        sizing.choose([sizing.Estimate(sizing.Point(0.3, 0.6, 48.0), note="vsb outside the table")])
+
+
+def measured(rise, fall, offset=12.0, hysteresis=8.0, supply=140.0):
+    found = sizing.Measured(offset_mv=offset, supply_ua=supply)
+    found.hysteresis_mv = {"tt_0c": hysteresis, "ff_85c": hysteresis}
+    found.delay_ns = {"ss_85c": {"0.5": [rise, fall], "0.65": [2.0, 2.0]}}
+    return found
+
+
+@pytest.mark.parametrize("rise, fall", [(2.9, 3.1), (3.1, 2.9)])
+def test_worst_delay_of_either_edge(rise, fall):
+    assert measured(rise, fall).worst_delay() == 3.1
+
+
+def test_a_missing_delay_has_no_worst():
+    assert measured(None, 2.9).worst_delay() is None
+    assert measured(None, 2.9).score()[0] == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_loop_keeps_the_better_run(order):
+    runs = [measured(3.0, 2.8), measured(2.8, 2.7)][::order]
+    best = min(runs, key=sizing.Measured.score)
+    assert best.worst_delay() == 2.8
+
+
+def test_the_loop_prefers_hysteresis_within_its_margin():
+    slow = measured(3.2, 2.8, hysteresis=8.0)
+    fast = measured(2.5, 2.4, hysteresis=6.9)
+    assert "hysteresis" in fast.short() and "hysteresis" not in slow.short()
+    assert min([fast, slow], key=sizing.Measured.score) is slow
+
+
+@pytest.mark.parametrize("hysteresis, short", [(6.99, True), (7.01, False), (14.99, False), (15.01, True)])
+def test_hysteresis_margin(hysteresis, short):
+    assert ("hysteresis" in measured(2.0, 2.0, hysteresis=hysteresis).short()) is short
+
+
+def test_without_clamp_takes_out_one_card():
+    text = "* x\n.subckt comparator vp vm out ibias vdd vss\nXM1 dp vp tail vss m\nXMC dp vss dm vdd m\n.ends\n"
+    assert "XMC" not in sizing.without_clamp(text) and "XM1" in sizing.without_clamp(text)
+    with pytest.raises(sizing.SizingError, match="clamp"):
+        sizing.without_clamp(text.replace("XMC", "XMD"))
+
+
+# the command
+
+def test_size_without_tables_names_them(tmp_path):
+    out = tmp_path / "design.json"
+    done = subprocess.run([sys.executable, "-m", "indecomp.cli", "size", "--tables", str(tmp_path / "none"),
+                           "--work", str(tmp_path / "work"), "-o", str(out)], capture_output=True, text=True,
+                          cwd=DESIGN.parents[1])
+    assert done.returncode == 1
+    assert "indecomp gmid" in done.stderr and "no such table" in done.stderr
+    assert not out.exists()
+
+
+def test_the_committed_design_names_its_generator():
+    record = json.loads(DESIGN.read_text())
+    assert record["generator"].startswith("indecomp size")
+    assert record["sizing"]["command"].startswith("indecomp size")
+    corners = spice.corners(LIMITS)
+    assert set(record["sizing"]["vsph_mv"]) == set(corners)
+    for name in corners:
+        assert set(record["sizing"]["vsph_mv"][name]) == {"0.5", "0.65", "0.85"}

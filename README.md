@@ -30,20 +30,26 @@ Both commands do their own set-up. They need these tools on PATH: python3 (3.11)
 
 | view | file | written by |
 | --- | --- | --- |
-| design | designs/comparator.json | by hand for the first cut, later by `indecomp size` |
+| design | designs/comparator.json | `indecomp size`, which also records its predictions and its runs there |
 | SPICE subcircuit | build/spice/comparator.spice | `indecomp netlist` |
 | GDS | build/gds/comparator.gds | `indecomp layout`, which runs KLayout with the kit's SG13_dev PCells |
 | LEF | build/lef/comparator.lef, committed as views/comparator.lef | `indecomp lef`, from the GDS |
 
 Build a single view with, for example, `.venv/bin/python -m indecomp.cli netlist designs/comparator.json -o build/spice/comparator.spice`. A design file with a wrong unit, an unknown device, a device of another kit or a width under the kit's minimum is refused with the name of the field, and no view is written.
 
+## Sizing
+
+`make size` sweeps fresh gm/ID tables of both devices at every corner of the limits file into build/gmid (`indecomp gmid`) and then sizes the comparator (`indecomp size`). The tool predicts V_SPH with equation (27.6) from the table currents of the decision devices and the copies at the trip point, searches the decision devices and the preamp tail, and checks its choice with a fixed count of 140 ngspice runs on the schematic. It writes designs/comparator.json with every size, the predicted V_SPH at every corner and vref, the loop's figures and delays with and without the clamp, and the rows that the runs miss. The method and the figures of the committed design are in doc/sizing.md. Neither command is part of `make`, because the design file is committed. The sizing takes about 8.5 core-minutes.
+
 ## Testbenches
 
 | bench | deck | figures |
 | --- | --- | --- |
 | delay | benches/delay.sp | tpd_rise_ns, tpd_fall_ns |
-| trip | benches/trip.sp | trip_rise_mv, trip_fall_mv, hysteresis_mv, offset_mv |
+| trip | benches/trip.sp, with the post script benches/trip_post.py | trip_rise_mv, trip_fall_mv, hysteresis_mv, offset_mv, and hysteresis_error_pct against the prediction in the design file |
 | supply | benches/supply.sp | idd_out_high_ua, idd_out_low_ua |
+
+The DC gain testbench benches/dc_gain.sp runs on the comparator built with r = 1, as in Figure 27.11. It prints `gain` and `ac_gain`, the small-signal gain of an AC analysis at the same bias, and refuses with an `Error:` line a sweep whose step caps the slope it can show at less than twice the largest slope measured. `indecomp.dc_gain.window` finds a sweep window fine enough. The test suite runs it, and no row of the specification holds it.
 
 The decks take every stimulus value from the corner parameters that `signoff` supplies, so that `signoff sim signoff/comparator.toml BENCH --schematic` runs them on the schematic while designing.
 
@@ -51,10 +57,10 @@ The decks take every stimulus value from the corner parameters that `signoff` su
 
 | path | contents |
 | --- | --- |
-| src/indecomp/ | units, devices, the comparator design, netlist, layout, LEF, ngspice runner, command line |
+| src/indecomp/ | units, devices, the comparator design, gm/ID tables, hysteresis model, sizing, netlist, layout, LEF, ngspice runner, command line |
 | designs/ | sized designs |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches and the post script of the trip bench |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | views/ | committed LEF |
-| doc/ | first-cut report, the design-review table (design_review.rst) and the studies of the first cut (studies/, each deck with the command that runs it) |
+| doc/ | sizing report, first-cut report, the design-review table (design_review.rst) and the studies of the first cut (studies/, each deck with the command that runs it) |
 | tests/ | test suite, with cases/ for inputs the project writes and fixtures/ for files from elsewhere |
