@@ -23,7 +23,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - Mismatch moves V_SPH as much as it moves the offset. The first cut's decision devices (0.18 and 0.26 um2) give an offset of 13.7 mV (\|mean\| + 3 sigma of 40 samples, tt_85c) and a V_SPH whose mean - 3 sigma is 2.5 mV at tt_0c, under the 6 mV floor (``signoff run signoff/comparator.toml``). The decision devices alone give an offset sigma of 3.95 mV at tt_0c, against 1.39 mV from the input pair (offset study).
      - high
      - The decision devices are sized by area from the kit's mismatch parameters, V_SPH is centred in its window, and a 40-sample trip run at tt_0c is part of the sizing loop. hysteresis_mismatch is kept as a stretch row that the sizing aims at. The sizing tool reads the mismatch parameters from the kit, searches decision lengths of 0.3 to 0.75 um, and runs 40 samples at tt_0c in each iteration of its loop. It kept L 0.3 um, because the delay row is shorter than the offset row (DR12).
-     - The offset row (binding) and the hysteresis_mismatch row (stretch) run 40 samples at tt_0c and tt_85c in every sign-off. The sized design misses both, with an offset of 14.3 mV at tt_85c and a mean - 3 sigma of V_SPH of 3.0 mV at tt_0c (``signoff run signoff/comparator.toml``), and they are pending as ``comparator:spec:offset`` and ``own:stretch_hysteresis_mismatch``. The offset model reads the decision group 1.7 times low, pending as ``own:sizing_offset_model``.
+     - The offset row (binding) and the hysteresis_mismatch row (stretch) run 40 samples at tt_0c and tt_85c in every sign-off. The sized design misses both, with an offset of 14.3 mV at tt_85c and a mean - 3 sigma of V_SPH of 3.0 mV at tt_0c (``signoff run signoff/comparator.toml``), and they are pending as ``comparator:spec:offset`` and ``own:stretch_hysteresis_mismatch``. The tool's offset model gives 13.0 mV at tt_0c and 15.2 mV at tt_85c for the sized design, and on the first cut it agrees with the offset split study within 20 % for each group of devices (tests/test_sizing.py, ``test_offset_model_against_the_study``).
    * - DR3
      - The period formula of the capacitance-to-time interface used the step delay. In a sketch at 1 pF and a 100 ns period the sense node ramped at 0.4 to 0.67 mV/ns, the delay past the trip point was 9.6 to 12.5 ns against 2.8 ns for a 20 mV step, and the period predicted with the step delay was 71 ns against about 92 ns (23 %).
      - high

@@ -9,8 +9,8 @@ import pytest
 
 from indecomp import gmid, sizing, spice
 from indecomp.comparator import Comparator
-from indecomp.hysteresis import (IdealMirror, ModelError, Part, SquareLaw, decision_fold, effective_ratio,
-                                 preamp_large_signal, preamp_linear, switching_point)
+from indecomp.hysteresis import (Decision, IdealMirror, ModelError, Part, Shifted, SquareLaw, decision_fold,
+                                 effective_ratio, preamp_large_signal, preamp_linear, ratio_at, switching_point)
 from spice_cases import CASES, DESIGN, LIMITS, bench, netlist, schematic, workdir  # noqa: F401
 
 # the textbook's long-channel process of Example 27.1: kp 120 uA/V^2, and a threshold of our choosing
@@ -36,7 +36,7 @@ def test_worked_case_of_section_27_1():
 
 
 def test_worked_case_as_the_zero_conductance_limit():
-    fold = decision_fold(Part(TEXTBOOK, 10, 1), Part(TEXTBOOK, 12, 1), IdealMirror(), 40e-6, 5.0)
+    fold = decision_fold(Decision.matched(Part(TEXTBOOK, 10, 1), Part(TEXTBOOK, 12, 1)), IdealMirror(), 40e-6, 5.0)
     assert fold.ratio == pytest.approx(1.2, rel=1e-9)
     assert round(switching_point(40e-6, 150e-6, fold.ratio) * 1e3, 1) == 24.2
 
@@ -44,7 +44,7 @@ def test_worked_case_as_the_zero_conductance_limit():
 def test_no_hysteresis_at_a_ratio_of_one_or_below():
     assert switching_point(40e-6, 150e-6, 1.0) == 0.0
     assert switching_point(40e-6, 150e-6, 0.9) == 0.0
-    fold = decision_fold(Part(TEXTBOOK, 10, 1), Part(TEXTBOOK, 10, 1), IdealMirror(), 40e-6, 5.0)
+    fold = decision_fold(Decision.matched(Part(TEXTBOOK, 10, 1), Part(TEXTBOOK, 10, 1)), IdealMirror(), 40e-6, 5.0)
     assert fold.ratio == 1.0
 
 
@@ -61,15 +61,15 @@ def test_switching_point_refuses_a_bad_bias(i_ss, g_m, ratio):
 def test_drain_voltage_of_the_cross_coupled_device(low):
     # M7 saturated at the low node and M6 and M8 off, so only the drain voltages of M5 (1.0 V) and M7 differ
     device = SquareLaw(120e-6, 0.8, lam=0.2)
-    ratio = effective_ratio(Part(device, 10, 1), Part(device, 12, 1), IdealMirror(), 1.0, low)
+    ratio = effective_ratio(Decision.matched(Part(device, 10, 1), Part(device, 12, 1)), IdealMirror(), 1.0, low)
     assert ratio == pytest.approx(1.2 * (1 + 0.2 * low) / (1 + 0.2 * 1.0), rel=1e-9)
 
 
 def test_drain_voltages_in_both_orders():
     device = SquareLaw(120e-6, 0.8, lam=0.2)
-    diode, cross = Part(device, 10, 1), Part(device, 12, 1)
-    lower = effective_ratio(diode, cross, IdealMirror(), 1.0, 0.5)
-    higher = effective_ratio(diode, cross, IdealMirror(), 1.0, 0.7)
+    decision = Decision.matched(Part(device, 10, 1), Part(device, 12, 1))
+    lower = effective_ratio(decision, IdealMirror(), 1.0, 0.5)
+    higher = effective_ratio(decision, IdealMirror(), 1.0, 0.7)
     assert lower < higher < 1.2
 
 
@@ -92,7 +92,7 @@ def test_the_table_ratio_lies_under_the_drawn_ratio(kit):
     predicted = sizing.predict(design, kit, 0.65)
     assert 1.0 < predicted.ratio < design.decision.ratio
     diode, cross, mirror = sizing.decision_parts(design, kit)
-    at_trip = effective_ratio(diode, cross, mirror, predicted.high, predicted.low)
+    at_trip = effective_ratio(sizing.Decision.matched(diode, cross), mirror, predicted.high, predicted.low)
     assert at_trip == pytest.approx(predicted.ratio, rel=1e-9)
 
 
@@ -141,7 +141,7 @@ def test_committed_prediction_is_the_tools(kit):
 
 # offset model against the offset split study (40 samples of the first cut at tt_0c)
 
-STUDY_SIGMA_MV = {"pair": 1.39, "loads and copies": 1.49, "total": 3.83}
+STUDY_SIGMA_MV = {"pair": 1.39, "loads and copies": 1.49, "decision": 3.95, "total": 3.83}
 
 
 @pytest.mark.parametrize("group", sorted(STUDY_SIGMA_MV))
@@ -150,10 +150,28 @@ def test_offset_model_against_the_study(kit, group):
     assert model[group] == pytest.approx(STUDY_SIGMA_MV[group], rel=0.25)
 
 
-@pytest.mark.xfail(strict=True, reason="own:sizing_offset_model: the model reads the decision group 1.7 times low")
-def test_offset_model_of_the_decision_group(kit):
-    model = sizing.offset_sigma(Comparator.load(FIRST_CUT), kit, sizing.kit_mismatch())
-    assert model["decision"] == pytest.approx(3.95, rel=0.25)
+def test_threshold_shift_by_hand(kit):
+    # 1 mV more threshold is the same current at 1 mV more gate voltage, and a factor scales the current alone
+    shifted = Shifted(kit.nmos, shift=1e-3, factor=1.01)
+    assert shifted.value("id", 0.3, 0.601, 0.4) == pytest.approx(1.01 * kit.nmos.value("id", 0.3, 0.6, 0.4), rel=1e-12)
+    assert shifted.value("cgg", 0.3, 0.601, 0.4) == pytest.approx(kit.nmos.value("cgg", 0.3, 0.6, 0.4), rel=1e-12)
+    current = shifted.value("id", 0.3, 0.55, 0.4)
+    assert shifted.vgs(current, 0.3, 0.4) == pytest.approx(0.55, abs=1e-9)
+
+
+@pytest.mark.parametrize("place, sign", [("high_diode", 1), ("high_cross", 1), ("low_diode", -1), ("low_cross", -1)])
+def test_threshold_shift_moves_the_fold(kit, place, sign):
+    # a weaker device on the high node lets the state hold a larger ratio, and a weaker one on the low node a smaller
+    design = Comparator.load(DESIGN)
+    diode, cross, mirror = sizing.decision_parts(design, kit)
+    state = sizing.predict(design, kit, 0.65)
+    matched = Decision.matched(diode, cross)
+    base = ratio_at(matched, mirror, state.preamp.i_ss, kit.vdd, state.low)
+    part = getattr(matched, place)
+    moved = ratio_at(replace(matched, **{place: replace(part, table=Shifted(part.table, shift=2e-3))}), mirror,
+                     state.preamp.i_ss, kit.vdd, state.low)
+    assert base == pytest.approx(state.ratio, rel=1e-3)
+    assert (moved - base) * sign > 0
 
 
 def test_kit_mismatch_parameters():

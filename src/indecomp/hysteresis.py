@@ -7,8 +7,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-BISECTIONS = 32
-FOLD_POINTS = 161
+BISECTIONS = 28
+FOLD_POINTS = 121
+DIODE_POINTS = 49
+DIODE_BISECTIONS = 16
 
 
 class ModelError(ValueError):
@@ -107,8 +109,12 @@ class Part:
         return bisect(lambda v: self.id(v, vds, vsb), current, 0.0, high)
 
     def diode_voltage(self, current, high: float = 1.2):
-        """The gate-drain voltage at which the device, wired as a diode, carries the current."""
-        return bisect(lambda v: self.id(v, v), current, 0.0, high)
+        """The gate-drain voltage at which the device, wired as a diode, carries the current. A coarse pass along the
+        diode line brackets the answer, so the bisection needs fewer steps."""
+        current = np.asarray(current, dtype=float)
+        line = np.linspace(0.0, high, DIODE_POINTS)
+        index = np.clip(np.searchsorted(self.id(line, line), current) - 1, 0, DIODE_POINTS - 2)
+        return bisect(lambda v: self.id(v, v), current, line[index], line[index + 1], DIODE_BISECTIONS)
 
 
 class IdealMirror:
@@ -150,38 +156,92 @@ class Fold:
     vom: float
 
 
-def node_currents(diode: Part, cross: Part, high, low):
-    """Currents that the copies must deliver into the high and the low node: M5 and M6 on the high node,
-    M8 and M7 on the low one."""
-    return diode.id(high, high) + cross.id(low, high), diode.id(low, low) + cross.id(high, low)
+@dataclass(frozen=True)
+class Decision:
+    """The four devices of the decision circuit, named for a state: the diode and the cross-coupled device whose
+    drains sit on the high node, then those on the low node. Leaving the state with vop high, they are M5, M6, M8
+    and M7, and leaving the state with vom high, M8, M7, M5 and M6."""
+
+    high_diode: Part
+    high_cross: Part
+    low_diode: Part
+    low_cross: Part
+
+    @classmethod
+    def matched(cls, diode: Part, cross: Part) -> "Decision":
+        return cls(diode, cross, diode, cross)
+
+    def currents(self, high, low):
+        """Currents that the copies must deliver into the high and the low node."""
+        return (self.high_diode.id(high, high) + self.high_cross.id(low, high),
+                self.low_diode.id(low, low) + self.low_cross.id(high, low))
 
 
-def effective_ratio(diode: Part, cross: Part, mirror, high, low) -> float:
-    """i_om / i_op of the preamp that holds the decision nodes at high and low, with every device at its own
-    drain voltage. With square-law devices, no output conductance, ideal copies and M6 and M8 off, it is
-    beta_B / beta_A."""
-    into_high, into_low = node_currents(diode, cross, high, low)
+def effective_ratio(decision: Decision, mirror, high, low) -> float:
+    """i_low / i_high of the preamp that holds the decision nodes at high and low, with every device at its own
+    drain voltage. With square-law devices, no output conductance, ideal copies and the low node's diode and the
+    high node's cross-coupled device off, it is beta_B / beta_A."""
+    into_high, into_low = decision.currents(high, low)
     return float(mirror.inverse(into_low, low) / mirror.inverse(into_high, high))
 
 
-def decision_fold(diode: Part, cross: Part, mirror, i_ss: float, vdd: float, points: int = FOLD_POINTS) -> Fold:
-    """Walk the state with vop high as vom rises, holding i_op + i_om = I_SS, and take the fold: the largest
-    i_om / i_op along the way. A ratio that never passes 1 before the nodes meet means no hysteresis."""
-    if i_ss <= 0:
-        raise ModelError(f"the decision circuit needs a positive I_SS, not {i_ss:g} A")
+def ceiling(decision: Decision, i_ss: float, vdd: float) -> float:
+    """A bound on the high node: no state needs it past the voltage at which its diode alone carries 4 I_SS."""
+    return float(decision.high_diode.diode_voltage(4 * i_ss, vdd))
 
-    def total(high, low):
-        into_high, into_low = node_currents(diode, cross, high, low)
+
+def high_node(decision: Decision, mirror, i_ss: float, low, top: float):
+    """The high node that holds i_high + i_low = I_SS at each low node."""
+    def total(high):
+        into_high, into_low = decision.currents(high, low)
         return mirror.inverse(into_high, high) + mirror.inverse(into_low, low)
 
-    # no state needs the high node past the diode voltage of M5 alone at 4 I_SS
-    ceiling = float(diode.diode_voltage(4 * i_ss, vdd))
-    balanced = float(bisect(lambda v: total(v, v), i_ss, 0.0, ceiling))
+    low = np.asarray(low, dtype=float)
+    return bisect(total, np.full(low.shape, i_ss), low, np.full(low.shape, top))
+
+
+def ratio_at(decision: Decision, mirror, i_ss: float, vdd: float, low: float, top: float | None = None) -> float:
+    """i_low / i_high along the state at one value of the low node."""
+    top = ceiling(decision, i_ss, vdd) if top is None else top
+    high = float(high_node(decision, mirror, i_ss, np.array([low]), top)[0])
+    return effective_ratio(decision, mirror, high, low)
+
+
+def decision_fold(decision: Decision, mirror, i_ss: float, vdd: float, points: int = FOLD_POINTS) -> Fold:
+    """Walk the state as its low node rises, holding the sum of the preamp currents at I_SS, and take the fold: the
+    largest ratio of the low side's preamp current to the high side's along the way. A ratio that never passes 1
+    before the nodes meet means no hysteresis."""
+    if i_ss <= 0:
+        raise ModelError(f"the decision circuit needs a positive I_SS, not {i_ss:g} A")
+    top = ceiling(decision, i_ss, vdd)
+
+    def total(v):
+        into_high, into_low = decision.currents(v, v)
+        return mirror.inverse(into_high, v) + mirror.inverse(into_low, v)
+
+    balanced = float(bisect(total, i_ss, 0.0, top))
     low = np.linspace(0.01, balanced, points)[:-1]
-    high = bisect(lambda v: total(v, low), np.full(low.shape, i_ss), low, np.full(low.shape, ceiling))
-    into_high, into_low = node_currents(diode, cross, high, low)
+    high = high_node(decision, mirror, i_ss, low, top)
+    into_high, into_low = decision.currents(high, low)
     ratios = mirror.inverse(into_low, low) / mirror.inverse(into_high, high)
     best = int(np.argmax(ratios))
     if ratios[best] <= 1.0:
         return Fold(1.0, balanced, balanced)
     return Fold(float(ratios[best]), float(high[best]), float(low[best]))
+
+
+@dataclass(frozen=True)
+class Shifted:
+    """A table whose device has its threshold raised by shift volts and its current scaled by factor, as one draw of
+    the kit's mismatch moves it. The factor scales currents and conductances, not capacitances."""
+
+    table: object
+    shift: float = 0.0
+    factor: float = 1.0
+
+    def value(self, name, l_um, vgs, vds, vsb=0.0, finger=1.0):
+        value = self.table.value(name, l_um, np.maximum(np.asarray(vgs, dtype=float) - self.shift, 0.0), vds, vsb, finger)
+        return value * self.factor if name in ("id", "gm", "gds", "gmb") else value
+
+    def vgs(self, id_per_um, l_um, vds, vsb=0.0, finger=1.0):
+        return self.table.vgs(np.asarray(id_per_um, dtype=float) / self.factor, l_um, vds, vsb, finger) + self.shift

@@ -14,7 +14,8 @@ import numpy as np
 from . import gmid, spice
 from .comparator import Comparator
 from .devices import DesignError, Mos
-from .hysteresis import Mirror, ModelError, Part, bisect, decision_fold, preamp_large_signal, switching_point
+from .hysteresis import (Decision, Mirror, ModelError, Part, Shifted, bisect, ceiling, decision_fold, preamp_large_signal,
+                         ratio_at, switching_point)
 from .netlist import subcircuit, write_atomic
 from .units import Quantity
 
@@ -47,7 +48,7 @@ DECISION_FINGERS = 2
 TAIL_FINGERS = 10
 OFFSET_SAMPLES = 40
 ITERATIONS = 2
-KEPT = 6
+KEPT = 4
 
 
 class SizingError(RuntimeError):
@@ -138,7 +139,17 @@ class Preamp:
     bias_vgs: float
 
 
+_PREAMPS: dict = {}
+
+
 def preamp_point(design: Comparator, kit: Kit, vref: float) -> Preamp:
+    key = (design.bias, design.preamp, design.clamp, id(kit.nmos), id(kit.pmos), vref, kit.param("ibias"))
+    if key not in _PREAMPS:
+        _PREAMPS[key] = solve_preamp(design, kit, vref)
+    return _PREAMPS[key]
+
+
+def solve_preamp(design: Comparator, kit: Kit, vref: float) -> Preamp:
     """Tail current and node, the preamp drains, g_m of one input device, and the share of the pair's difference
     current that reaches the loads past the clamp and the pair's own output conductance, g_L / (g_L + g_ds + 2 g_clamp)."""
     vdd, ibias = kit.vdd, kit.param("ibias")
@@ -193,7 +204,7 @@ def predict(design: Comparator, kit: Kit, vref: float) -> Hysteresis:
     if key not in _PREDICTIONS:
         preamp = preamp_point(design, kit, vref)
         diode, cross, mirror = decision_parts(design, kit)
-        fold = decision_fold(diode, cross, mirror, preamp.i_ss, kit.vdd)
+        fold = decision_fold(Decision.matched(diode, cross), mirror, preamp.i_ss, kit.vdd)
         vsph = switching_point(preamp.i_ss, preamp.g_m * preamp.division, fold.ratio)
         _PREDICTIONS[key] = Hysteresis(vsph * 1e3, fold.ratio, fold.vop, fold.vom, preamp)
     return _PREDICTIONS[key]
@@ -201,10 +212,18 @@ def predict(design: Comparator, kit: Kit, vref: float) -> Hysteresis:
 
 # offset
 
+THRESHOLD_STEP = 1e-3
+FACTOR_STEP = 1e-3
+
+
 def offset_sigma(design: Comparator, kit: Kit, mismatch: dict) -> dict[str, float]:
     """Input-referred sigma of the offset in mV from each group of devices, and of V_SPH from the decision devices.
-    A current error of the fraction e moves the trip point by e / (gm/ID of the pair)."""
-    state = predict(design, kit, kit.param("vref"))
+    A current error of the fraction e in the pair moves a trip point by e / (gm/ID of the pair), and one in the
+    copies by that over the share of the clamp. Each decision device is shifted in threshold and in current factor,
+    and the ratio at the fold of each state is solved again at the fold's own low node, which gives the derivative
+    of the largest ratio because the ratio is flat there."""
+    vref = kit.param("vref")
+    state = predict(design, kit, vref)
     preamp = state.preamp
     pair_ratio = preamp.g_m / (preamp.i_ss / 2)
 
@@ -213,30 +232,40 @@ def offset_sigma(design: Comparator, kit: Kit, mismatch: dict) -> dict[str, floa
         area = device.w_um * device.l_um
         return values["threshold"] / math.sqrt(area), values["factor"] / math.sqrt(area)
 
-    def ratio(part: Part, vgs, vds):
-        return float(part.value("gm", vgs, vds) / part.id(vgs, vds))
-
     threshold, factor = sigmas(design.preamp.pair)
     pair = 2 * (threshold ** 2 + (factor / pair_ratio) ** 2)
 
     load, copy = kit.part(design.preamp.load), kit.part(design.copies)
-    mirror_ratio = ratio(load, preamp.load_vsg, preamp.load_vsg)
+    mirror_ratio = float(load.value("gm", preamp.load_vsg, preamp.load_vsg) / load.id(preamp.load_vsg, preamp.load_vsg))
     load_threshold, load_factor = sigmas(design.preamp.load)
     copy_threshold, copy_factor = sigmas(design.copies)
-    mirror = 2 * (mirror_ratio ** 2 * (load_threshold ** 2 + copy_threshold ** 2) + load_factor ** 2 + copy_factor ** 2)
+    mirror = (2 * (mirror_ratio ** 2 * (load_threshold ** 2 + copy_threshold ** 2) + load_factor ** 2 + copy_factor ** 2)
+              / (pair_ratio * preamp.division) ** 2)
 
-    diode, cross, _ = decision_parts(design, kit)
-    diode_threshold, diode_factor = sigmas(design.decision.diode)
-    cross_threshold, cross_factor = sigmas(design.decision.cross)
-    each_trip = (ratio(diode, state.high, state.high) ** 2 * diode_threshold ** 2 + diode_factor ** 2
-                 + ratio(cross, state.high, max(state.low, 0.025)) ** 2 * cross_threshold ** 2 + cross_factor ** 2)
-    decision = 2 * each_trip / 4
+    diode, cross, copies = decision_parts(design, kit)
+    matched = Decision.matched(diode, cross)
+    top = ceiling(matched, preamp.i_ss, kit.vdd)
+    base = ratio_at(matched, copies, preamp.i_ss, kit.vdd, state.low, top)
+    slope = preamp.i_ss / (preamp.g_m * preamp.division) * 2 / (1 + base) ** 2
+    # each device's place in the state with vop high, then in the state with vom high
+    places = {"M5": ("high_diode", "low_diode"), "M6": ("high_cross", "low_cross"),
+              "M8": ("low_diode", "high_diode"), "M7": ("low_cross", "high_cross")}
+    offset = spread = 0.0
+    for name, (rising, falling) in places.items():
+        device = design.decision.diode if name in ("M5", "M8") else design.decision.cross
+        part = diode if name in ("M5", "M8") else cross
+        for step, sigma, shifted in ((THRESHOLD_STEP, sigmas(device)[0], Shifted(part.table, shift=THRESHOLD_STEP)),
+                                     (FACTOR_STEP, sigmas(device)[1], Shifted(part.table, factor=1 + FACTOR_STEP))):
+            moved = replace(part, table=shifted)
+            up = ratio_at(replace(matched, **{rising: moved}), copies, preamp.i_ss, kit.vdd, state.low, top) - base
+            down = ratio_at(replace(matched, **{falling: moved}), copies, preamp.i_ss, kit.vdd, state.low, top) - base
+            offset += (slope * (up - down) / 2 / step * sigma) ** 2
+            spread += (slope * (up + down) / 2 / step * sigma) ** 2
 
     mv = 1e3
-    return {"pair": math.sqrt(pair) * mv, "loads and copies": math.sqrt(mirror) / pair_ratio * mv,
-            "decision": math.sqrt(decision) / pair_ratio * mv,
-            "total": math.sqrt(pair + mirror / pair_ratio ** 2 + decision / pair_ratio ** 2) * mv,
-            "vsph": math.sqrt(decision) / pair_ratio * mv}
+    return {"pair": math.sqrt(pair) * mv, "loads and copies": math.sqrt(mirror) * mv,
+            "decision": math.sqrt(offset) * mv, "total": math.sqrt(pair + mirror + offset) * mv,
+            "vsph": math.sqrt(spread) * mv}
 
 
 # supply
@@ -251,7 +280,9 @@ def supply_current(design: Comparator, kit: Kit, vref: float) -> float:
     high = 0.5
     for _ in range(20):
         into_high = float(mirror.forward(i_op, high))
-        high = float(diode.diode_voltage(into_high, vdd))
+        high, previous = float(diode.diode_voltage(into_high, vdd)), high
+        if abs(high - previous) < 1e-7:
+            break
     into_low_at = lambda v: diode.id(v, v) + cross.id(high, v) - mirror.forward(i_om, v)
     low = float(bisect(into_low_at, 0.0, 0.0, high))
     copies = into_high + float(mirror.forward(i_om, low))
@@ -260,12 +291,16 @@ def supply_current(design: Comparator, kit: Kit, vref: float) -> float:
     branch = float(sink.id(preamp.bias_vgs, 0.6))
     for _ in range(20):
         vsg = float(mirror_diode.diode_voltage(branch, vdd))
-        branch = float(sink.id(preamp.bias_vgs, vdd - vsg))
+        branch, previous = float(sink.id(preamp.bias_vgs, vdd - vsg)), branch
+        if abs(branch - previous) < 1e-6 * branch:
+            break
     tail, pair = kit.part(design.buffer.tail), kit.part(design.buffer.pair)
     buffer = float(tail.id(vsg, 0.3))
     for _ in range(20):
         node = low + float(pair.diode_voltage(buffer, vdd))
-        buffer = float(tail.id(vsg, max(vdd - node, 0.0)))
+        buffer, previous = float(tail.id(vsg, max(vdd - node, 0.0))), buffer
+        if abs(buffer - previous) < 1e-6 * buffer:
+            break
     return kit.param("ibias") + branch + preamp.i_ss + copies + buffer
 
 

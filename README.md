@@ -39,7 +39,7 @@ Build a single view with, for example, `.venv/bin/python -m indecomp.cli netlist
 
 ## Sizing
 
-`make size` sweeps fresh gm/ID tables of both devices at every corner of the limits file into build/gmid (`indecomp gmid`) and then sizes the comparator (`indecomp size`). The tool predicts V_SPH with equation (27.6) from the table currents of the decision devices and the copies at the trip point, searches the decision devices and the preamp tail, and checks its choice with a fixed count of 140 ngspice runs on the schematic. It writes designs/comparator.json with every size, the predicted V_SPH at every corner and vref, the loop's figures and delays with and without the clamp, and the rows that the runs miss. The method and the figures of the committed design are in doc/sizing.md. Neither command is part of `make`, because the design file is committed. The sizing takes about 8.5 core-minutes.
+`make size` sweeps fresh gm/ID tables of both devices at every corner of the limits file into build/gmid (`indecomp gmid`) and then sizes the comparator (`indecomp size`). The tool predicts V_SPH with equation (27.6) from the table currents of the decision devices and the copies at the trip point, searches the decision devices and the preamp tail, and checks its choice with a fixed count of 140 ngspice runs on the schematic. It writes designs/comparator.json with every size, the predicted V_SPH at every corner and vref, the loop's figures and delays with and without the clamp, and the rows that the runs miss. The method and the figures of the committed design are in doc/sizing.md. Neither command is part of `make`, because the design file is committed. The sizing takes about 8 core-minutes.
 
 ## Testbenches
 

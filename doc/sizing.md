@@ -6,8 +6,8 @@ The comparator in designs/comparator.json is sized by `indecomp size` (module `i
 
 | command | does | cost |
 | --- | --- | --- |
-| `indecomp gmid` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of signoff/comparator.limits.toml into build/gmid | 12 ngspice runs, 39 s on 4 workers, 2.2 CPU-minutes |
-| `indecomp size` | sizes the comparator and writes designs/comparator.json | 140 ngspice runs, 89 s on 5 workers, 6.2 CPU-minutes |
+| `indecomp gmid` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of signoff/comparator.limits.toml into build/gmid | 12 ngspice runs, 38 s on 4 workers, 2.3 CPU-minutes |
+| `indecomp size` | sizes the comparator and writes designs/comparator.json | 140 ngspice runs, 79 s on 5 workers, 5.6 CPU-minutes |
 | `make size` | both, in that order | |
 
 The tables hold ID/W, gm, gds, gmb, cgg and cdd per um of width, over gate lengths of 0.13 to 2 um, finger widths of 0.15 to 5 um, |VGS| and |VDS| from 0 to 1.2 V in 25 mV steps and |VSB| from 0 to 0.8 V. The finger width is an axis of its own, because at 0.3 um the current per width of a finger differs from that of a 1 um finger by up to 6 %, and by corner, which moved the predicted V_SPH of the first cut by up to 20 %. The tables are built, never committed.
@@ -53,7 +53,7 @@ The cross-coupled pair is then the narrowest, on the 10 nm finger grid, whose le
 
 For each point the tool estimates the offset, the delay and the supply.
 
-- Offset: the input-referred sigma of the input pair, of the loads and copies, and of the decision devices, from the kit's mismatch parameters (3.9 mV um and 0.5 % um for NMOS, 2.2 mV um and 0.33 % um for PMOS) and the gm/ID of each device at its operating point. A current error of the fraction e moves a trip point by e over the gm/ID of the input pair, and the offset takes the mean of the two trip points.
+- Offset: the input-referred sigma of the input pair, of the loads and copies, and of the decision devices, from the kit's mismatch parameters (3.9 mV um and 0.5 % um for NMOS, 2.2 mV um and 0.33 % um for PMOS). A current error of the fraction e in the pair moves a trip point by e over the gm/ID of the pair, and one in the copies by that over the share of the clamp. Each decision device is shifted by 1 mV in threshold and by 0.1 % in current factor, and the ratio of each state is solved again at its fold, where the ratio is flat, so the change is the derivative of r_eff. The offset takes the mean of the two trip points, and the spread of V_SPH their half difference.
 - Delay: a fixed part for the buffer and inverter, the pole of dp and dm with the gates of the loads and copies, the slew of the tail node from one VGS below vdd on I_SS, and the climb of the losing decision node on (1 + r)/2 k g_m times the drive left past the worst trip point.
 - Supply: ibias, the MB2 branch, I_SS, the copies at the decision-node voltages with vp 50 mV above vm, and the buffer tail, at ff_0c and ff_85c with vref 0.85 V.
 
@@ -104,7 +104,6 @@ Without the clamp the schematic's rising delay grows by 10 to 21 % and the falli
 | model | known error | pending row |
 | --- | --- | --- |
 | V_SPH | -0.9 to -3.0 % at every corner at vref 0.65 V | |
-| offset, decision devices | 1.7 times low against the offset split study of the first cut (2.30 against 3.95 mV sigma at tt_0c), calibrated by the loop | own:sizing_offset_model |
-| offset, input pair and mirrors | within 15 % of the same study | |
+| offset | on the first cut at tt_0c, against the offset split study of 40 samples: decision devices 3.20 against 3.95 mV sigma, input pair 1.59 against 1.39 mV, loads and copies 1.78 against 1.49 mV, all 3.99 against 3.83 mV. On the sized design, 13.0 mV (\|mean\| + 3 sigma) against 12.9 mV in the loop at tt_0c | |
 | delay | the fixed part is calibrated by the loop, and the scaling to the extracted netlist is the first cut's | own:sizing_tool |
 | node capacitance | cdd 26 to 32 % and cgg 4 to 6 % high for devices of two fingers, because the tables hold one finger | own:gmid_finger_capacitance |
