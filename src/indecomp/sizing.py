@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import functools
 import math
 import os
 import re
@@ -49,6 +50,11 @@ TAIL_FINGERS = 10
 OFFSET_SAMPLES = 40
 ITERATIONS = 2
 KEPT = 4
+
+
+def reach(schematic_delay_ns: float, offset_mv: float) -> float:
+    """The larger fraction of its aim that the delay, scaled to the extracted netlist, or the offset reaches."""
+    return max(schematic_delay_ns * EXTRACTED_OVER_SCHEMATIC / AIMS["delay"], offset_mv / AIMS["offset"])
 
 
 class SizingError(RuntimeError):
@@ -139,23 +145,19 @@ class Preamp:
     bias_vgs: float
 
 
-_PREAMPS: dict = {}
-
-
 def preamp_point(design: Comparator, kit: Kit, vref: float) -> Preamp:
-    key = (design.bias, design.preamp, design.clamp, id(kit.nmos), id(kit.pmos), vref, kit.param("ibias"))
-    if key not in _PREAMPS:
-        _PREAMPS[key] = solve_preamp(design, kit, vref)
-    return _PREAMPS[key]
+    return solve_preamp(design.bias, design.preamp, design.clamp, kit, vref)
 
 
-def solve_preamp(design: Comparator, kit: Kit, vref: float) -> Preamp:
+# the search changes only the decision devices between calls, so the preamp is solved once for each corner
+@functools.lru_cache(maxsize=None)
+def solve_preamp(bias, stage, clamp_device: Mos, kit: Kit, vref: float) -> Preamp:
     """Tail current and node, the preamp drains, g_m of one input device, and the share of the pair's difference
     current that reaches the loads past the clamp and the pair's own output conductance, g_L / (g_L + g_ds + 2 g_clamp)."""
     vdd, ibias = kit.vdd, kit.param("ibias")
-    diode, tail = kit.part(design.bias.diode), kit.part(design.bias.tail)
-    pair, load, clamp = kit.part(design.preamp.pair), kit.part(design.preamp.load), kit.part(design.clamp)
-    if design.clamp.polarity != "p":
+    diode, tail = kit.part(bias.diode), kit.part(bias.tail)
+    pair, load, clamp = kit.part(stage.pair), kit.part(stage.load), kit.part(clamp_device)
+    if clamp_device.polarity != "p":
         raise SizingError("clamp: the model takes a PMOS clamp with its gate on vss")
     bias_vgs = float(diode.diode_voltage(ibias, vdd))
 
@@ -195,19 +197,15 @@ class Hysteresis:
     preamp: Preamp
 
 
-_PREDICTIONS: dict = {}
-
-
+# the search asks for the same design at the same corner from several of its steps
+@functools.lru_cache(maxsize=None)
 def predict(design: Comparator, kit: Kit, vref: float) -> Hysteresis:
     """V_SPH of equation (27.6) with the effective ratio of the decision circuit and g_m after the clamp."""
-    key = (design, id(kit.nmos), id(kit.pmos), vref)
-    if key not in _PREDICTIONS:
-        preamp = preamp_point(design, kit, vref)
-        diode, cross, mirror = decision_parts(design, kit)
-        fold = decision_fold(Decision.matched(diode, cross), mirror, preamp.i_ss, kit.vdd)
-        vsph = switching_point(preamp.i_ss, preamp.g_m * preamp.division, fold.ratio)
-        _PREDICTIONS[key] = Hysteresis(vsph * 1e3, fold.ratio, fold.vop, fold.vom, preamp)
-    return _PREDICTIONS[key]
+    preamp = preamp_point(design, kit, vref)
+    diode, cross, mirror = decision_parts(design, kit)
+    fold = decision_fold(Decision.matched(diode, cross), mirror, preamp.i_ss, kit.vdd)
+    vsph = switching_point(preamp.i_ss, preamp.g_m * preamp.division, fold.ratio)
+    return Hysteresis(vsph * 1e3, fold.ratio, fold.vop, fold.vom, preamp)
 
 
 # offset
@@ -483,8 +481,7 @@ def estimate(template: Comparator, point: Point, kits: dict[str, Kit], calibrati
     if "supply" in short or "hysteresis" in short:
         result.note = "misses " + ", ".join(sorted(short))
         return result
-    result.score = max(result.delay_ns * EXTRACTED_OVER_SCHEMATIC / (DELAY_LIMIT_NS / (1 + DELAY_MARGIN)),
-                       result.offset_mv / (OFFSET_LIMIT_MV / (1 + OFFSET_MARGIN)))
+    result.score = reach(result.delay_ns, result.offset_mv)
     return result
 
 
@@ -553,8 +550,7 @@ class Measured:
         worst = self.worst_delay()
         if worst is None or self.offset_mv is None or self.supply_ua is None:
             return (2, math.inf, math.inf)
-        reach = max(worst * EXTRACTED_OVER_SCHEMATIC / AIMS["delay"], self.offset_mv / AIMS["offset"])
-        return (int("hysteresis" in short or "supply" in short), reach, self.supply_ua)
+        return (int("hysteresis" in short or "supply" in short), reach(worst, self.offset_mv), self.supply_ua)
 
 
 def without_clamp(netlist: str) -> str:
