@@ -65,6 +65,11 @@ def test_hysteresis_well_above_the_noise_switches_once_each_way(workdir):
     assert edges(bench("ramp", SCHMITT, workdir, schmitt(hysteresis=10e-3))) == (1, 1)
 
 
+def test_a_window_wider_than_the_ramp_counts_no_edge(workdir):
+    # a comparator that never switches gives a count of 0, which fails the rows that want exactly one
+    assert edges(bench("ramp", SCHMITT, workdir, schmitt(hysteresis=40e-3))) == (0, 0)
+
+
 # with seed 1, seeds 1 to 20 gave 25 to 51 edges on each half
 def test_hysteresis_under_the_noise_chatters(workdir):
     up, down = edges(bench("ramp", SCHMITT, workdir, schmitt(hysteresis=0.8e-3)))
