@@ -12,7 +12,7 @@ SPICE := build/spice/comparator.spice
 GDS := build/gds/comparator.gds
 LEF := build/lef/comparator.lef
 
-.PHONY: all views test lef-view size
+.PHONY: all views test lef-view size crossings FORCE
 
 all: views
 	signoff run signoff/comparator.toml
@@ -46,3 +46,23 @@ $(GDS): $(DESIGN) $(CORE) $(LAYOUT) | $(INSTALLED)
 
 $(LEF): $(GDS) src/indecomp/lef.py src/indecomp/devices.py src/indecomp/cli.py | $(INSTALLED)
 	python -m indecomp.cli lef $< -o $@ --cell comparator
+
+# crossings outside the specification's corners, each run on one thread of CORES
+# make -j4 crossings CORES=4-7 runs four at a time
+CORES ?= 6
+CROSSING_CORNERS := sf_0c sf_85c fs_0c fs_85c
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(corner)-delay-0.5 $(corner)-delay-0.85 $(corner)-supply-0.85)
+CROSSING_LOGS := $(CROSSING_RUNS:%=build/crossings/%.log)
+
+crossings: $(CROSSING_LOGS) | $(INSTALLED)
+	python -m indecomp.cli crossings $(CROSSING_LOGS) -o build/crossings/table.md
+
+# od is pinned to the corners' value so that the stretch rows at 10 mV add no run of their own.
+# signoff sim exits 1 on a missed row, which the table reports, so only its log is kept here.
+build/crossings/%.log: $(SPICE) $(GDS) $(LEF) signoff/crossings.toml FORCE
+	@mkdir -p $(@D)
+	OMP_NUM_THREADS=1 taskset -c $(CORES) signoff sim signoff/crossings.toml $(word 2,$(subst -, ,$*)) \
+		--corner $(word 1,$(subst -, ,$*)) --at vref=$(word 3,$(subst -, ,$*)) --at od=0.02 --samples 0 -j 1 \
+		--out build/crossings/$* > $@ 2>&1 || true
+
+FORCE:

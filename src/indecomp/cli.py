@@ -72,6 +72,14 @@ def size(arguments) -> None:
     write_atomic(arguments.out, json.dumps(record, indent=2) + "\n")
 
 
+def crossings(arguments) -> int:
+    from .crossings import report
+    text, met = report(arguments.logs, arguments.limits)
+    write_atomic(arguments.out, text)
+    print(text, end="")
+    return 0 if met else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="indecomp", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -95,6 +103,10 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("gds", type=Path)
     command.add_argument("-o", "--out", type=Path, required=True)
     command.add_argument("--cell", default="comparator")
+    command = commands.add_parser("crossings", help="tabulate the runs at the crossings against the limits")
+    command.add_argument("logs", type=Path, nargs="+")
+    command.add_argument("--limits", type=Path, default=Path("signoff/comparator.limits.toml"))
+    command.add_argument("-o", "--out", type=Path, required=True)
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
@@ -106,6 +118,8 @@ def main(argv: list[str] | None = None) -> int:
             build(arguments.limits, arguments.out, workers=arguments.workers)
         elif arguments.command == "size":
             size(arguments)
+        elif arguments.command == "crossings":
+            return crossings(arguments)
         else:
             build_lef(arguments.gds, arguments.out, arguments.cell)
     except (DesignError, ModelError, RuntimeError) as error:
