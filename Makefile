@@ -57,12 +57,13 @@ CROSSING_LOGS := $(CROSSING_RUNS:%=build/crossings/%.log)
 crossings: $(CROSSING_LOGS) | $(INSTALLED)
 	python -m indecomp.cli crossings $(CROSSING_LOGS) -o build/crossings/table.md
 
-# od is pinned to the corners' value so that the stretch rows at 10 mV add no run of their own.
+# od is pinned on the delay runs to the corners' value so that the stretch rows at 10 mV add no run of their own.
 # signoff sim exits 1 on a missed row, which the table reports, so only its log is kept here.
+crossing = $(word $(1),$(subst -, ,$*))
 build/crossings/%.log: $(SPICE) $(GDS) $(LEF) signoff/crossings.toml FORCE
 	@mkdir -p $(@D)
-	OMP_NUM_THREADS=1 taskset -c $(CORES) signoff sim signoff/crossings.toml $(word 2,$(subst -, ,$*)) \
-		--corner $(word 1,$(subst -, ,$*)) --at vref=$(word 3,$(subst -, ,$*)) --at od=0.02 --samples 0 -j 1 \
-		--out build/crossings/$* > $@ 2>&1 || true
+	OMP_NUM_THREADS=1 taskset -c $(CORES) signoff sim signoff/crossings.toml $(call crossing,2) \
+		--corner $(call crossing,1) --at vref=$(call crossing,3) $(if $(filter delay,$(call crossing,2)),--at od=0.02) \
+		--samples 0 -j 1 --out build/crossings/$* > $@ 2>&1 || true
 
 FORCE:
