@@ -49,10 +49,16 @@ Build a single view with, for example, `.venv/bin/python -m indecomp.cli netlist
 | trip | benches/trip.sp, with the post script benches/trip_post.py | trip_rise_mv, trip_fall_mv, hysteresis_mv, offset_mv, and hysteresis_error_pct against the prediction in the design file |
 | supply | benches/supply.sp | idd_out_high_ua, idd_out_low_ua |
 | ramp | benches/ramp.sp | edges_up, edges_down |
+| kickback | benches/kickback.sp | kick_mv |
+| headroom | benches/headroom.sp, in signoff/crossings.toml only | V_DS, V_DSAT and their difference for M1 and M2 at balance |
 
 The DC gain testbench benches/dc_gain.sp runs on the comparator built with r = 1, as in Figure 27.11. It prints `gain` and `ac_gain`, the small-signal gain of an AC analysis at the same bias, and refuses with an `Error:` line a sweep whose step caps the slope it can show at less than twice the largest slope measured. `indecomp.dc_gain.window` finds a sweep window fine enough. The test suite runs it, and no row of the specification holds it.
 
 The ramp testbench moves vp from vref - 25 mV to vref + 25 mV and back at the corner's ramp rate, with a seeded Gaussian noise of 1 mV rms held for 10 ns steps (trrandom), after 200 ns of settling in the low state. It counts every crossing of vdd/2 by out in each half, and refuses with an `Error:` line a ramp whose halves are shorter than one noise step. The test suite runs it on the comparator built with r = 1 at tt_0c and expects more than one edge, so that the bench is known to be able to fail.
+
+The kickback testbench drives vm from vref and vp from the delay stimulus, each through rsource, and prints the largest excursion of the vm pin from vref after the first step of vp.
+
+`make crossings CORES=6` runs the delay and supply testbenches at the sf and fs corners through signoff/crossings.toml, outside `make` and CI. The cases, the target and the figures are in the report Crossings of the sized comparator.
 
 The decks take every stimulus value from the corner parameters that `signoff` supplies, so that `signoff sim signoff/comparator.toml BENCH --schematic` runs them on the schematic while designing.
 
