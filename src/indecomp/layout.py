@@ -5,6 +5,7 @@ KLayout runs this file: klayout -zz -r layout.py -rd design=DESIGN.json -rd gds=
 
 import os
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -94,6 +95,8 @@ class Tile:
 
     def __init__(self, layout, device):
         self.device = device
+        self.flipped = False
+        self.turned = False
         kind = "nmos" if device.model.endswith("nmos") else "pmos"
         self.cell = layout.create_cell(kind, "SG13_dev", {"w": microns(device.w_um), "l": microns(device.l_um), "ng": device.ng})
         if self.cell is None:
@@ -160,6 +163,17 @@ class Tile:
     def add(self, layer, box):
         self.shapes.append((layer, box))
 
+    def flip(self):
+        """Draw the tile upside down, its gate and drain bars on top, aligned to the top of its row."""
+        self.flipped = True
+        self.pins = [Pin(pin.net, pin.bar, {"below": "above", "above": "below"}[pin.side]) for pin in self.pins]
+        return self
+
+    def turn(self):
+        """Draw the tile mirrored from the way its side of the axis would draw it."""
+        self.turned = True
+        return self
+
 
 @dataclass
 class Placed:
@@ -180,20 +194,34 @@ class Placed:
         return [Pin(pin.net, pin.bar.transformed(self.trans), pin.side) for pin in self.tile.pins]
 
 
+def oriented(tile, west, edge, outer=False):
+    """The transformation that puts tile west or east of the axis with its inner side (or outer side) on edge."""
+    mirror = west == tile.turned
+    if tile.flipped:
+        rotation = pya.Trans.R180 if mirror else pya.Trans.M0
+    else:
+        rotation = pya.Trans.M90 if mirror else pya.Trans.R0
+    trans = pya.Trans(rotation)
+    box = tile.bbox.transformed(trans)
+    return pya.Trans(edge - (box.right if west != outer else box.left), 0) * trans
+
+
 @dataclass
 class Row:
     """Tiles placed outward from the cell's vertical axis, mirrored on its right.
 
     A center tile and the pairs come first, so that each pair lies mirrored about the axis. The
-    extras follow on whichever side is shorter. A row of extras alone is centered as a whole.
+    extras follow on whichever side is shorter, and the ends go to the edges of the cell. A row of
+    extras alone is centered as a whole.
     """
 
     center: object = None
     pairs: list = field(default_factory=list)
     extras: list = field(default_factory=list)
+    ends: list = field(default_factory=list)
     open: bool = True
 
-    def arrange(self):
+    def arrange(self, half=None):
         placed = []
         if self.center is not None:
             x = -snap(self.center.bbox.width() / 2) - self.center.bbox.left
@@ -203,21 +231,33 @@ class Row:
             left, right = -TILE_GAP // 2, TILE_GAP // 2
         for west, east in self.pairs:
             if east is not None:
-                placed.append(Placed(east, pya.Trans(pya.Trans.M90, right + east.bbox.right, 0)))
+                placed.append(Placed(east, oriented(east, False, right)))
                 right += east.bbox.width() + TILE_GAP
             if west is not None:
-                placed.append(Placed(west, pya.Trans(left - west.bbox.right, 0)))
+                placed.append(Placed(west, oriented(west, True, left)))
                 left -= west.bbox.width() + TILE_GAP
         for tile in self.extras:
             if right <= -left:
-                placed.append(Placed(tile, pya.Trans(pya.Trans.M90, right + tile.bbox.right, 0)))
+                placed.append(Placed(tile, oriented(tile, False, right)))
                 right += tile.bbox.width() + TILE_GAP
             else:
-                placed.append(Placed(tile, pya.Trans(left - tile.bbox.right, 0)))
+                placed.append(Placed(tile, oriented(tile, True, left)))
                 left -= tile.bbox.width() + TILE_GAP
+        for west, east in self.ends:
+            if east is not None:
+                placed.append(Placed(east, oriented(east, False, half, outer=True) if half is not None else oriented(east, False, right)))
+                right += east.bbox.width() + TILE_GAP
+            if west is not None:
+                placed.append(Placed(west, oriented(west, True, -half, outer=True) if half is not None else oriented(west, True, left)))
+                left -= west.bbox.width() + TILE_GAP
         shift = 0
-        if self.center is None and not self.pairs:
+        if self.center is None and not self.pairs and not self.ends:
             shift = -snap((min(p.bbox.left for p in placed) + max(p.bbox.right for p in placed)) / 2)
+
+        # flipped tiles hang from the top of the row
+        upright = [p for p in placed if not p.tile.flipped]
+        top = max((p.bbox.top for p in upright), default=0)
+        placed = [Placed(p.tile, pya.Trans(0, top - p.bbox.top) * p.trans) if p.tile.flipped else p for p in placed]
         bottom = min(p.bbox.bottom for p in placed)
         return [Placed(p.tile, pya.Trans(shift, -bottom) * p.trans) for p in placed]
 
@@ -225,7 +265,8 @@ class Row:
         return max(max(-p.bbox.left, p.bbox.right) for p in self.arrange())
 
     def tiles(self):
-        return [tile for tile in [self.center, *(t for pair in self.pairs for t in pair), *self.extras] if tile is not None]
+        ends = [t for pair in self.ends for t in pair]
+        return [tile for tile in [self.center, *(t for pair in self.pairs for t in pair), *self.extras, *ends] if tile is not None]
 
 
 @dataclass(eq=False)
@@ -271,7 +312,7 @@ class Region:
     net: str
     rows: list
 
-    def arrange(self, y, inner_left, inner_right, nets):
+    def arrange(self, y, half, nets):
         """Stack ring edge, channel, row, channel ... ring edge from y upward, and return the top."""
         self.channels, self.placed = [], []
         bottom = y
@@ -281,11 +322,11 @@ class Region:
             self.channels.append(Channel(y, y + channel_height(count), []))
             y += channel_height(count)
             if index < len(self.rows):
-                row = self.rows[index].arrange()
+                row = self.rows[index].arrange(half)
                 self.placed += [Placed(p.tile, pya.Trans(0, y) * p.trans, index) for p in row]
                 y += max(p.bbox.top for p in row) - min(p.bbox.bottom for p in row)
         y += RING
-        self.outer = pya.Box(inner_left - RING, bottom, inner_right + RING, y)
+        self.outer = pya.Box(-half - RING_MARGIN - RING, bottom, half + RING_MARGIN + RING, y)
         self.inner = self.outer.enlarged(-RING, -RING)
         return y
 
@@ -341,7 +382,10 @@ class Generator:
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(design.cell)
+        self.roles = {instance.name: instance.role for instance in design.instances()}
+        self.decision_nets = {instance.drain for instance in design.instances() if instance.role == "decision"}
         self.regions = self.floorplan()
+        self.tie_ends()
 
     def tile(self, name, device, nets, w_um=None, ng=None, tied=False):
         gate, drain, source = nets
@@ -369,15 +413,17 @@ class Generator:
         pair_rows = [Row(pairs=[(a, a), (b, b), (dummy, dummy)], open=False), Row(pairs=[(b, b), (a, a), (dummy, dummy)], open=False)]
 
         # matched devices in fixed rows, the rest packed around them
-        # the copies and the buffer pair sit in the lowest PMOS row, just over the decision row, because
-        # vop and vom are the slowest nodes and every micron of their wiring adds to the delay
+        # the decision devices hang upside down from the top of the NMOS region and the copies and the buffer
+        # pair face them across the well gap, because vop and vom are the slowest nodes and every micron of
+        # their wiring adds to the delay
         pmos_clamp = self.design.clamp.polarity == "p"
-        nmos_rows = [Row(pairs=[(tile("M6"), tile("M7")), (tile("M5"), tile("M8")), (tile("MN1"), tile("MN2"))], open=False)]
-        pmos_rows = [Row(pairs=[(tile("M3C"), tile("M4C")), (tile("MP1"), tile("MP2"))], open=False),
+        decision = [(tile("M6").flip().turn(), tile("M7").flip().turn()), (tile("M5").flip(), tile("M8").flip()), (tile("MN1"), tile("MN2"))]
+        nmos_rows = [Row(ends=[(tile("MIN").turn(), None)]), Row(pairs=decision, open=False)]
+        pmos_rows = [Row(pairs=[(tile("M3C"), tile("M4C")), (tile("MP1").turn(), tile("MP2").turn())], ends=[(tile("MIP").turn(), None)], open=False),
                      Row(tile("MC") if pmos_clamp else None, [(tile("M3"), tile("M4"))])]
         half = max(row.half_width() for row in pair_rows + nmos_rows + pmos_rows)
-        self.pack(nmos_rows, [instances[name] for name in ("MB1", "MB0", "MB2", "MIN", *(() if pmos_clamp else ("MC",)))], half)
-        self.pack(pmos_rows, [instances[name] for name in ("MBT", "MB3", "MIP")], half, at=1)
+        self.pack(nmos_rows, [instances[name] for name in ("MB1", "MB0", "MB2", *(() if pmos_clamp else ("MC",)))], half)
+        self.pack(pmos_rows, [instances[name] for name in ("MBT", "MB3")], half, at=1)
         return [Region("nmos", "ptap", "vss", nmos_rows), Region("pmos", "ntap", "vdd", pmos_rows), Region("pair", "ptap", "vss", pair_rows)]
 
     def pack(self, rows, instances, half, at=0):
@@ -412,25 +458,43 @@ class Generator:
             for index, row in enumerate(region.rows):
                 for tile in row.tiles():
                     for pin in tile.pins:
-                        nets.setdefault((region.name, index + (pin.side == "above")), set()).add(pin.net)
+                        if pin.side != "ring":
+                            nets.setdefault((region.name, index + (pin.side == "above")), set()).add(pin.net)
         return nets
 
+    def tie_ends(self):
+        """Tie the supply terminals of the tiles at the row ends sideways to the ring, where that takes the
+        supply trunk out of a channel of a decision net."""
+        nets = self.channel_nets()
+        for region in self.regions:
+            uses = Counter(id(tile) for row in region.rows for tile in row.tiles())
+            ends = set()
+            for row in region.rows:
+                placed = row.arrange()
+                ends |= {id(min(placed, key=lambda p: p.bbox.left).tile), id(max(placed, key=lambda p: p.bbox.right).tile)}
+            for channel in range(len(region.rows) + 1):
+                if not nets.get((region.name, channel), set()) & self.decision_nets:
+                    continue
+                facing = [(tile, pin) for index, row in enumerate(region.rows) for tile in row.tiles() for pin in tile.pins
+                          if pin.net == region.net and pin.side != "ring" and index + (pin.side == "above") == channel]
+                if facing and all(id(tile) in ends and uses[id(tile)] == 1 for tile, _ in facing):
+                    for tile, pin in facing:
+                        tile.pins[tile.pins.index(pin)] = Pin(pin.net, pin.bar, "ring")
+
     def arrange(self, nets):
-        rows = [row.arrange() for region in self.regions for row in region.rows]
-        half = max(max(-p.bbox.left, p.bbox.right) for row in rows for p in row)
-        inner_left, inner_right = -half - RING_MARGIN, half + RING_MARGIN
+        half = max(row.half_width() for region in self.regions for row in region.rows)
         y = 0
         for index, region in enumerate(self.regions):
             if index:
                 y += WELL_GAP if region.tap != self.regions[index - 1].tap else RING_GAP
-            y = region.arrange(y, inner_left, inner_right, nets)
+            y = region.arrange(y, half, nets)
 
     # routing
 
     def pins(self):
         """(region, channel, pin) for every terminal."""
         return [(region, region.channels[placed.row + (pin.side == "above")], pin)
-                for region in self.regions for placed in region.placed for pin in placed.pins]
+                for region in self.regions for placed in region.placed for pin in placed.pins if pin.side != "ring"]
 
     def spines(self, pins):
         trunks = {}
@@ -597,6 +661,11 @@ class Generator:
                 self.top.insert(pya.CellInstArray(placed.tile.cell.cell_index(), placed.trans))
                 for layer, box in placed.tile.shapes:
                     self.add(layer, box.transformed(placed.trans))
+                for pin in placed.pins:
+                    if pin.side == "ring":
+                        bar, ring = pin.bar, region.inner
+                        self.add(METAL1, pya.Box(ring.left - RING // 2, bar.bottom, bar.left, bar.top) if bar.center().x < 0
+                                 else pya.Box(bar.right, bar.bottom, ring.right + RING // 2, bar.top))
         self.rings()
         self.implants()
         straps = self.straps()
