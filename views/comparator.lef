@@ -137,8 +137,7 @@ MACRO comparator
       RECT -5.200 56.520 -5.040 61.700 ;
       RECT -5.200 65.460 -5.040 70.640 ;
       RECT -5.000 33.900 -4.840 34.580 ;
-      RECT -4.590 27.700 0.835 27.940 ;
-      RECT -4.590 62.260 4.590 62.500 ;
+      RECT -4.590 62.260 8.550 62.500 ;
       RECT -4.590 71.200 4.590 71.440 ;
       RECT -4.520 26.140 -4.360 26.680 ;
       RECT -4.520 56.080 -3.110 56.340 ;
@@ -159,11 +158,11 @@ MACRO comparator
       RECT -3.840 65.460 -3.680 70.640 ;
       RECT -3.830 15.460 -1.060 15.720 ;
       RECT -3.830 18.080 -0.150 18.340 ;
-      RECT -3.745 32.020 -0.705 32.260 ;
       RECT -3.650 2.100 -3.490 6.120 ;
       RECT -3.650 8.560 -3.490 12.580 ;
       RECT -3.480 46.020 -3.320 48.200 ;
-      RECT -3.280 7.560 -1.325 7.800 ;
+      RECT -3.410 27.700 0.450 27.940 ;
+      RECT -3.410 32.020 -1.260 32.260 ;
       RECT -3.260 15.900 -3.100 18.080 ;
       RECT -2.870 44.580 0.875 44.820 ;
       RECT -2.840 38.520 -2.680 42.700 ;
@@ -183,8 +182,9 @@ MACRO comparator
       RECT -2.240 33.900 -2.080 36.080 ;
       RECT -2.240 56.520 -2.080 61.700 ;
       RECT -2.240 65.460 -2.080 70.640 ;
-      RECT -2.175 1.100 -1.325 1.340 ;
       RECT -2.120 46.020 -1.960 48.200 ;
+      RECT -1.680 1.100 -1.270 1.340 ;
+      RECT -1.625 7.560 8.550 7.800 ;
       RECT -1.560 25.990 -1.400 26.680 ;
       RECT -1.560 33.460 -0.150 33.720 ;
       RECT -1.560 33.720 -1.400 35.900 ;
@@ -206,13 +206,12 @@ MACRO comparator
       RECT -0.880 33.900 -0.720 36.080 ;
       RECT -0.880 56.520 -0.720 61.700 ;
       RECT -0.880 65.460 -0.720 70.640 ;
-      RECT -0.835 27.260 4.590 27.500 ;
-      RECT -0.665 14.900 2.835 15.140 ;
+      RECT -0.665 14.900 8.140 15.140 ;
       RECT -0.660 45.020 -0.250 45.260 ;
       RECT -0.520 46.020 -0.360 47.200 ;
+      RECT -0.450 27.260 3.410 27.500 ;
       RECT -0.150 51.200 1.815 51.440 ;
       RECT -0.080 38.520 0.080 42.700 ;
-      RECT 0.125 30.260 5.065 30.500 ;
       RECT 0.150 15.460 6.210 15.720 ;
       RECT 0.150 20.080 6.210 20.340 ;
       RECT 0.150 25.550 2.810 25.810 ;
@@ -225,7 +224,6 @@ MACRO comparator
       RECT 0.150 70.640 2.810 70.900 ;
       RECT 0.360 45.580 1.090 45.840 ;
       RECT 0.360 45.840 0.520 47.020 ;
-      RECT 0.705 31.580 3.745 31.820 ;
       RECT 0.720 15.900 0.880 20.080 ;
       RECT 0.720 25.810 0.880 26.500 ;
       RECT 0.720 33.900 0.880 36.080 ;
@@ -233,6 +231,7 @@ MACRO comparator
       RECT 0.720 65.460 0.880 70.640 ;
       RECT 1.110 2.100 1.270 6.120 ;
       RECT 1.110 8.560 1.270 12.580 ;
+      RECT 1.260 31.580 3.410 31.820 ;
       RECT 1.300 38.340 1.460 42.520 ;
       RECT 1.390 45.580 4.050 45.840 ;
       RECT 1.390 48.200 4.050 48.460 ;
@@ -251,7 +250,6 @@ MACRO comparator
       RECT 2.080 33.900 2.240 36.080 ;
       RECT 2.080 56.520 2.240 61.700 ;
       RECT 2.080 65.460 2.240 70.640 ;
-      RECT 2.535 37.520 5.435 37.760 ;
       RECT 2.620 7.120 5.365 7.360 ;
       RECT 2.640 45.840 2.800 48.020 ;
       RECT 2.680 38.520 2.840 42.700 ;
@@ -282,9 +280,11 @@ MACRO comparator
       RECT 4.360 56.340 4.520 61.520 ;
       RECT 4.360 65.280 4.520 70.460 ;
       RECT 4.400 38.080 6.170 38.340 ;
-      RECT 4.600 43.700 5.840 43.940 ;
       RECT 4.700 56.080 5.770 56.340 ;
       RECT 4.700 65.020 5.770 65.280 ;
+      RECT 4.725 37.520 8.140 37.760 ;
+      RECT 4.725 43.700 5.840 43.940 ;
+      RECT 4.765 30.260 6.020 30.500 ;
       RECT 4.840 33.900 5.000 34.580 ;
       RECT 4.920 45.840 5.080 50.020 ;
       RECT 5.010 0.660 5.420 0.900 ;
@@ -355,19 +355,17 @@ MACRO comparator
       RECT -5.200 71.350 -5.000 72.070 ;
       RECT -5.015 31.110 -4.815 33.740 ;
       RECT -4.540 21.050 -4.340 25.980 ;
-      RECT -4.540 26.660 -4.340 27.970 ;
       RECT -4.540 61.680 -4.340 62.530 ;
       RECT -4.540 70.620 -4.340 71.470 ;
       RECT -4.440 34.560 -4.240 37.350 ;
       RECT -3.915 53.730 -3.715 56.360 ;
       RECT -3.915 63.110 -3.715 65.300 ;
       RECT -3.700 0.030 -3.500 0.750 ;
-      RECT -3.700 27.850 -3.500 28.570 ;
       RECT -3.700 29.630 -3.500 30.350 ;
       RECT -3.700 51.350 -3.500 52.070 ;
       RECT -3.700 71.350 -3.500 72.070 ;
-      RECT -3.695 31.990 -3.495 33.740 ;
-      RECT -3.230 7.530 -3.030 62.530 ;
+      RECT -3.360 26.660 -3.160 27.970 ;
+      RECT -3.360 31.990 -3.160 33.740 ;
       RECT -2.820 44.550 -2.620 45.860 ;
       RECT -2.820 48.180 -2.620 51.030 ;
       RECT -2.785 55.050 -2.585 63.850 ;
@@ -375,25 +373,23 @@ MACRO comparator
       RECT -2.375 32.870 -2.175 44.850 ;
       RECT -2.375 55.490 -2.175 56.360 ;
       RECT -2.375 63.550 -2.175 65.300 ;
-      RECT -2.205 26.660 -2.005 32.290 ;
       RECT -2.200 0.030 -2.000 0.750 ;
       RECT -2.200 51.350 -2.000 52.070 ;
       RECT -2.200 53.130 -2.000 53.850 ;
       RECT -2.200 71.350 -2.000 72.070 ;
-      RECT -2.125 1.070 -1.925 7.830 ;
       RECT -2.090 18.060 -1.890 21.350 ;
+      RECT -2.060 27.670 -1.860 32.290 ;
+      RECT -1.650 26.660 -1.450 27.970 ;
       RECT -1.580 21.050 -1.380 25.830 ;
       RECT -1.580 36.060 -1.380 36.910 ;
       RECT -1.580 61.680 -1.380 62.530 ;
       RECT -1.580 70.620 -1.380 71.470 ;
-      RECT -1.575 1.070 -1.375 1.940 ;
-      RECT -1.575 7.530 -1.375 8.400 ;
+      RECT -1.575 1.070 -1.375 8.400 ;
+      RECT -1.510 31.990 -1.310 33.740 ;
       RECT -1.365 44.550 -1.165 54.470 ;
       RECT -1.075 37.050 -0.875 38.360 ;
-      RECT -0.955 31.990 -0.755 33.740 ;
       RECT -0.955 54.170 -0.755 56.360 ;
       RECT -0.955 62.670 -0.755 65.300 ;
-      RECT -0.785 26.660 -0.585 27.530 ;
       RECT -0.700 0.030 -0.500 0.750 ;
       RECT -0.700 27.850 -0.500 28.570 ;
       RECT -0.700 29.630 -0.500 30.350 ;
@@ -401,45 +397,49 @@ MACRO comparator
       RECT -0.615 14.870 -0.415 15.740 ;
       RECT -0.555 44.990 -0.355 53.430 ;
       RECT -0.510 54.170 -0.310 63.410 ;
+      RECT -0.400 26.660 -0.200 27.530 ;
       RECT -0.100 6.100 0.100 6.950 ;
       RECT -0.100 12.560 0.100 13.410 ;
       RECT -0.100 42.680 0.100 43.530 ;
       RECT -0.100 47.180 0.100 51.470 ;
       RECT -0.100 53.730 0.100 62.970 ;
-      RECT 0.175 21.490 0.375 30.530 ;
+      RECT 0.200 26.660 0.400 27.970 ;
       RECT 0.310 51.170 0.510 54.030 ;
       RECT 0.310 62.230 0.510 71.470 ;
-      RECT 0.585 26.660 0.785 27.970 ;
       RECT 0.625 44.550 0.825 45.860 ;
-      RECT 0.755 31.550 0.955 33.740 ;
       RECT 0.755 54.170 0.955 56.360 ;
       RECT 0.755 62.670 0.955 65.300 ;
       RECT 0.800 0.030 1.000 0.750 ;
+      RECT 0.800 27.850 1.000 28.570 ;
       RECT 0.800 29.630 1.000 30.350 ;
       RECT 0.800 51.350 1.000 52.070 ;
       RECT 0.800 53.130 1.000 53.850 ;
       RECT 0.800 71.350 1.000 72.070 ;
+      RECT 1.310 31.550 1.510 33.740 ;
       RECT 1.380 21.050 1.580 25.830 ;
       RECT 1.380 36.060 1.580 36.910 ;
       RECT 1.380 61.680 1.580 62.530 ;
       RECT 1.380 70.620 1.580 71.470 ;
+      RECT 1.450 26.660 1.650 27.530 ;
       RECT 1.565 44.110 1.765 51.470 ;
-      RECT 2.005 26.660 2.205 31.850 ;
+      RECT 1.860 27.230 2.060 31.850 ;
       RECT 2.175 32.430 2.375 44.410 ;
       RECT 2.175 55.490 2.375 56.360 ;
       RECT 2.175 63.550 2.375 65.300 ;
       RECT 2.300 0.030 2.500 0.750 ;
+      RECT 2.300 27.850 2.500 28.570 ;
+      RECT 2.300 29.630 2.500 30.350 ;
       RECT 2.300 51.350 2.500 52.070 ;
       RECT 2.300 53.130 2.500 53.850 ;
       RECT 2.300 71.350 2.500 72.070 ;
-      RECT 2.585 14.870 2.785 37.790 ;
       RECT 2.585 55.490 2.785 64.290 ;
       RECT 2.620 44.110 2.820 45.860 ;
       RECT 2.620 48.180 2.820 51.030 ;
       RECT 2.670 7.090 2.870 13.850 ;
       RECT 3.080 13.550 3.280 15.740 ;
       RECT 3.080 20.060 3.280 21.350 ;
-      RECT 3.495 31.550 3.695 33.740 ;
+      RECT 3.160 26.660 3.360 27.530 ;
+      RECT 3.160 31.550 3.360 33.740 ;
       RECT 3.715 53.730 3.915 56.360 ;
       RECT 3.715 63.110 3.915 65.300 ;
       RECT 3.800 0.030 4.000 0.750 ;
@@ -449,10 +449,9 @@ MACRO comparator
       RECT 3.800 71.350 4.000 72.070 ;
       RECT 4.240 34.560 4.440 37.350 ;
       RECT 4.340 21.050 4.540 25.980 ;
-      RECT 4.340 26.660 4.540 27.530 ;
       RECT 4.340 61.680 4.540 62.530 ;
       RECT 4.340 70.620 4.540 71.470 ;
-      RECT 4.650 37.490 4.850 43.970 ;
+      RECT 4.775 37.490 4.975 43.970 ;
       RECT 4.815 30.230 5.015 33.740 ;
       RECT 5.115 0.630 5.315 8.400 ;
       RECT 5.135 55.050 5.335 56.360 ;
@@ -465,6 +464,7 @@ MACRO comparator
       RECT 5.300 71.350 5.500 72.070 ;
       RECT 5.590 43.670 5.790 45.860 ;
       RECT 5.590 50.180 5.790 51.030 ;
+      RECT 5.770 21.490 5.970 30.530 ;
       RECT 6.800 0.030 7.000 0.750 ;
       RECT 6.800 27.850 7.000 28.570 ;
       RECT 6.800 29.630 7.000 30.350 ;
@@ -474,11 +474,9 @@ MACRO comparator
       RECT 6.960 54.610 7.160 56.360 ;
       RECT 6.960 64.430 7.160 65.300 ;
       RECT 7.060 21.490 7.260 22.360 ;
+      RECT 7.890 14.870 8.090 37.790 ;
       RECT 8.300 0.030 8.500 0.750 ;
-      RECT 8.300 27.850 8.500 28.570 ;
-      RECT 8.300 29.630 8.500 30.350 ;
-      RECT 8.300 51.350 8.500 52.070 ;
-      RECT 8.300 53.130 8.500 53.850 ;
+      RECT 8.300 7.530 8.500 62.530 ;
       RECT 8.300 71.350 8.500 72.070 ;
     LAYER Metal3 ;
       RECT -9.210 28.240 9.210 28.600 ;

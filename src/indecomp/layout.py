@@ -337,11 +337,14 @@ class Region:
 
 
 class Router:
-    """Vertical Metal2 wires, each with a Via1 at both ends, that keep the Metal2 spacing to one another."""
+    """Vertical Metal2 wires, each with a Via1 at both ends, that keep the Metal2 spacing to one another
+    and keep out of the zones of nets other than their own."""
 
-    def __init__(self):
+    def __init__(self, zones=(), allowed=()):
         self.wires = []
         self.vias = []
+        self.zones = list(zones)
+        self.allowed = set(allowed)
 
     def span(self, y_from, y_to):
         low, high = min(y_from, y_to) - VIA_END, max(y_from, y_to) + VIA_END
@@ -360,6 +363,8 @@ class Router:
             # a wire of the same net may run along this one where the two overlap, never end short of it
             center = wire.center().x if owner == net and wire.top >= bottom and wire.bottom <= top else None
             blocked.append((wire.left - WIRE_SPACE - WIRE // 2, wire.right + WIRE_SPACE + WIRE // 2, center))
+        if net not in self.allowed:
+            blocked += [(zone.left - WIRE // 2, zone.right + WIRE // 2, None) for zone in self.zones if zone.top > bottom and zone.bottom < top]
         low, high = -(-low // GRID) * GRID, high // GRID * GRID
         candidates = {low, high, min(max(snap(prefer), low), high)}
         candidates |= {edge for a, b, center in blocked for edge in (a, b, center) if edge is not None}
@@ -529,30 +534,81 @@ class Generator:
                 members = {net for (owner, net) in lean if owner is channel}
                 channel.nets = sorted(members, key=lambda net: (lean[(channel, net)], net))
 
+    def group(self):
+        """The zone of the decision group, from its devices to the ring of the copies, with the rows on either side."""
+        placed = {role: [(region, p) for region in self.regions for p in region.placed if self.roles.get(p.tile.device.name) == role]
+                  for role in ("decision", "copies")}
+        if not placed["decision"] or not placed["copies"]:
+            raise LayoutError("the floorplan has no decision devices or no current copies to build the decision group around")
+        devices = pya.Box()
+        for _, p in placed["decision"]:
+            devices += p.bbox
+        copies_region, copy = placed["copies"][0]
+        ring = copies_region.inner.bottom if copies_region.inner.bottom >= devices.top else copies_region.inner.top
+        zone = pya.Box(devices.left, min(devices.bottom, ring), devices.right, max(devices.top, ring))
+
+        def row(region, index):
+            box = pya.Box()
+            for p in region.placed:
+                if p.row == index:
+                    box += p.bbox
+            return box
+
+        decision_region, device = placed["decision"][0]
+        rows = sorted([row(decision_region, device.row), row(copies_region, copy.row)], key=lambda box: box.bottom)
+        return zone, rows
+
     def route(self):
         pins = self.pins()
         spines = self.spines(pins)
         self.order(pins, spines)
-        router = self.router = Router()
+
+        # other nets keep their Metal2 off the group and off the decision-net bars of the devices it drives
+        zone, (lower, upper) = self.group()
+        bars = [pin.bar for _, _, pin in pins if pin.net in self.decision_nets and not zone.contains(pin.bar.center())
+                and pin.bar.left >= zone.left and pin.bar.right <= zone.right]
+        router = self.router = Router([zone, *bars], self.decision_nets | set(SUPPLIES))
         reach = {}
 
         # terminals, the least room first
+        # a decision-net terminal drops from the end of its bar nearest the net's other terminals
         for region, channel, pin in sorted(pins, key=lambda item: (item[2].high - item[2].low, item[2].net, item[2].bar.left, item[2].bar.bottom)):
             y = channel.trunk_y(pin.net)
-            x = router.find(pin.net, pin.low, pin.high, pin.y, y, (pin.low + pin.high) // 2)
+            prefer = (pin.low + pin.high) // 2
+            if pin.net in self.decision_nets:
+                others = [(other.low + other.high) / 2 for _, _, other in pins if other.net == pin.net and other is not pin]
+                middle = sum(others) / len(others) if others else prefer
+                prefer = min((pin.low, pin.high), key=lambda x: (abs(x - middle), x))
+            x = router.find(pin.net, pin.low, pin.high, pin.y, y, prefer)
             if x is None:
                 raise LayoutError(f"no free Metal2 track from the {pin.net} terminal at ({pin.bar.left / 1000:.2f}, {pin.y / 1000:.2f}) um "
                                   f"to its trunk; the {region.name} rows are too crowded")
             router.wire(pin.net, x, pin.y, y)
             reach.setdefault((channel, pin.net), []).append(x)
 
-        # spines, the longest first
+        # spines, the longest first, where both trunks already reach
+        # spines that only pass the group come last and keep to the edge of the cell, away from its nets
         inner = self.regions[0].inner
         low, high = inner.left + CLEARANCE + VIA_END, inner.right - CLEARANCE - VIA_END
-        for spine in sorted(spines, key=lambda s: (-abs(s.y_to - s.y_from), s.net, s.start.bottom)):
+
+        def passing(spine):
+            return spine.net not in SUPPLIES and min(spine.y_from, spine.y_to) < lower.bottom and max(spine.y_from, spine.y_to) > upper.top
+
+        for spine in sorted(spines, key=lambda s: (passing(s), -abs(s.y_to - s.y_from), s.net, s.start.bottom)):
             ends = [(spine.start, spine.net)] + ([(spine.stop, spine.net)] if spine.stop else [])
             xs = [x for end in ends for x in reach[end]]
-            x = router.find(spine.net, low, high, spine.y_from, spine.y_to, sum(xs) // len(xs))
+            prefer = sum(xs) // len(xs)
+            x = None
+            if passing(spine):
+                found = [(abs(x - edge), x) for edge in (low, high) for x in [router.find(spine.net, low, high, spine.y_from, spine.y_to, edge)] if x is not None]
+                x = min(found)[1] if found else None
+            elif spine.stop:
+                start, stop = reach[ends[0]], reach[ends[1]]
+                shared = max(min(start), min(stop), low), min(max(start), max(stop), high)
+                if shared[0] <= shared[1]:
+                    x = router.find(spine.net, *shared, spine.y_from, spine.y_to, prefer)
+            if x is None:
+                x = router.find(spine.net, low, high, spine.y_from, spine.y_to, prefer)
             if x is None:
                 raise LayoutError(f"no free Metal2 column for {spine.net} from y = {spine.y_from / 1000:.2f} to {spine.y_to / 1000:.2f} um")
             router.wire(spine.net, x, spine.y_from, spine.y_to)
