@@ -32,7 +32,7 @@ GATE_STRAP = 300
 PAD_REACH = 500
 TILE_GAP = 300
 TRUNK, TRUNK_SPACE, TRUNK_MIN_LENGTH = 240, 200, 400
-CLEARANCE, EMPTY_CHANNEL = 300, 600
+CLEARANCE, RING_CLEARANCE, EMPTY_CHANNEL = 300, 800, 600
 RING, RING_MARGIN, RING_GAP, WELL_GAP, WELL_OVER, PSD_OVER = 360, 600, 600, 1000, 400, 100
 STACK_PITCH = 1500
 SUPPLIES = ("vdd", "vss")
@@ -276,13 +276,14 @@ class Channel:
     bottom: int
     top: int
     nets: list
+    below: int = CLEARANCE
 
     def trunk_y(self, net):
-        return self.bottom + CLEARANCE + TRUNK // 2 + self.nets.index(net) * (TRUNK + TRUNK_SPACE)
+        return self.bottom + self.below + TRUNK // 2 + self.nets.index(net) * (TRUNK + TRUNK_SPACE)
 
 
-def channel_height(count):
-    return 2 * CLEARANCE + count * TRUNK + (count - 1) * TRUNK_SPACE if count else EMPTY_CHANNEL
+def channel_height(count, below=CLEARANCE, above=CLEARANCE):
+    return below + above + count * TRUNK + (count - 1) * TRUNK_SPACE if count else EMPTY_CHANNEL
 
 
 @dataclass
@@ -312,15 +313,22 @@ class Region:
     net: str
     rows: list
 
-    def arrange(self, y, half, nets):
-        """Stack ring edge, channel, row, channel ... ring edge from y upward, and return the top."""
+    def arrange(self, y, half, nets, shy=()):
+        """Stack ring edge, channel, row, channel ... ring edge from y upward, and return the top.
+
+        A channel next to the ring that holds a shy net keeps its trunks RING_CLEARANCE from the ring.
+        """
         self.channels, self.placed = [], []
         bottom = y
         y += RING
         for index in range(len(self.rows) + 1):
-            count = len(nets.get((self.name, index), ()))
-            self.channels.append(Channel(y, y + channel_height(count), []))
-            y += channel_height(count)
+            members = nets.get((self.name, index), set())
+            wide = RING_CLEARANCE if members & set(shy) else CLEARANCE
+            below = wide if index == 0 else CLEARANCE
+            above = wide if index == len(self.rows) else CLEARANCE
+            height = channel_height(len(members), below, above)
+            self.channels.append(Channel(y, y + height, [], below))
+            y += height
             if index < len(self.rows):
                 row = self.rows[index].arrange(half)
                 self.placed += [Placed(p.tile, pya.Trans(0, y) * p.trans, index) for p in row]
@@ -492,7 +500,7 @@ class Generator:
         for index, region in enumerate(self.regions):
             if index:
                 y += WELL_GAP if region.tap != self.regions[index - 1].tap else RING_GAP
-            y = region.arrange(y, half, nets)
+            y = region.arrange(y, half, nets, self.decision_nets)
 
     # routing
 
@@ -642,14 +650,15 @@ class Generator:
                 # the Metal2 of a stack reaches inward only, so that nothing sticks out of the ring
                 reach = WIRE_MIN_LENGTH - 2 * VIA_END
                 inward = y + reach if edge.bottom == region.outer.bottom else y - reach
+                # stacks on a grid symmetric about the axis, so that they load vop and vom alike
                 stacks = 0
-                x = edge.left + RING + STACK_PITCH // 2
-                while x < edge.right - RING:
+                count = (min(-edge.left, edge.right) - RING - STACK_PITCH // 2) // STACK_PITCH + 1
+                offsets = [STACK_PITCH // 2 + step * STACK_PITCH for step in range(count)]
+                for x in sorted([-offset for offset in offsets] + offsets):
                     if self.router.find(region.net, x, x, y, inward, x) is not None:
                         self.router.wire(region.net, x, y, inward, vias=[y])
                         self.add(VIA2, pya.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
                         stacks += 1
-                    x += STACK_PITCH
                 if not stacks:
                     raise LayoutError(f"the {region.net} ring edge at y = {y / 1000:.2f} um has no room for a via stack")
                 straps.append((region.net, pya.Box(edge)))
