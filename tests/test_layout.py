@@ -76,3 +76,98 @@ def test_pair_fingers_not_a_multiple_of_four_fail_and_leave_the_old_view(tmp_pat
     assert "preamp.pair.ng" in result.stderr and "multiple of 4" in result.stderr
     assert out.read_bytes() == b"good view"
     assert list(tmp_path.glob("*.gds")) == [out]
+
+
+RECORD = """
+import json
+import sys
+
+sys.path.insert(0, src)
+from indecomp.comparator import Comparator
+from indecomp.layout import Generator
+
+generator = Generator(Comparator.load(design))
+generator.draw()
+zone, _ = generator.group()
+
+
+def corners(box):
+    return [box.left, box.bottom, box.right, box.top]
+
+
+tiles = [{"name": p.tile.device.name, "role": generator.roles.get(p.tile.device.name, ""), "region": region.name,
+          "box": corners(p.bbox), "trans": str(p.trans), "pins": [[pin.net, corners(pin.bar)] for pin in p.pins]}
+         for region in generator.regions for p in region.placed]
+wires = [[net, corners(box)] for box, net in generator.router.wires]
+with open(record, "w") as out:
+    json.dump({"cell": corners(generator.top.bbox()), "zone": corners(zone), "tiles": tiles, "wires": wires}, out)
+"""
+
+
+def placement(design, folder):
+    """The generator's own record of what it placed, for the tests of its floorplan."""
+    script, record = folder / "record.py", folder / "record.json"
+    script.write_text(RECORD)
+    env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")))
+    result = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"src={ROOT / 'src'}", "-rd", f"design={design}",
+                             "-rd", f"record={record}"], env=env, capture_output=True, text=True)
+    assert result.returncode == 0 and record.exists(), result.stdout + result.stderr
+    return json.loads(record.read_text())
+
+
+def nmos_clamp(folder):
+    record = json.loads(DESIGN.read_text())
+    record["clamp"]["model"] = "sg13_lv_nmos"
+    design = folder / "nmos_clamp.json"
+    design.write_text(json.dumps(record))
+    return design
+
+
+@pytest.fixture(scope="module", params=["pmos", "nmos"])
+def placed(request, builds, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("placement")
+    record = placement(DESIGN if request.param == "pmos" else nmos_clamp(folder), folder)
+    record["clamp"] = request.param
+    return record
+
+
+def tiles(record, name):
+    return [tile for tile in record["tiles"] if tile["name"] == name]
+
+
+def mirrored(box, axis):
+    left, bottom, right, top = box
+    return [2 * axis - right, bottom, 2 * axis - left, top]
+
+
+def test_clamp_lies_in_the_region_of_its_polarity(placed):
+    (clamp,) = tiles(placed, "MC")
+    assert clamp["region"] == placed["clamp"]
+
+
+def test_decision_devices_are_mirrored_about_the_axis(placed):
+    axis = (placed["cell"][0] + placed["cell"][2]) / 2
+    swap = {"vop": "vom", "vom": "vop", "vss": "vss"}
+    for west, east in (("M5", "M8"), ("M6", "M7")):
+        (left,), (right,) = tiles(placed, west), tiles(placed, east)
+        assert left["box"][2] <= axis <= right["box"][0]
+        assert mirrored(left["box"], axis) == right["box"]
+        assert db.Trans(db.Trans.M90) * db.Trans.from_s(left["trans"]) == db.Trans.from_s(right["trans"])
+        assert sorted([swap[net], mirrored(bar, axis)] for net, bar in left["pins"]) == sorted(right["pins"])
+
+
+def test_decision_terminals_lie_in_the_group(placed):
+    left, bottom, right, _ = placed["zone"]
+    top = max(tile["box"][3] for tile in placed["tiles"] if tile["role"] == "copies")
+    names = ("M5", "M6", "M7", "M8", "M3C", "M4C", "MP1", "MP2")
+    bars = [bar for name in names for tile in tiles(placed, name) for net, bar in tile["pins"] if net in ("vop", "vom")]
+    assert len(bars) == 10
+    for bar in bars:
+        assert left <= bar[0] and bar[2] <= right and bottom <= bar[1] and bar[3] <= top, bar
+
+
+def test_other_nets_keep_their_metal2_off_the_group(placed):
+    zone = db.Box(*placed["zone"])
+    crossing = [net for net, box in placed["wires"] if net not in ("vop", "vom", "vdd", "vss") and db.Box(*box).overlaps(zone)]
+    assert not crossing
+    assert {net for net, box in placed["wires"] if db.Box(*box).overlaps(zone)} >= {"vop", "vom"}

@@ -52,7 +52,7 @@ def microns(value_um):
 
 @dataclass
 class Pin:
-    """A terminal bar on Metal1. Its side says whether it faces the channel below its row or above."""
+    """A terminal bar on Metal1. Its side says whether it faces the channel below its row or above, or ties to the ring."""
 
     net: str
     bar: pya.Box
@@ -344,9 +344,19 @@ class Region:
                 pya.Box(self.outer.left, self.inner.top, self.outer.right, self.outer.top)]
 
 
+def nearest_end(pin, others):
+    """The end of the pin's bar nearest the middle of the other terminals of its net, or its middle when there are none."""
+    if not others:
+        return (pin.low + pin.high) // 2
+    middle = sum(other.low + other.high for other in others) / (2 * len(others))
+    return min((pin.low, pin.high), key=lambda x: (abs(x - middle), x))
+
+
 class Router:
-    """Vertical Metal2 wires, each with a Via1 at both ends, that keep the Metal2 spacing to one another
-    and keep out of the zones of nets other than their own."""
+    """Vertical Metal2 wires, each with a Via1 at both ends, that keep the Metal2 spacing to one another.
+
+    Only the allowed nets may run over a zone.
+    """
 
     def __init__(self, zones=(), allowed=()):
         self.wires = []
@@ -380,6 +390,11 @@ class Router:
         if not good:
             return None
         return min(good, key=lambda x: (abs(x - prefer), x))
+
+    def edge(self, net, low, high, y_from, y_to):
+        """The free x nearest to either end of [low, high], or None."""
+        found = [(abs(x - end), x) for end in (low, high) for x in [self.find(net, low, high, y_from, y_to, end)] if x is not None]
+        return min(found)[1] if found else None
 
     def wire(self, net, x, y_from, y_to, vias=None):
         bottom, top = self.span(y_from, y_to)
@@ -584,9 +599,7 @@ class Generator:
             y = channel.trunk_y(pin.net)
             prefer = (pin.low + pin.high) // 2
             if pin.net in self.decision_nets:
-                others = [(other.low + other.high) / 2 for _, _, other in pins if other.net == pin.net and other is not pin]
-                middle = sum(others) / len(others) if others else prefer
-                prefer = min((pin.low, pin.high), key=lambda x: (abs(x - middle), x))
+                prefer = nearest_end(pin, [other for _, _, other in pins if other.net == pin.net and other is not pin])
             x = router.find(pin.net, pin.low, pin.high, pin.y, y, prefer)
             if x is None:
                 raise LayoutError(f"no free Metal2 track from the {pin.net} terminal at ({pin.bar.left / 1000:.2f}, {pin.y / 1000:.2f}) um "
@@ -608,8 +621,7 @@ class Generator:
             prefer = sum(xs) // len(xs)
             x = None
             if passing(spine):
-                found = [(abs(x - edge), x) for edge in (low, high) for x in [router.find(spine.net, low, high, spine.y_from, spine.y_to, edge)] if x is not None]
-                x = min(found)[1] if found else None
+                x = router.edge(spine.net, low, high, spine.y_from, spine.y_to)
             elif spine.stop:
                 start, stop = reach[ends[0]], reach[ends[1]]
                 shared = max(min(start), min(stop), low), min(max(start), max(stop), high)
