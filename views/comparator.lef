@@ -7,14 +7,14 @@ MACRO comparator
   CLASS BLOCK ;
   ORIGIN 9.610 0.100 ;
   FOREIGN comparator ;
-  SIZE 19.220 BY 73.300 ;
+  SIZE 19.220 BY 71.300 ;
   SYMMETRY X Y ;
   PIN vp
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT -5.385 65.020 5.385 65.260 ;
+        RECT -5.385 63.020 5.385 63.260 ;
     END
   END vp
   PIN vm
@@ -22,7 +22,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT -5.385 56.080 5.385 56.320 ;
+        RECT -5.385 54.080 5.385 54.320 ;
     END
   END vm
   PIN out
@@ -30,7 +30,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT -8.445 31.700 -7.480 31.940 ;
+        RECT -8.445 29.700 -7.735 29.940 ;
     END
   END out
   PIN ibias
@@ -46,7 +46,7 @@ MACRO comparator
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT -9.210 52.740 9.210 53.100 ;
+        RECT -9.210 50.740 9.210 51.100 ;
     END
   END vdd
   PIN vss
@@ -66,419 +66,415 @@ MACRO comparator
       RECT -9.210 13.140 9.210 13.380 ;
       RECT -9.210 13.380 -8.850 21.080 ;
       RECT -9.210 21.080 9.210 21.320 ;
-      RECT -9.210 21.320 -8.850 26.700 ;
-      RECT -9.210 26.700 -6.070 26.960 ;
-      RECT -9.210 26.960 -8.850 28.740 ;
-      RECT -9.210 28.740 9.210 29.100 ;
-      RECT -9.210 30.100 9.210 30.460 ;
-      RECT -9.210 30.460 -8.850 37.640 ;
-      RECT -9.210 37.640 9.210 37.880 ;
-      RECT -9.210 37.880 -8.850 44.260 ;
-      RECT -9.210 44.260 9.210 44.500 ;
-      RECT -9.210 44.500 -8.850 51.760 ;
-      RECT -9.210 51.760 9.210 52.000 ;
-      RECT -9.210 52.000 -8.850 52.740 ;
-      RECT -9.210 52.740 9.210 53.100 ;
-      RECT -9.210 54.100 9.210 54.460 ;
-      RECT -9.210 54.460 -8.850 55.640 ;
-      RECT -9.210 55.640 9.210 55.880 ;
-      RECT -9.210 55.880 -8.850 65.460 ;
-      RECT -9.210 65.460 9.210 65.700 ;
-      RECT -9.210 65.700 -8.850 72.740 ;
-      RECT -9.210 72.740 9.210 73.100 ;
+      RECT -9.210 21.320 -8.850 24.700 ;
+      RECT -9.210 24.700 -6.070 24.960 ;
+      RECT -9.210 24.960 -8.850 26.740 ;
+      RECT -9.210 26.740 9.210 27.100 ;
+      RECT -9.210 28.100 9.210 28.460 ;
+      RECT -9.210 28.460 -8.850 35.640 ;
+      RECT -9.210 35.640 9.210 35.880 ;
+      RECT -9.210 35.880 -8.850 42.260 ;
+      RECT -9.210 42.260 9.210 42.500 ;
+      RECT -9.210 42.500 -8.850 49.760 ;
+      RECT -9.210 49.760 9.210 50.000 ;
+      RECT -9.210 50.000 -8.850 50.740 ;
+      RECT -9.210 50.740 9.210 51.100 ;
+      RECT -9.210 52.100 9.210 52.460 ;
+      RECT -9.210 52.460 -8.850 53.640 ;
+      RECT -9.210 53.640 9.210 53.880 ;
+      RECT -9.210 53.880 -8.850 63.460 ;
+      RECT -9.210 63.460 9.210 63.700 ;
+      RECT -9.210 63.700 -8.850 70.740 ;
+      RECT -9.210 70.740 9.210 71.100 ;
       RECT -8.445 14.460 -7.735 14.700 ;
       RECT -8.250 15.460 -7.520 15.720 ;
-      RECT -8.250 18.080 -6.440 18.340 ;
+      RECT -8.250 17.080 -6.440 17.340 ;
       RECT -8.250 22.080 -6.980 22.340 ;
-      RECT -8.250 34.460 -7.010 34.720 ;
-      RECT -8.250 37.080 -5.930 37.340 ;
-      RECT -8.050 57.080 -6.070 57.340 ;
-      RECT -8.050 57.340 -7.790 62.700 ;
-      RECT -8.050 62.700 -6.070 62.960 ;
-      RECT -8.050 66.020 -6.070 66.280 ;
-      RECT -8.050 66.280 -7.790 71.640 ;
-      RECT -8.050 71.640 -6.070 71.900 ;
+      RECT -8.250 32.460 -7.520 32.720 ;
+      RECT -8.250 35.080 -6.440 35.340 ;
+      RECT -8.050 55.080 -6.070 55.340 ;
+      RECT -8.050 55.340 -7.790 60.700 ;
+      RECT -8.050 60.700 -6.070 60.960 ;
+      RECT -8.050 64.020 -6.070 64.280 ;
+      RECT -8.050 64.280 -7.790 69.640 ;
+      RECT -8.050 69.640 -6.070 69.900 ;
       RECT -7.765 21.520 7.310 21.760 ;
-      RECT -7.680 15.720 -7.520 17.900 ;
-      RECT -7.680 22.520 -7.520 26.700 ;
-      RECT -7.680 34.900 -7.520 37.080 ;
-      RECT -7.480 57.520 -7.320 62.700 ;
-      RECT -7.480 66.460 -7.320 71.640 ;
+      RECT -7.680 15.720 -7.520 16.900 ;
+      RECT -7.680 22.520 -7.520 24.700 ;
+      RECT -7.680 32.720 -7.520 34.900 ;
+      RECT -7.480 55.520 -7.320 60.700 ;
+      RECT -7.480 64.460 -7.320 69.640 ;
       RECT -7.340 15.460 -6.440 15.720 ;
-      RECT -7.170 15.900 -7.010 18.080 ;
-      RECT -7.170 34.720 -7.010 36.900 ;
+      RECT -7.340 32.460 -6.440 32.720 ;
+      RECT -7.170 15.900 -7.010 17.080 ;
+      RECT -7.170 32.900 -7.010 35.080 ;
       RECT -7.040 14.020 -6.285 14.260 ;
-      RECT -6.830 34.460 -5.930 34.720 ;
+      RECT -7.040 30.140 -4.765 30.380 ;
       RECT -6.800 22.080 -6.070 22.340 ;
-      RECT -6.800 22.340 -6.640 26.520 ;
-      RECT -6.800 57.340 -6.640 62.520 ;
-      RECT -6.800 66.280 -6.640 71.460 ;
-      RECT -6.660 34.900 -6.500 37.080 ;
+      RECT -6.800 22.340 -6.640 24.520 ;
+      RECT -6.800 55.340 -6.640 60.520 ;
+      RECT -6.800 64.280 -6.640 69.460 ;
+      RECT -6.640 20.640 -6.230 20.880 ;
       RECT -6.600 1.660 3.650 1.920 ;
       RECT -6.600 6.120 6.600 6.380 ;
       RECT -6.600 8.120 3.650 8.380 ;
       RECT -6.600 12.580 6.600 12.840 ;
-      RECT -6.585 20.640 -5.760 20.880 ;
-      RECT -6.530 32.140 -4.765 32.380 ;
-      RECT -6.170 39.080 4.220 39.340 ;
-      RECT -6.170 43.700 6.170 43.960 ;
+      RECT -6.170 37.080 4.220 37.340 ;
+      RECT -6.170 41.700 6.170 41.960 ;
       RECT -6.030 1.920 -5.870 5.940 ;
       RECT -6.030 8.380 -5.870 12.400 ;
-      RECT -5.770 25.700 -3.110 25.960 ;
-      RECT -5.770 26.680 -3.110 26.940 ;
-      RECT -5.770 57.080 -4.700 57.340 ;
-      RECT -5.770 62.700 -3.110 62.960 ;
-      RECT -5.770 66.020 -4.700 66.280 ;
-      RECT -5.770 71.640 -3.110 71.900 ;
-      RECT -5.600 39.520 -5.440 43.700 ;
-      RECT -5.570 34.460 -4.260 34.720 ;
-      RECT -5.570 35.580 -3.110 35.840 ;
-      RECT -5.200 25.960 -5.040 26.500 ;
-      RECT -5.200 57.520 -5.040 62.700 ;
-      RECT -5.200 66.460 -5.040 71.640 ;
-      RECT -5.000 34.900 -4.840 35.580 ;
-      RECT -4.590 63.260 8.550 63.500 ;
-      RECT -4.590 72.200 4.590 72.440 ;
-      RECT -4.520 26.140 -4.360 26.680 ;
-      RECT -4.520 57.080 -3.110 57.340 ;
-      RECT -4.520 57.340 -4.360 62.520 ;
-      RECT -4.520 66.020 -3.110 66.280 ;
-      RECT -4.520 66.280 -4.360 71.460 ;
-      RECT -4.490 38.080 4.490 38.320 ;
-      RECT -4.420 34.720 -4.260 35.400 ;
-      RECT -4.220 39.340 -4.060 43.520 ;
-      RECT -4.080 34.460 -3.110 34.720 ;
-      RECT -4.050 46.580 -1.390 46.840 ;
-      RECT -4.050 49.200 -1.390 49.460 ;
-      RECT -3.965 54.760 3.965 55.000 ;
-      RECT -3.965 64.140 3.965 64.380 ;
-      RECT -3.840 25.960 -3.680 26.500 ;
-      RECT -3.840 34.900 -3.680 35.580 ;
-      RECT -3.840 57.520 -3.680 62.700 ;
-      RECT -3.840 66.460 -3.680 71.640 ;
+      RECT -5.770 23.700 -3.110 23.960 ;
+      RECT -5.770 24.680 -3.110 24.940 ;
+      RECT -5.770 55.080 -4.700 55.340 ;
+      RECT -5.770 60.700 -3.110 60.960 ;
+      RECT -5.770 64.020 -4.700 64.280 ;
+      RECT -5.770 69.640 -3.110 69.900 ;
+      RECT -5.600 37.520 -5.440 41.700 ;
+      RECT -5.570 32.460 -4.260 32.720 ;
+      RECT -5.570 33.580 -3.110 33.840 ;
+      RECT -5.200 23.960 -5.040 24.500 ;
+      RECT -5.200 55.520 -5.040 60.700 ;
+      RECT -5.200 64.460 -5.040 69.640 ;
+      RECT -5.000 32.900 -4.840 33.580 ;
+      RECT -4.590 61.260 8.550 61.500 ;
+      RECT -4.590 70.200 4.590 70.440 ;
+      RECT -4.520 24.140 -4.360 24.680 ;
+      RECT -4.520 55.080 -3.110 55.340 ;
+      RECT -4.520 55.340 -4.360 60.520 ;
+      RECT -4.520 64.020 -3.110 64.280 ;
+      RECT -4.520 64.280 -4.360 69.460 ;
+      RECT -4.490 36.080 4.490 36.320 ;
+      RECT -4.420 32.720 -4.260 33.400 ;
+      RECT -4.220 37.340 -4.060 41.520 ;
+      RECT -4.080 32.460 -3.110 32.720 ;
+      RECT -4.050 44.580 -1.390 44.840 ;
+      RECT -4.050 47.200 -1.390 47.460 ;
+      RECT -3.965 52.760 3.965 53.000 ;
+      RECT -3.965 62.140 3.965 62.380 ;
+      RECT -3.840 23.960 -3.680 24.500 ;
+      RECT -3.840 32.900 -3.680 33.580 ;
+      RECT -3.840 55.520 -3.680 60.700 ;
+      RECT -3.840 64.460 -3.680 69.640 ;
       RECT -3.830 15.460 -1.060 15.720 ;
       RECT -3.830 18.080 -0.150 18.340 ;
       RECT -3.650 2.100 -3.490 6.120 ;
       RECT -3.650 8.560 -3.490 12.580 ;
-      RECT -3.480 47.020 -3.320 49.200 ;
-      RECT -3.410 27.700 0.450 27.940 ;
-      RECT -3.410 33.020 -1.260 33.260 ;
+      RECT -3.480 45.020 -3.320 47.200 ;
+      RECT -3.410 25.700 0.450 25.940 ;
+      RECT -3.410 31.020 -1.260 31.260 ;
       RECT -3.260 15.900 -3.100 18.080 ;
-      RECT -2.870 45.580 0.875 45.820 ;
-      RECT -2.840 39.520 -2.680 43.700 ;
-      RECT -2.835 64.580 2.425 64.820 ;
-      RECT -2.810 25.550 -0.150 25.810 ;
-      RECT -2.810 26.680 -1.400 26.940 ;
-      RECT -2.810 34.460 -1.740 34.720 ;
-      RECT -2.810 37.080 -0.150 37.340 ;
-      RECT -2.810 57.080 -1.740 57.340 ;
-      RECT -2.810 62.700 -0.150 62.960 ;
-      RECT -2.810 66.020 -1.740 66.280 ;
-      RECT -2.810 71.640 -0.150 71.900 ;
-      RECT -2.800 46.840 -2.640 49.020 ;
-      RECT -2.480 33.900 -2.070 34.140 ;
-      RECT -2.425 56.520 2.835 56.760 ;
-      RECT -2.240 25.810 -2.080 26.500 ;
-      RECT -2.240 34.900 -2.080 37.080 ;
-      RECT -2.240 57.520 -2.080 62.700 ;
-      RECT -2.240 66.460 -2.080 71.640 ;
-      RECT -2.120 47.020 -1.960 49.200 ;
+      RECT -2.870 43.580 0.875 43.820 ;
+      RECT -2.840 37.520 -2.680 41.700 ;
+      RECT -2.835 62.580 2.425 62.820 ;
+      RECT -2.810 23.550 -0.150 23.810 ;
+      RECT -2.810 24.680 -1.400 24.940 ;
+      RECT -2.810 32.460 -1.740 32.720 ;
+      RECT -2.810 35.080 -0.150 35.340 ;
+      RECT -2.810 55.080 -1.740 55.340 ;
+      RECT -2.810 60.700 -0.150 60.960 ;
+      RECT -2.810 64.020 -1.740 64.280 ;
+      RECT -2.810 69.640 -0.150 69.900 ;
+      RECT -2.800 44.840 -2.640 47.020 ;
+      RECT -2.480 31.900 -2.070 32.140 ;
+      RECT -2.425 54.520 2.835 54.760 ;
+      RECT -2.240 23.810 -2.080 24.500 ;
+      RECT -2.240 32.900 -2.080 35.080 ;
+      RECT -2.240 55.520 -2.080 60.700 ;
+      RECT -2.240 64.460 -2.080 69.640 ;
+      RECT -2.120 45.020 -1.960 47.200 ;
       RECT -1.680 1.100 -1.270 1.340 ;
       RECT -1.625 7.560 8.550 7.800 ;
-      RECT -1.560 25.990 -1.400 26.680 ;
-      RECT -1.560 34.460 -0.150 34.720 ;
-      RECT -1.560 34.720 -1.400 36.900 ;
-      RECT -1.560 57.080 -0.150 57.340 ;
-      RECT -1.560 57.340 -1.400 62.520 ;
-      RECT -1.560 66.020 -0.150 66.280 ;
-      RECT -1.560 66.280 -1.400 71.460 ;
-      RECT -1.460 39.340 -1.300 43.520 ;
-      RECT -1.415 55.200 1.005 55.440 ;
+      RECT -1.560 23.990 -1.400 24.680 ;
+      RECT -1.560 32.460 -0.150 32.720 ;
+      RECT -1.560 32.720 -1.400 34.900 ;
+      RECT -1.560 55.080 -0.150 55.340 ;
+      RECT -1.560 55.340 -1.400 60.520 ;
+      RECT -1.560 64.020 -0.150 64.280 ;
+      RECT -1.560 64.280 -1.400 69.460 ;
+      RECT -1.460 37.340 -1.300 41.520 ;
+      RECT -1.415 53.200 1.005 53.440 ;
       RECT -1.270 1.920 -1.110 5.940 ;
       RECT -1.270 8.380 -1.110 12.400 ;
-      RECT -1.220 26.680 -0.150 26.940 ;
-      RECT -1.090 46.580 0.180 46.840 ;
-      RECT -1.090 48.200 1.090 48.460 ;
-      RECT -1.005 63.700 1.005 63.940 ;
+      RECT -1.220 24.680 -0.150 24.940 ;
+      RECT -1.090 44.580 0.180 44.840 ;
+      RECT -1.090 46.200 1.090 46.460 ;
+      RECT -1.005 61.700 1.005 61.940 ;
       RECT -0.880 15.460 -0.150 15.720 ;
       RECT -0.880 15.720 -0.720 17.900 ;
-      RECT -0.880 25.810 -0.720 26.500 ;
-      RECT -0.880 34.900 -0.720 37.080 ;
-      RECT -0.880 57.520 -0.720 62.700 ;
-      RECT -0.880 66.460 -0.720 71.640 ;
+      RECT -0.880 23.810 -0.720 24.500 ;
+      RECT -0.880 32.900 -0.720 35.080 ;
+      RECT -0.880 55.520 -0.720 60.700 ;
+      RECT -0.880 64.460 -0.720 69.640 ;
       RECT -0.665 14.900 8.140 15.140 ;
-      RECT -0.660 46.020 -0.250 46.260 ;
-      RECT -0.520 47.020 -0.360 48.200 ;
-      RECT -0.450 27.260 3.410 27.500 ;
-      RECT -0.150 52.200 1.815 52.440 ;
-      RECT -0.080 39.520 0.080 43.700 ;
+      RECT -0.660 44.020 -0.250 44.260 ;
+      RECT -0.520 45.020 -0.360 46.200 ;
+      RECT -0.450 25.260 3.410 25.500 ;
+      RECT -0.150 50.200 1.815 50.440 ;
+      RECT -0.080 37.520 0.080 41.700 ;
       RECT 0.150 15.460 6.210 15.720 ;
       RECT 0.150 20.080 6.210 20.340 ;
-      RECT 0.150 25.550 2.810 25.810 ;
-      RECT 0.150 26.680 1.220 26.940 ;
-      RECT 0.150 34.460 1.560 34.720 ;
-      RECT 0.150 37.080 2.810 37.340 ;
-      RECT 0.150 57.080 1.560 57.340 ;
-      RECT 0.150 62.700 2.810 62.960 ;
-      RECT 0.150 66.020 1.560 66.280 ;
-      RECT 0.150 71.640 2.810 71.900 ;
-      RECT 0.360 46.580 1.090 46.840 ;
-      RECT 0.360 46.840 0.520 48.020 ;
+      RECT 0.150 23.550 2.810 23.810 ;
+      RECT 0.150 24.680 1.220 24.940 ;
+      RECT 0.150 32.460 1.560 32.720 ;
+      RECT 0.150 35.080 2.810 35.340 ;
+      RECT 0.150 55.080 1.560 55.340 ;
+      RECT 0.150 60.700 2.810 60.960 ;
+      RECT 0.150 64.020 1.560 64.280 ;
+      RECT 0.150 69.640 2.810 69.900 ;
+      RECT 0.360 44.580 1.090 44.840 ;
+      RECT 0.360 44.840 0.520 46.020 ;
       RECT 0.720 15.900 0.880 20.080 ;
-      RECT 0.720 25.810 0.880 26.500 ;
-      RECT 0.720 34.900 0.880 37.080 ;
-      RECT 0.720 57.520 0.880 62.700 ;
-      RECT 0.720 66.460 0.880 71.640 ;
+      RECT 0.720 23.810 0.880 24.500 ;
+      RECT 0.720 32.900 0.880 35.080 ;
+      RECT 0.720 55.520 0.880 60.700 ;
+      RECT 0.720 64.460 0.880 69.640 ;
       RECT 1.110 2.100 1.270 6.120 ;
       RECT 1.110 8.560 1.270 12.580 ;
-      RECT 1.260 32.580 3.410 32.820 ;
-      RECT 1.300 39.340 1.460 43.520 ;
-      RECT 1.390 46.580 4.050 46.840 ;
-      RECT 1.390 49.200 4.050 49.460 ;
-      RECT 1.400 25.990 1.560 26.680 ;
-      RECT 1.400 26.680 2.810 26.940 ;
-      RECT 1.400 34.720 1.560 36.900 ;
-      RECT 1.400 57.340 1.560 62.520 ;
-      RECT 1.400 66.280 1.560 71.460 ;
-      RECT 1.515 45.140 2.870 45.380 ;
-      RECT 1.740 34.460 2.810 34.720 ;
-      RECT 1.740 57.080 2.810 57.340 ;
-      RECT 1.740 66.020 2.810 66.280 ;
-      RECT 1.960 47.020 2.120 49.200 ;
-      RECT 2.070 33.460 2.480 33.700 ;
-      RECT 2.080 25.810 2.240 26.500 ;
-      RECT 2.080 34.900 2.240 37.080 ;
-      RECT 2.080 57.520 2.240 62.700 ;
-      RECT 2.080 66.460 2.240 71.640 ;
+      RECT 1.260 30.580 3.410 30.820 ;
+      RECT 1.300 37.340 1.460 41.520 ;
+      RECT 1.390 44.580 4.050 44.840 ;
+      RECT 1.390 47.200 4.050 47.460 ;
+      RECT 1.400 23.990 1.560 24.680 ;
+      RECT 1.400 24.680 2.810 24.940 ;
+      RECT 1.400 32.720 1.560 34.900 ;
+      RECT 1.400 55.340 1.560 60.520 ;
+      RECT 1.400 64.280 1.560 69.460 ;
+      RECT 1.515 43.140 2.870 43.380 ;
+      RECT 1.740 32.460 2.810 32.720 ;
+      RECT 1.740 55.080 2.810 55.340 ;
+      RECT 1.740 64.020 2.810 64.280 ;
+      RECT 1.960 45.020 2.120 47.200 ;
+      RECT 2.070 31.460 2.480 31.700 ;
+      RECT 2.080 23.810 2.240 24.500 ;
+      RECT 2.080 32.900 2.240 35.080 ;
+      RECT 2.080 55.520 2.240 60.700 ;
+      RECT 2.080 64.460 2.240 69.640 ;
       RECT 2.620 7.120 5.365 7.360 ;
-      RECT 2.640 46.840 2.800 49.020 ;
-      RECT 2.680 39.520 2.840 43.700 ;
+      RECT 2.640 44.840 2.800 47.020 ;
+      RECT 2.680 37.520 2.840 41.700 ;
       RECT 3.100 15.720 3.260 19.900 ;
-      RECT 3.110 25.700 5.770 25.960 ;
-      RECT 3.110 26.680 5.770 26.940 ;
-      RECT 3.110 34.460 4.080 34.720 ;
-      RECT 3.110 35.580 5.570 35.840 ;
-      RECT 3.110 57.080 4.520 57.340 ;
-      RECT 3.110 62.700 5.770 62.960 ;
-      RECT 3.110 66.020 4.520 66.280 ;
-      RECT 3.110 71.640 5.770 71.900 ;
-      RECT 3.320 47.020 3.480 49.200 ;
+      RECT 3.110 23.700 5.770 23.960 ;
+      RECT 3.110 24.680 5.770 24.940 ;
+      RECT 3.110 32.460 4.080 32.720 ;
+      RECT 3.110 33.580 5.570 33.840 ;
+      RECT 3.110 55.080 4.520 55.340 ;
+      RECT 3.110 60.700 5.770 60.960 ;
+      RECT 3.110 64.020 4.520 64.280 ;
+      RECT 3.110 69.640 5.770 69.900 ;
+      RECT 3.320 45.020 3.480 47.200 ;
       RECT 3.490 1.920 3.650 5.940 ;
       RECT 3.490 8.380 3.650 12.400 ;
-      RECT 3.680 25.960 3.840 26.500 ;
-      RECT 3.680 34.900 3.840 35.580 ;
-      RECT 3.680 57.520 3.840 62.700 ;
-      RECT 3.680 66.460 3.840 71.640 ;
+      RECT 3.680 23.960 3.840 24.500 ;
+      RECT 3.680 32.900 3.840 33.580 ;
+      RECT 3.680 55.520 3.840 60.700 ;
+      RECT 3.680 64.460 3.840 69.640 ;
       RECT 3.830 1.660 6.600 1.920 ;
       RECT 3.830 8.120 6.600 8.380 ;
-      RECT 4.060 39.340 4.220 43.520 ;
-      RECT 4.260 34.460 5.570 34.720 ;
-      RECT 4.260 34.720 4.420 35.400 ;
-      RECT 4.350 46.580 7.030 46.840 ;
-      RECT 4.350 51.200 7.030 51.460 ;
-      RECT 4.360 26.140 4.520 26.680 ;
-      RECT 4.360 57.340 4.520 62.520 ;
-      RECT 4.360 66.280 4.520 71.460 ;
-      RECT 4.400 39.080 6.170 39.340 ;
-      RECT 4.700 57.080 5.770 57.340 ;
-      RECT 4.700 66.020 5.770 66.280 ;
-      RECT 4.725 38.520 8.140 38.760 ;
-      RECT 4.725 44.700 5.840 44.940 ;
-      RECT 4.765 31.260 6.020 31.500 ;
-      RECT 4.840 34.900 5.000 35.580 ;
-      RECT 4.920 46.840 5.080 51.020 ;
+      RECT 4.060 37.340 4.220 41.520 ;
+      RECT 4.260 32.460 5.570 32.720 ;
+      RECT 4.260 32.720 4.420 33.400 ;
+      RECT 4.350 44.580 7.030 44.840 ;
+      RECT 4.350 49.200 7.030 49.460 ;
+      RECT 4.360 24.140 4.520 24.680 ;
+      RECT 4.360 55.340 4.520 60.520 ;
+      RECT 4.360 64.280 4.520 69.460 ;
+      RECT 4.400 37.080 6.170 37.340 ;
+      RECT 4.700 55.080 5.770 55.340 ;
+      RECT 4.700 64.020 5.770 64.280 ;
+      RECT 4.725 36.520 8.140 36.760 ;
+      RECT 4.725 42.700 5.840 42.940 ;
+      RECT 4.765 29.260 6.020 29.500 ;
+      RECT 4.840 32.900 5.000 33.580 ;
+      RECT 4.920 44.840 5.080 49.020 ;
       RECT 5.010 0.660 5.420 0.900 ;
-      RECT 5.040 25.960 5.200 26.500 ;
-      RECT 5.040 57.520 5.200 62.700 ;
-      RECT 5.040 66.460 5.200 71.640 ;
-      RECT 5.440 39.520 5.600 43.700 ;
+      RECT 5.040 23.960 5.200 24.500 ;
+      RECT 5.040 55.520 5.200 60.700 ;
+      RECT 5.040 64.460 5.200 69.640 ;
+      RECT 5.440 37.520 5.600 41.700 ;
       RECT 5.480 15.900 5.640 20.080 ;
       RECT 5.870 2.100 6.030 6.120 ;
       RECT 5.870 8.560 6.030 12.580 ;
       RECT 6.070 22.080 8.250 22.340 ;
-      RECT 6.070 26.700 9.210 26.960 ;
-      RECT 6.070 57.080 8.050 57.340 ;
-      RECT 6.070 62.700 8.050 62.960 ;
-      RECT 6.070 66.020 8.050 66.280 ;
-      RECT 6.070 71.640 8.050 71.900 ;
-      RECT 6.300 47.020 6.460 51.200 ;
-      RECT 6.640 22.340 6.800 26.520 ;
-      RECT 6.640 57.340 6.800 62.520 ;
-      RECT 6.640 66.280 6.800 71.460 ;
-      RECT 7.320 57.520 7.480 62.700 ;
-      RECT 7.320 66.460 7.480 71.640 ;
-      RECT 7.520 22.520 7.680 26.700 ;
-      RECT 7.790 57.340 8.050 62.700 ;
-      RECT 7.790 66.280 8.050 71.640 ;
+      RECT 6.070 24.700 9.210 24.960 ;
+      RECT 6.070 55.080 8.050 55.340 ;
+      RECT 6.070 60.700 8.050 60.960 ;
+      RECT 6.070 64.020 8.050 64.280 ;
+      RECT 6.070 69.640 8.050 69.900 ;
+      RECT 6.300 45.020 6.460 49.200 ;
+      RECT 6.640 22.340 6.800 24.520 ;
+      RECT 6.640 55.340 6.800 60.520 ;
+      RECT 6.640 64.280 6.800 69.460 ;
+      RECT 7.320 55.520 7.480 60.700 ;
+      RECT 7.320 64.460 7.480 69.640 ;
+      RECT 7.520 22.520 7.680 24.700 ;
+      RECT 7.790 55.340 8.050 60.700 ;
+      RECT 7.790 64.280 8.050 69.640 ;
       RECT 8.850 0.360 9.210 6.680 ;
       RECT 8.850 6.920 9.210 13.140 ;
       RECT 8.850 13.380 9.210 21.080 ;
-      RECT 8.850 21.320 9.210 26.700 ;
-      RECT 8.850 26.960 9.210 28.740 ;
-      RECT 8.850 30.460 9.210 37.640 ;
-      RECT 8.850 37.880 9.210 44.260 ;
-      RECT 8.850 44.500 9.210 51.760 ;
-      RECT 8.850 52.000 9.210 52.740 ;
-      RECT 8.850 54.460 9.210 55.640 ;
-      RECT 8.850 55.880 9.210 65.460 ;
-      RECT 8.850 65.700 9.210 72.740 ;
+      RECT 8.850 21.320 9.210 24.700 ;
+      RECT 8.850 24.960 9.210 26.740 ;
+      RECT 8.850 28.460 9.210 35.640 ;
+      RECT 8.850 35.880 9.210 42.260 ;
+      RECT 8.850 42.500 9.210 49.760 ;
+      RECT 8.850 50.000 9.210 50.740 ;
+      RECT 8.850 52.460 9.210 53.640 ;
+      RECT 8.850 53.880 9.210 63.460 ;
+      RECT 8.850 63.700 9.210 70.740 ;
     LAYER Metal2 ;
-      RECT -8.395 14.430 -8.195 31.970 ;
+      RECT -8.395 14.430 -8.195 29.970 ;
       RECT -8.350 0.030 -8.150 0.750 ;
-      RECT -8.350 52.350 -8.150 53.070 ;
-      RECT -8.350 54.130 -8.150 54.850 ;
-      RECT -8.350 72.350 -8.150 73.070 ;
+      RECT -8.350 50.350 -8.150 51.070 ;
+      RECT -8.350 52.130 -8.150 52.850 ;
+      RECT -8.350 70.350 -8.150 71.070 ;
       RECT -7.985 14.430 -7.785 15.740 ;
-      RECT -7.730 31.670 -7.530 34.740 ;
+      RECT -7.985 29.670 -7.785 32.740 ;
       RECT -7.715 21.490 -7.515 22.360 ;
-      RECT -7.305 18.060 -7.105 21.350 ;
-      RECT -7.190 37.060 -6.990 37.910 ;
-      RECT -7.160 55.610 -6.960 57.360 ;
-      RECT -7.160 65.430 -6.960 66.300 ;
+      RECT -7.445 35.060 -7.245 35.910 ;
+      RECT -7.305 17.060 -7.105 21.350 ;
+      RECT -7.160 53.610 -6.960 55.360 ;
+      RECT -7.160 63.430 -6.960 64.300 ;
       RECT -6.990 13.990 -6.790 15.740 ;
+      RECT -6.990 30.110 -6.790 32.740 ;
       RECT -6.850 0.030 -6.650 0.750 ;
-      RECT -6.850 28.350 -6.650 29.070 ;
-      RECT -6.850 30.130 -6.650 30.850 ;
-      RECT -6.850 52.350 -6.650 53.070 ;
-      RECT -6.850 54.130 -6.650 54.850 ;
-      RECT -6.850 72.350 -6.650 73.070 ;
-      RECT -6.535 13.990 -6.335 22.360 ;
-      RECT -6.480 32.110 -6.280 34.740 ;
-      RECT -6.010 20.610 -5.810 32.410 ;
+      RECT -6.850 50.350 -6.650 51.070 ;
+      RECT -6.850 52.130 -6.650 52.850 ;
+      RECT -6.850 70.350 -6.650 71.070 ;
+      RECT -6.535 13.990 -6.335 30.410 ;
       RECT -5.350 0.030 -5.150 0.750 ;
-      RECT -5.350 28.350 -5.150 29.070 ;
-      RECT -5.350 30.130 -5.150 30.850 ;
-      RECT -5.350 52.350 -5.150 53.070 ;
-      RECT -5.350 54.130 -5.150 54.850 ;
-      RECT -5.350 72.350 -5.150 73.070 ;
-      RECT -5.335 56.050 -5.135 57.360 ;
-      RECT -5.335 64.990 -5.135 66.300 ;
-      RECT -5.015 32.110 -4.815 34.740 ;
-      RECT -4.540 21.050 -4.340 25.980 ;
-      RECT -4.540 62.680 -4.340 63.530 ;
-      RECT -4.540 71.620 -4.340 72.470 ;
-      RECT -4.440 35.560 -4.240 38.350 ;
-      RECT -3.915 54.730 -3.715 57.360 ;
-      RECT -3.915 64.110 -3.715 66.300 ;
+      RECT -5.350 26.350 -5.150 27.070 ;
+      RECT -5.350 28.130 -5.150 28.850 ;
+      RECT -5.350 50.350 -5.150 51.070 ;
+      RECT -5.350 52.130 -5.150 52.850 ;
+      RECT -5.350 70.350 -5.150 71.070 ;
+      RECT -5.335 54.050 -5.135 55.360 ;
+      RECT -5.335 62.990 -5.135 64.300 ;
+      RECT -5.015 30.110 -4.815 32.740 ;
+      RECT -4.540 21.050 -4.340 23.980 ;
+      RECT -4.540 60.680 -4.340 61.530 ;
+      RECT -4.540 69.620 -4.340 70.470 ;
+      RECT -4.440 33.560 -4.240 36.350 ;
+      RECT -3.915 52.730 -3.715 55.360 ;
+      RECT -3.915 62.110 -3.715 64.300 ;
       RECT -3.850 0.030 -3.650 0.750 ;
-      RECT -3.850 28.350 -3.650 29.070 ;
-      RECT -3.850 30.130 -3.650 30.850 ;
-      RECT -3.850 52.350 -3.650 53.070 ;
-      RECT -3.850 72.350 -3.650 73.070 ;
-      RECT -3.360 26.660 -3.160 27.970 ;
-      RECT -3.360 32.990 -3.160 34.740 ;
-      RECT -2.820 45.550 -2.620 46.860 ;
-      RECT -2.820 49.180 -2.620 52.030 ;
-      RECT -2.785 56.050 -2.585 64.850 ;
+      RECT -3.850 26.350 -3.650 27.070 ;
+      RECT -3.850 28.130 -3.650 28.850 ;
+      RECT -3.850 50.350 -3.650 51.070 ;
+      RECT -3.850 70.350 -3.650 71.070 ;
+      RECT -3.360 24.660 -3.160 25.970 ;
+      RECT -3.360 30.990 -3.160 32.740 ;
+      RECT -2.820 43.550 -2.620 44.860 ;
+      RECT -2.820 47.180 -2.620 50.030 ;
+      RECT -2.785 54.050 -2.585 62.850 ;
       RECT -2.545 13.550 -2.345 15.740 ;
-      RECT -2.375 33.870 -2.175 45.850 ;
-      RECT -2.375 56.490 -2.175 57.360 ;
-      RECT -2.375 64.550 -2.175 66.300 ;
+      RECT -2.375 31.870 -2.175 43.850 ;
+      RECT -2.375 54.490 -2.175 55.360 ;
+      RECT -2.375 62.550 -2.175 64.300 ;
       RECT -2.350 0.030 -2.150 0.750 ;
-      RECT -2.350 52.350 -2.150 53.070 ;
-      RECT -2.350 54.130 -2.150 54.850 ;
-      RECT -2.350 72.350 -2.150 73.070 ;
+      RECT -2.350 50.350 -2.150 51.070 ;
+      RECT -2.350 52.130 -2.150 52.850 ;
+      RECT -2.350 70.350 -2.150 71.070 ;
       RECT -2.090 18.060 -1.890 21.350 ;
-      RECT -2.060 27.670 -1.860 33.290 ;
-      RECT -1.650 26.660 -1.450 27.970 ;
-      RECT -1.580 21.050 -1.380 25.830 ;
-      RECT -1.580 37.060 -1.380 37.910 ;
-      RECT -1.580 62.680 -1.380 63.530 ;
-      RECT -1.580 71.620 -1.380 72.470 ;
+      RECT -2.060 25.670 -1.860 31.290 ;
+      RECT -1.650 24.660 -1.450 25.970 ;
+      RECT -1.580 21.050 -1.380 23.830 ;
+      RECT -1.580 35.060 -1.380 35.910 ;
+      RECT -1.580 60.680 -1.380 61.530 ;
+      RECT -1.580 69.620 -1.380 70.470 ;
       RECT -1.575 1.070 -1.375 8.400 ;
-      RECT -1.510 32.990 -1.310 34.740 ;
-      RECT -1.365 45.550 -1.165 55.470 ;
-      RECT -1.075 38.050 -0.875 39.360 ;
-      RECT -0.955 55.170 -0.755 57.360 ;
-      RECT -0.955 63.670 -0.755 66.300 ;
+      RECT -1.510 30.990 -1.310 32.740 ;
+      RECT -1.365 43.550 -1.165 53.470 ;
+      RECT -1.075 36.050 -0.875 37.360 ;
+      RECT -0.955 53.170 -0.755 55.360 ;
+      RECT -0.955 61.670 -0.755 64.300 ;
       RECT -0.850 0.030 -0.650 0.750 ;
-      RECT -0.850 28.350 -0.650 29.070 ;
-      RECT -0.850 30.130 -0.650 30.850 ;
-      RECT -0.850 72.350 -0.650 73.070 ;
+      RECT -0.850 26.350 -0.650 27.070 ;
+      RECT -0.850 28.130 -0.650 28.850 ;
+      RECT -0.850 70.350 -0.650 71.070 ;
       RECT -0.615 14.870 -0.415 15.740 ;
-      RECT -0.555 45.990 -0.355 54.430 ;
-      RECT -0.510 55.170 -0.310 64.410 ;
-      RECT -0.400 26.660 -0.200 27.530 ;
+      RECT -0.555 43.990 -0.355 52.430 ;
+      RECT -0.510 53.170 -0.310 62.410 ;
+      RECT -0.400 24.660 -0.200 25.530 ;
       RECT -0.100 6.100 0.100 6.950 ;
       RECT -0.100 12.560 0.100 13.410 ;
-      RECT -0.100 43.680 0.100 44.530 ;
-      RECT -0.100 48.180 0.100 52.470 ;
-      RECT -0.100 54.730 0.100 63.970 ;
-      RECT 0.200 26.660 0.400 27.970 ;
-      RECT 0.310 52.170 0.510 55.030 ;
-      RECT 0.310 63.230 0.510 72.470 ;
-      RECT 0.625 45.550 0.825 46.860 ;
+      RECT -0.100 41.680 0.100 42.530 ;
+      RECT -0.100 46.180 0.100 50.470 ;
+      RECT -0.100 52.730 0.100 61.970 ;
+      RECT 0.200 24.660 0.400 25.970 ;
+      RECT 0.310 50.170 0.510 53.030 ;
+      RECT 0.310 61.230 0.510 70.470 ;
+      RECT 0.625 43.550 0.825 44.860 ;
       RECT 0.650 0.030 0.850 0.750 ;
-      RECT 0.650 28.350 0.850 29.070 ;
-      RECT 0.650 30.130 0.850 30.850 ;
-      RECT 0.755 55.170 0.955 57.360 ;
-      RECT 0.755 63.670 0.955 66.300 ;
-      RECT 1.310 32.550 1.510 34.740 ;
-      RECT 1.380 21.050 1.580 25.830 ;
-      RECT 1.380 37.060 1.580 37.910 ;
-      RECT 1.380 62.680 1.580 63.530 ;
-      RECT 1.380 71.620 1.580 72.470 ;
-      RECT 1.450 26.660 1.650 27.530 ;
-      RECT 1.565 45.110 1.765 52.470 ;
-      RECT 1.860 27.230 2.060 32.850 ;
+      RECT 0.650 26.350 0.850 27.070 ;
+      RECT 0.650 28.130 0.850 28.850 ;
+      RECT 0.755 53.170 0.955 55.360 ;
+      RECT 0.755 61.670 0.955 64.300 ;
+      RECT 1.310 30.550 1.510 32.740 ;
+      RECT 1.380 21.050 1.580 23.830 ;
+      RECT 1.380 35.060 1.580 35.910 ;
+      RECT 1.380 60.680 1.580 61.530 ;
+      RECT 1.380 69.620 1.580 70.470 ;
+      RECT 1.450 24.660 1.650 25.530 ;
+      RECT 1.565 43.110 1.765 50.470 ;
+      RECT 1.860 25.230 2.060 30.850 ;
       RECT 2.150 0.030 2.350 0.750 ;
-      RECT 2.150 52.350 2.350 53.070 ;
-      RECT 2.150 54.130 2.350 54.850 ;
-      RECT 2.150 72.350 2.350 73.070 ;
-      RECT 2.175 33.430 2.375 45.410 ;
-      RECT 2.175 56.490 2.375 57.360 ;
-      RECT 2.175 64.550 2.375 66.300 ;
-      RECT 2.585 56.490 2.785 65.290 ;
-      RECT 2.620 45.110 2.820 46.860 ;
-      RECT 2.620 49.180 2.820 52.030 ;
+      RECT 2.150 50.350 2.350 51.070 ;
+      RECT 2.150 52.130 2.350 52.850 ;
+      RECT 2.150 70.350 2.350 71.070 ;
+      RECT 2.175 31.430 2.375 43.410 ;
+      RECT 2.175 54.490 2.375 55.360 ;
+      RECT 2.175 62.550 2.375 64.300 ;
+      RECT 2.585 54.490 2.785 63.290 ;
+      RECT 2.620 43.110 2.820 44.860 ;
+      RECT 2.620 47.180 2.820 50.030 ;
       RECT 2.670 7.090 2.870 13.850 ;
       RECT 3.080 13.550 3.280 15.740 ;
       RECT 3.080 20.060 3.280 21.350 ;
-      RECT 3.160 26.660 3.360 27.530 ;
-      RECT 3.160 32.550 3.360 34.740 ;
+      RECT 3.160 24.660 3.360 25.530 ;
+      RECT 3.160 30.550 3.360 32.740 ;
       RECT 3.650 0.030 3.850 0.750 ;
-      RECT 3.650 28.350 3.850 29.070 ;
-      RECT 3.650 30.130 3.850 30.850 ;
-      RECT 3.650 52.350 3.850 53.070 ;
-      RECT 3.650 72.350 3.850 73.070 ;
-      RECT 3.715 54.730 3.915 57.360 ;
-      RECT 3.715 64.110 3.915 66.300 ;
-      RECT 4.240 35.560 4.440 38.350 ;
-      RECT 4.340 21.050 4.540 25.980 ;
-      RECT 4.340 62.680 4.540 63.530 ;
-      RECT 4.340 71.620 4.540 72.470 ;
-      RECT 4.775 38.490 4.975 44.970 ;
-      RECT 4.815 31.230 5.015 34.740 ;
+      RECT 3.650 26.350 3.850 27.070 ;
+      RECT 3.650 28.130 3.850 28.850 ;
+      RECT 3.650 50.350 3.850 51.070 ;
+      RECT 3.650 70.350 3.850 71.070 ;
+      RECT 3.715 52.730 3.915 55.360 ;
+      RECT 3.715 62.110 3.915 64.300 ;
+      RECT 4.240 33.560 4.440 36.350 ;
+      RECT 4.340 21.050 4.540 23.980 ;
+      RECT 4.340 60.680 4.540 61.530 ;
+      RECT 4.340 69.620 4.540 70.470 ;
+      RECT 4.775 36.490 4.975 42.970 ;
+      RECT 4.815 29.230 5.015 32.740 ;
       RECT 5.115 0.630 5.315 8.400 ;
-      RECT 5.135 56.050 5.335 57.360 ;
-      RECT 5.135 64.990 5.335 66.300 ;
-      RECT 5.150 28.350 5.350 29.070 ;
-      RECT 5.150 30.130 5.350 30.850 ;
-      RECT 5.150 52.350 5.350 53.070 ;
-      RECT 5.150 54.130 5.350 54.850 ;
-      RECT 5.150 72.350 5.350 73.070 ;
-      RECT 5.185 38.490 5.385 39.360 ;
-      RECT 5.590 44.670 5.790 46.860 ;
-      RECT 5.590 51.180 5.790 52.030 ;
-      RECT 5.770 21.490 5.970 31.530 ;
+      RECT 5.135 54.050 5.335 55.360 ;
+      RECT 5.135 62.990 5.335 64.300 ;
+      RECT 5.150 26.350 5.350 27.070 ;
+      RECT 5.150 28.130 5.350 28.850 ;
+      RECT 5.150 50.350 5.350 51.070 ;
+      RECT 5.150 52.130 5.350 52.850 ;
+      RECT 5.150 70.350 5.350 71.070 ;
+      RECT 5.185 36.490 5.385 37.360 ;
+      RECT 5.590 42.670 5.790 44.860 ;
+      RECT 5.590 49.180 5.790 50.030 ;
+      RECT 5.770 21.490 5.970 29.530 ;
       RECT 6.650 0.030 6.850 0.750 ;
-      RECT 6.650 28.350 6.850 29.070 ;
-      RECT 6.650 30.130 6.850 30.850 ;
-      RECT 6.650 52.350 6.850 53.070 ;
-      RECT 6.650 54.130 6.850 54.850 ;
-      RECT 6.650 72.350 6.850 73.070 ;
-      RECT 6.960 55.610 7.160 57.360 ;
-      RECT 6.960 65.430 7.160 66.300 ;
+      RECT 6.650 26.350 6.850 27.070 ;
+      RECT 6.650 28.130 6.850 28.850 ;
+      RECT 6.650 50.350 6.850 51.070 ;
+      RECT 6.650 52.130 6.850 52.850 ;
+      RECT 6.650 70.350 6.850 71.070 ;
+      RECT 6.960 53.610 7.160 55.360 ;
+      RECT 6.960 63.430 7.160 64.300 ;
       RECT 7.060 21.490 7.260 22.360 ;
-      RECT 7.890 14.870 8.090 38.790 ;
+      RECT 7.890 14.870 8.090 36.790 ;
       RECT 8.150 0.030 8.350 0.750 ;
-      RECT 8.150 72.350 8.350 73.070 ;
-      RECT 8.300 7.530 8.500 63.530 ;
+      RECT 8.150 70.350 8.350 71.070 ;
+      RECT 8.300 7.530 8.500 61.530 ;
     LAYER Metal3 ;
-      RECT -9.210 28.740 9.210 29.100 ;
-      RECT -9.210 30.100 9.210 30.460 ;
-      RECT -9.210 54.100 9.210 54.460 ;
-      RECT -9.210 72.740 9.210 73.100 ;
+      RECT -9.210 26.740 9.210 27.100 ;
+      RECT -9.210 28.100 9.210 28.460 ;
+      RECT -9.210 52.100 9.210 52.460 ;
+      RECT -9.210 70.740 9.210 71.100 ;
   END
 END comparator
 
