@@ -16,8 +16,8 @@ DESIGN = ROOT / "designs" / "comparator.json"
 TEXT_LAYERS = {(8, 25), (8, 2), (10, 25), (10, 2), (30, 25), (30, 2)}
 
 
-def build(design, out):
-    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+def build(design, out, **extra):
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"), **extra)
     return subprocess.run([sys.executable, "-m", "indecomp.cli", "layout", str(design), "-o", str(out)],
                           cwd=ROOT, env=env, capture_output=True, text=True)
 
@@ -58,6 +58,15 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(builds):
     assert set(PORTS) <= set(labels)
     for port in PORTS:
         assert all(labels[port]), f"a label of {port} lies off its metal"
+
+
+def test_layout_loads_the_kit_beside_another_klayout_run(tmp_path):
+    # a folder in the way of a name that the kit's PCell library writes in the shared temporary folder
+    shared = tmp_path / "shared"
+    (shared / "ptap1_code_pre.py").mkdir(parents=True)
+    result = build(DESIGN, tmp_path / "comparator.gds", TMPDIR=str(shared))
+    assert result.returncode == 0, result.stderr
+    assert list(shared.iterdir()) == [shared / "ptap1_code_pre.py"]
 
 
 def test_pair_fingers_not_a_multiple_of_four_fail_and_leave_the_old_view(tmp_path):

@@ -7,6 +7,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from .comparator import Comparator
@@ -40,10 +41,14 @@ def build_layout(design_path: Path, out: Path) -> None:
     out.parent.mkdir(parents=True, exist_ok=True)
     temporary = out.with_name(out.stem + ".tmp.gds")
     temporary.unlink(missing_ok=True)
-    env = dict(os.environ, KLAYOUT_PATH=kit_klayout(), PYTHONPATH=str(ROOT / "src"))
     command = [klayout, "-zz", "-r", str(ROOT / "src" / "indecomp" / "layout.py"),
                "-rd", f"design={design_path}", "-rd", f"gds={temporary}"]
-    result = subprocess.run(command, env=env, capture_output=True, text=True)
+
+    # The kit's PCell library writes and deletes fixed names such as rfnmos_code_pre.py in the temporary
+    # folder while it loads, so two KLayout runs that start together can lose the library. Each run gets its own.
+    with tempfile.TemporaryDirectory(prefix="indecomp-klayout-") as scratch:
+        env = dict(os.environ, KLAYOUT_PATH=kit_klayout(), PYTHONPATH=str(ROOT / "src"), TMPDIR=scratch)
+        result = subprocess.run(command, env=env, capture_output=True, text=True)
     if result.returncode != 0 or not temporary.exists():
         temporary.unlink(missing_ok=True)
         said = [line.removeprefix("indecomp layout: ") for line in result.stderr.splitlines() if line.startswith("indecomp layout: ")]
