@@ -62,6 +62,15 @@ The kickback testbench drives vm from vref and vp from the delay stimulus, each 
 
 The decks take every stimulus value from the corner parameters that `signoff` supplies, so that `signoff sim signoff/comparator.toml BENCH --schematic` runs them on the schematic while designing.
 
+## Faults
+
+The faults of the sign-off configuration are planted by `signoff run` in a copy of the project, whose views are then rebuilt with `make views`. A fault is caught when the row that it names goes from pass to fail. Each patch lies under tests/faults and begins with lines that say it is a deliberate test bug. The test suite dry-runs every patch against the current sources with no fuzz, so a patch that has drifted from the code fails in `make test`.
+
+| fault | planted change | must fail |
+| --- | --- | --- |
+| wide_cross_pair | M6 and M7 widened from 0.51 to 0.71 um a finger (39.2 %, the nearest point of the generator's 10 nm grid to 40 %), which takes r from 1.4167 to 1.9722 | spec:hysteresis |
+| no_clamp | the clamp MC removed from the netlist and the layout | spec:delay_rise |
+
 ## Repository
 
 | path | contents |
@@ -72,4 +81,4 @@ The decks take every stimulus value from the corner parameters that `signoff` su
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | views/ | committed LEF |
 | doc/ | sizing report, first-cut report, the design-review table (design_review.rst) and the studies of the first cut (studies/, each deck with the command that runs it) |
-| tests/ | test suite, with cases/ for inputs the project writes and fixtures/ for files from elsewhere |
+| tests/ | test suite, with cases/ for inputs the project writes, fixtures/ for files from elsewhere and faults/ for the fault patches |
