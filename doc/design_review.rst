@@ -33,12 +33,12 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - The CI budget did not add up on 2 cores. An estimate of 15 minutes of sign-off on 8 cores is about 120 core-minutes, or 60 minutes on 2 cores for the comparator alone, and a sketch's ramp bench took about 200 s of CPU a corner for a 100 us noisy ramp.
      - medium
      - Budgets are given in core-minutes (comparator sign-off 40, interface 15, tests and view builds 15). The ramp spans 25 mV either side of vref with noise in 10 ns steps, and a whole ``.ci/run`` is timed on two cores before a change that adds benches or faults lands.
-     - The clean-clone ``.ci/run`` under ``taskset -c 0,1`` at commit 2e81739 took 15 min 03 s and 27.8 CPU-minutes. The ramp bench is pending as ``own:ramp_bench``.
+     - The clean-clone ``.ci/run`` under ``taskset -c 0,1`` at commit 2e81739 took 15 min 03 s and 27.8 CPU-minutes. The ramp bench runs in every sign-off, at 48 to 62 s of one core a corner on the extracted netlist (``signoff sim signoff/comparator.toml ramp`` at each corner).
    * - DR5
      - Removing the clamp barely moves the delay. In a sketch, removing a 0.3/1 um PMOS clamp changed both delays by less than 1.5 % at tt, ss and ff, and removing a 1/0.13 um clamp made the comparator faster (1.33 to 1.22 ns rising) because the gain rose and V_SPH fell.
      - medium
      - The clamp is sized for the recovery of the cut-off side, never so that the fault fires. The sizing loop records the delays with and without the clamp at every corner, for both edges and all three values of vref, and a fault that is not caught stays pending with those delays.
-     - The sizing loop ran the delay bench on the schematic of the sized design with and without the clamp at every corner and vref, and designs/comparator.json records both. Without the clamp the rising delay grows by 10 to 21 % (1.90 to 2.30 ns at tt_0c, vref 0.65 V) and the falling delay shrinks by 4 to 10 %, so on this design the clamp speeds the rising edge, unlike the sketch. The fault is pending as ``own:fault_no_clamp``.
+     - The sizing loop ran the delay bench on the schematic of the sized design with and without the clamp at every corner and vref, and designs/comparator.json records both. Without the clamp the rising delay grows by 10 to 21 % (1.90 to 2.30 ns at tt_0c, vref 0.65 V) and the falling delay shrinks by 4 to 10 %, so on this design the clamp speeds the rising edge, unlike the sketch. The fault no_clamp runs in every sign-off (tests/faults/no_clamp.patch). On the extracted netlist of the compact layout the rising delay grows by 14 to 23 % without the clamp and the falling delay shrinks by 5 to 15 %, but the row delay_rise already fails at ss_85c and tt_85c, so signoff counts no catch, and the fault is pending as ``comparator:faults:no_clamp`` with those delays.
    * - DR6
      - A delay measure that never sees its edge voids the run or takes a later edge. In a sketch with the overdrive under V_SPH the comparator did not switch at the rising step, ngspice printed a failed measure that voids a run once another line uses it, and in another sketch the rising measure took the later step to vdd and printed 20.5 ns from the wrong phase.
      - high
@@ -48,7 +48,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - The trip sweep started inside the loop of the wide_cross_pair fault. With M6 and M7 40 % wider the trip points moved to about 45 to 55 mV, a sweep from vref - 50 mV started inside the bistable region, and at tt_85c the up sweep never tripped while the down sweep followed the wrong branch and reported -7.0 mV (sketch).
      - high
      - The sweep spans 150 mV either side of vref, and the trip figures are printed only when each sweep starts in its expected state and jumps exactly once in the expected direction.
-     - tests/test_trip_bench.py: ``test_wide_cross_pair`` (M6 and M7 widened until both trip points lie beyond 40 mV, and no figure from a sweep that starts inside the loop), ``test_wide_loop_of_a_stand_in`` and ``test_no_figures_from_a_wrong_sweep``. The fault itself is pending as ``own:fault_wide_cross_pair``.
+     - tests/test_trip_bench.py: ``test_wide_cross_pair`` (M6 and M7 widened until both trip points lie beyond 40 mV, and no figure from a sweep that starts inside the loop), ``test_wide_loop_of_a_stand_in`` and ``test_no_figures_from_a_wrong_sweep``. The fault wide_cross_pair (tests/faults/wide_cross_pair.patch, M6 and M7 39.2 % wider on the 10 nm finger grid, r 1.972) runs in every sign-off and is caught by spec:hysteresis with 27.1 to 34 mV at all six corners (``signoff run signoff/comparator.toml --only faults``).
    * - DR8
      - The datasheet and model tests needed a sign-off run's output. ``make test`` runs on a clean clone before ``signoff run``, so no values file exists then, and ``signoff`` empties its build folder at the start of every run, so the datasheet faults swapped_thresholds and swapped_delays, 2 of the 6 faults of the plan, would crash in their copies, and a crash is no catch.
      - high
@@ -68,22 +68,22 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - A copy ratio above 1 makes the comparator slower at equal supply. Halving the preamp tail to 25 uA and tripling the copies (k = 3) kept the supply at 140 uA at tt_0c, but slowed the schematic delays from 1.86/2.11 to 2.75/3.13 ns at tt_0c and drew 150.6 uA at ff_85c. With the decision current held, the delays grew by 83 % (sketch on the first cut).
      - high
      - k is a variable of the sizing loop, and the delay model contains the pole of dp and dm, which carry the drains of the input pair and the gates of the load and of k copies.
-     - The delay model of indecomp.sizing contains the dp and dm pole with the gates of the load and of the copies. Its search keeps k at 1, so k as a variable is pending as ``own:sizing_tool``.
+     - The delay model of indecomp.sizing contains the dp and dm pole with the gates of the load and of the copies. Its search keeps k at 1, so k as a variable is pending as ``own:sizing_tool``. On the extracted netlist of the compact layout, k = 1.5 with I_SS cut to 40 uA to hold the supply made the worst delay 4.32 ns against 4.05 ns (candidate copies_1.5_tail_40 in Delay, offset and supply of the sized comparator).
    * - DR12
      - Offset, delay and current pull against each other. The decision devices scaled by 6.6 in area at the same W/L gave an offset of 8.1 mV on the schematic at tt_0c, but delays of 3.32/4.00 ns at tt_0c and 7.99/7.05 ns at ss_85c with vref 0.85 V before extraction, and buying that delay back with current was estimated at about 230 uA of supply (sketch on the first cut).
      - high
      - The sizing tool closes a first-order budget of offset, decision-node capacitance and current before its loop, works first the levers that do not load vop and vom (the layout of the decision group, a lower gm/ID of the decision devices, a narrower spread of V_SPH), and reports the best figure of each row when no point meets them all.
-     - indecomp size estimates offset, the decision-node capacitance in its delay model, and supply for each point of its search before the loop, and writes the rows that the loop's runs miss into designs/comparator.json (delay 111 % and offset 68 % past the aims with margin). The levers of layout and of V_SPH spread are pending as ``own:compact_decision_group`` and ``own:sizing_tool``. The rows that it must close are pending as ``comparator:spec:offset``, ``comparator:spec:delay_rise``, ``comparator:spec:delay_fall``, ``comparator:spec:icmr_rise`` and ``comparator:spec:icmr_fall``.
+     - indecomp size estimates offset, the decision-node capacitance in its delay model, and supply for each point of its search before the loop, and writes the rows that the loop's runs miss into designs/comparator.json (delay 111 % and offset 68 % past the aims with margin). The compact decision group took vop and vom wiring from 7.32 and 10.09 fF to 5.01 and 4.97 fF and the worst delay from 5.36 to 4.15 ns, and the halved buffer mirror and inverter to 4.05 ns. The candidates and their trade are in Delay, offset and supply of the sized comparator. The V_SPH spread as a lever of the tool is pending as ``own:sizing_tool``. The rows that it must close are pending as ``comparator:spec:offset``, ``comparator:spec:delay_rise``, ``comparator:spec:delay_fall``, ``comparator:spec:icmr_rise`` and ``comparator:spec:icmr_fall``.
    * - DR13
      - The crossings missed the worst case, at the top of the input range. With vref 0.85 V the extracted first cut draws 153.1 uA at ff_85c and 151.2 uA at ff_0c with out high (``signoff sim signoff/comparator.toml supply --at vref=0.5,0.85``), while the supply rows ran at vref 0.65 V only. At fs_85c with vref 0.85 V the input pair has 27 mV across M1, and the extracted delays are 7.26/5.74 ns, 34 % worse than the worst sign-off corner (sketch).
      - high
      - The supply rows are also held at vref 0.5 and 0.85 V (supply_icmr_out_high and supply_icmr_out_low, added to the locked limits). The crossings run the delay bench at vref 0.5 and 0.85 V and the supply bench at vref 0.85 V at the sf and fs processes, and the headroom of the input pair at fs_85c with vref 0.85 V is a constraint of the sizing tool.
-     - The two rows run in every sign-off. On the sized design both are met, at 143.3 uA (out high) and 139.7 uA (out low) worst, ff_85c with vref 0.85 V (``signoff run signoff/comparator.toml``). The crossings are pending as ``own:crossings`` and the headroom constraint as ``own:sizing_tool``.
+     - The two rows run in every sign-off. On the sized design both are met, at 143.3 uA (out high) and 139.7 uA (out low) worst, ff_85c with vref 0.85 V (``signoff run signoff/comparator.toml``). The crossings ran once with ``make crossings`` (Crossings of the sized comparator). Supply is within 150 uA at every crossing, and the delays at fs_85c with vref 0.85 V (4.51 ns) and sf_85c with vref 0.5 V (4.25 ns) are worse than every sign-off corner, which ``own:crossings`` lists. The headroom constraint is pending as ``own:sizing_tool``.
    * - DR14
      - An out-of-reach row could not be set in the project's configuration. A project row named offset with out_of_reach gives SIGNOFF ERROR because the locked row holds the name, a row under a new name leaves the locked row open, and ``signoff validate`` accepts an out_of_reach list of 2 records where 3 are needed (sketch).
      - high
      - The three attempts and the analysis of a row out of reach are written up in doc/ and named on its pending row, and the out_of_reach entry with its three records is added to the locked limits at review.
-     - No row has been shown out of reach yet, so no record exists. The rows that may need it are the delay rows and the offset row, pending as ``comparator:spec:delay_rise`` and ``comparator:spec:offset``.
+     - The three attempts and the analysis of the delay rows, and of the offset row, are in Delay, offset and supply of the sized comparator, named on the rows ``comparator:spec:delay_rise`` and ``comparator:spec:offset``. The out_of_reach entries are not in the locked limits yet.
    * - DR15
      - The planned LU.b check found no N+ area on a real cell. The kit's nmos PCell draws no nSD, so Activ with nSD outside NWell selects no shape of the first-cut GDS, against 228.1 um2 in 23 shapes with the kit's derivation (sketch), and a removed tie could never fail the check.
      - high

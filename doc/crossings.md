@@ -21,51 +21,42 @@ signoff sim signoff/crossings.toml headroom --schematic --corner fs_85c --at vre
 
 ## Results
 
-Every figure below was made at commit 07fea9a, with signoff 1.6c and ngspice-45, pinned to one core. The crossings are from `make crossings CORES=6`, and the sign-off corners beside them from `signoff sim signoff/comparator.toml delay --corner ss_0c,ss_85c,ff_0c,ff_85c --at vref=0.5,0.85 --at od=0.02 --samples 0 -j 1` and `signoff sim signoff/comparator.toml supply --corner ss_0c,ss_85c,ff_0c,ff_85c --at vref=0.85 --samples 0 -j 1`. All are on the extracted netlist.
+The delay and supply figures below were made by `make -j2 crossings CORES=0-1` on the sized design with the compact decision group (the design and layout of this commit, signoff 1.6c, ngspice-45, one thread a run, 53 s wall). The sign-off corners beside them are from `signoff run signoff/comparator.toml` on the same views. All are on the extracted netlist.
 
 ### Delay
 
 | corner | vref (V) | tpd_rise_ns | tpd_fall_ns |
 | --- | --- | --- | --- |
-| sf_0c | 0.5 | 3.580 | 4.981 |
-| sf_0c | 0.85 | 3.440 | 4.354 |
-| sf_85c | 0.5 | 4.248 | 5.717 |
-| sf_85c | 0.85 | 4.219 | 5.291 |
-| fs_0c | 0.5 | 3.032 | 3.816 |
-| fs_0c | 0.85 | 3.175 | 3.559 |
-| fs_85c | 0.5 | 3.457 | 4.303 |
-| fs_85c | 0.85 | 5.746 | 5.667 |
-| ss_0c | 0.5 | 3.713 | 4.614 |
-| ss_0c | 0.85 | 3.713 | 4.000 |
-| ss_85c | 0.5 | 4.424 | 5.355 |
-| ss_85c | 0.85 | 5.041 | 5.323 |
-| ff_0c | 0.5 | 2.832 | 4.011 |
-| ff_0c | 0.85 | 2.727 | 3.496 |
-| ff_85c | 0.5 | 3.165 | 4.444 |
-| ff_85c | 0.85 | 3.252 | 4.186 |
+| sf_0c | 0.5 | 2.865 | 3.690 |
+| sf_0c | 0.85 | 2.793 | 3.176 |
+| sf_85c | 0.5 | 3.405 | 4.249 |
+| sf_85c | 0.85 | 3.429 | 3.903 |
+| fs_0c | 0.5 | 2.443 | 2.855 |
+| fs_0c | 0.85 | 2.569 | 2.623 |
+| fs_85c | 0.5 | 2.787 | 3.232 |
+| fs_85c | 0.85 | 4.505 | 4.309 |
+| ss_85c, worst sign-off corner | 0.85 | 4.027 | |
+| ss_85c, worst sign-off corner | 0.5 | | 4.045 |
 
-Every crossing misses the 3 ns limit on both edges. Two cases are worse than any sign-off corner. At fs_85c with vref 0.85 V the rising delay is 5.746 ns against 5.041 ns at ss_85c (14 % more) and the falling delay 5.667 ns against 5.355 ns, the worst sign-off figure (6 % more). At sf_85c with vref 0.5 V the falling delay is 5.717 ns, 7 % over the same 5.355 ns. The other crossings lie within the spread of the sign-off corners.
+Ten of the sixteen crossing delays miss 3 ns, and fs_0c meets it on both edges at both values of vref. Two cases are worse than every sign-off corner. At fs_85c with vref 0.85 V the rising delay is 4.505 ns, 12 % over the worst sign-off figure (4.027 ns, ss_85c with vref 0.85 V), and the falling delay is 4.309 ns against 4.045 ns. At sf_85c with vref 0.5 V the falling delay is 4.249 ns, 5 % over 4.045 ns. Before the compact decision group (commit 07fea9a) the same two cases were also the worst, at 5.746 and 5.717 ns.
 
 ### Supply current
 
 | corner | idd_out_high_ua | idd_out_low_ua |
 | --- | --- | --- |
-| sf_0c | 132.50 | 119.46 |
-| sf_85c | 136.39 | 126.47 |
-| fs_0c | 136.13 | 123.44 |
-| fs_85c | 139.19 | 130.12 |
-| ss_0c | 128.21 | 109.67 |
-| ss_85c | 132.55 | 116.43 |
-| ff_0c | 140.54 | 134.87 |
-| ff_85c | 143.26 | 139.72 |
+| sf_0c | 132.55 | 119.14 |
+| sf_85c | 136.43 | 125.97 |
+| fs_0c | 136.20 | 123.09 |
+| fs_85c | 139.24 | 129.62 |
+| ff_85c, worst sign-off corner | 143.31 | 139.20 |
 
 All at vref 0.85 V. Every crossing is within the 150 uA limit and below ff_85c.
 
-The comparator switches at every crossing. Both delays were measured in all 8 delay runs, and out took the expected state in both operating points of all 4 supply runs, so no figure is missing.
+The comparator switches at every crossing, and no figure is missing.
 
 ### Input pair headroom at vref 0.85 V
 
-From the headroom command above with `--corner` listing all ten corners (schematic, vp = vm = 0.85 V).
+From the headroom command above with `--corner` listing all ten corners (schematic, vp = vm = 0.85 V), run at commit 07fea9a, whose input pair, loads, copies and tail are those of this design.
 
 | corner | V_DS of M1 and M2 (mV) | V_DSAT (mV) | V_DS - V_DSAT (mV) | tail (mV) |
 | --- | --- | --- | --- | --- |
@@ -84,7 +75,6 @@ M1 and M2 give the same figures because the pair is balanced. At fs_85c the pair
 
 ## Open items
 
-- Both delays miss 3 ns at all four crossings and both values of vref, as they do at the sign-off corners. fs_85c at vref 0.85 V and sf_85c at vref 0.5 V are worse than every sign-off corner, so they must be kept as cases when the delay is mended.
+- The delays miss 3 ns at every crossing but fs_0c, as they do at the sign-off corners. fs_85c at vref 0.85 V and sf_85c at vref 0.5 V are worse than every sign-off corner, so they must be kept as cases when the delay is mended. They stand on the pending list as ``own:crossings``.
 - The input pair is out of saturation at fs_85c with vref 0.85 V (V_DS - V_DSAT = -79.1 mV), and at fs_0c and every 85 C corner but sf_85c. The sizing does not yet hold this headroom.
-- The figures are on the current layout and must be run again on the reworked one with the same target.
 - The crossings of the capacitance-to-time interface are not run, because the interface is not built.

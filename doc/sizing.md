@@ -49,7 +49,7 @@ Each point of the search fixes three quantities, and the tool sizes the rest of 
 | diode voltage of M5 and M8 at I_SS/2, tt_0c | 0.5 and 0.6 V |
 | I_SS | 40, 44 and 48 uA (MB1 of 32 to 38.4 um) |
 
-The cross-coupled pair is then the narrowest, on the 10 nm finger grid, whose least predicted V_SPH over the six corners reaches 7 mV, 1 mV inside the lower limit. The stages outside the search are fixed: the branch of MB2 and MB3 carries 2.5 uA, so that MBT gives the buffer 20 uA, the clamp is 1.0/0.5 um, and the input pair, loads, copies (k = 1), buffer and inverter keep the sizes of the first cut.
+The cross-coupled pair is then the narrowest, on the 10 nm finger grid, whose least predicted V_SPH over the six corners reaches 7 mV, 1 mV inside the lower limit. The stages outside the search are fixed: the branch of MB2 and MB3 carries 2.5 uA, so that MBT gives the buffer 20 uA, the clamp is 1.0/0.5 um, the buffer's mirror is 2/0.5 um and the inverter 1 and 2 um at L 0.13 um, and the input pair, loads, copies (k = 1) and the rest of the buffer keep the sizes of the first cut.
 
 For each point the tool estimates the offset, the delay and the supply.
 
@@ -65,8 +65,8 @@ Each iteration chooses a point and runs 52 times on its schematic: the trip benc
 
 | iteration | point | r | V_SPH, mV | offset, mV | worst delay, ns | supply, uA |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1, kept | L 0.3 um, 0.6 V, I_SS 48 uA | 1.417 | 8.15 to 11.65 | 12.9 | 3.03 | 143.6 |
-| 2 | L 0.3 um, 0.5 V, I_SS 48 uA | 1.315 | 6.80 to 8.45 | 12.1 | 3.12 | 145.4 |
+| 1, kept | L 0.3 um, 0.6 V, I_SS 48 uA | 1.417 | 8.15 to 11.65 | 12.9 | 2.87 | 143.6 |
+| 2 | L 0.3 um, 0.5 V, I_SS 48 uA | 1.315 | 6.80 to 8.45 | 12.1 | 2.93 | 144.2 |
 
 Every figure in the table is measured on the schematic. The offset is |mean| + 3 sigma of the 40 samples, and the delay and supply are the worst of the runs above. The second point narrowed the spread of V_SPH, but its least value (6.80 mV at ff_85c) fell under the 7 mV aim, because its prediction read 3.8 % high, and its wider decision devices made it slower. The first was kept.
 
@@ -80,24 +80,24 @@ Every figure in the table is measured on the schematic. The offset is |mean| + 3
 | MB2, MB3 | 4/2 and 8/1 um (5 uA) | 2/2 and 4/1 um (2.5 uA) |
 | clamp | 0.5/0.5 um | 1.0/0.5 um |
 
-The sign-off run of the sized design gives these worst figures on the extracted netlist.
+The sign-off run of the sized design on the compact decision group (`signoff run signoff/comparator.toml`, signoff 1.6c) gives these worst figures on the extracted netlist.
 
 | row | worst | where | limit | state |
 | --- | --- | --- | --- | --- |
-| delay_rise | 4.44 ns | ss_85c | 3 ns | missed |
-| delay_fall | 5.13 ns | ss_85c | 3 ns | missed |
-| icmr_rise | 5.04 ns | ss_85c, vref 0.85 V | 3 ns | missed |
-| icmr_fall | 5.36 ns | ss_85c, vref 0.5 V | 3 ns | missed |
+| delay_rise | 3.56 ns | ss_85c | 3 ns | missed |
+| delay_fall | 3.85 ns | ss_85c | 3 ns | missed |
+| icmr_rise | 4.03 ns | ss_85c, vref 0.85 V | 3 ns | missed |
+| icmr_fall | 4.05 ns | ss_85c, vref 0.5 V | 3 ns | missed |
 | hysteresis | 8.20 to 11.70 mV | ff_85c, ss_85c | 6 to 16 mV | met |
 | hysteresis_prediction | -3.0 % | ff_85c | 30 % | met |
 | supply_out_high, supply_out_low | 138.0 uA | ff_85c | 150 uA | met |
 | supply_icmr_out_high, supply_icmr_out_low | 143.3 uA | ff_85c, vref 0.85 V | 150 uA | met |
-| offset | 14.3 mV | tt_85c | 10 mV | missed |
-| area | 1406.5 um2 | | 4000 um2 | met |
+| offset | 14.9 mV | tt_85c | 10 mV | missed |
+| area | 1370.4 um2 | | 4000 um2 | met |
 
-The delay rows are missed by 48 to 79 % and the offset by 43 %, and the tool wrote the shortfall of its own runs into the design file (delay 111 % and offset 68 % past the aims with margin). The delay row is the shorter, so every iteration chose the shortest decision length, and the offset was not bought with area. The supply of 143.3 uA stays above the plan's target of 100 uA for the same reason.
+The delay rows are missed by 19 to 35 % and the offset by 49 %, and the tool wrote the shortfall of its own runs into the design file (delay 100 % and offset 68 % past the aims with margin, from the first cut's ratio of extracted to schematic delay). The trade is in Delay, offset and supply of the sized comparator. The delay row is the shorter, so every iteration chose the shortest decision length, and the offset was not bought with area. The supply of 143.3 uA stays above the plan's target of 100 uA for the same reason.
 
-Without the clamp the schematic's rising delay grows by 10 to 21 % and the falling delay shrinks by 4 to 10 % over the corners and vrefs, for example 1.90 against 2.30 ns rising and 2.33 against 2.13 ns falling at tt_0c with vref 0.65 V. The loop records both tables in designs/comparator.json.
+Without the clamp the schematic's rising delay grows by 10 to 21 % and the falling delay shrinks by 4 to 10 % over the corners and vrefs, for example 1.83 against 2.23 ns rising and 2.14 against 1.94 ns falling at tt_0c with vref 0.65 V. The loop records both tables in designs/comparator.json.
 
 ## Limits of the models
 
