@@ -16,6 +16,7 @@ import study
 from indecomp import spice
 from indecomp.comparator import Comparator
 from indecomp.devices import DesignError
+from indecomp.sizing import simulate
 
 WORK = study.work("delay_trade")
 SAMPLES = 40
@@ -66,6 +67,7 @@ CANDIDATES = {
 DELAYS = [("ss_85c", 0.5), ("ss_85c", 0.65), ("ss_85c", 0.85)]
 TRIPS = [("ff_85c", 0.65), ("ss_85c", 0.85)]
 SUPPLY = ("ff_85c", 0.85)
+DELAY, TRIP, SUPPLY_BENCH = (study.BENCHES / f"{bench}.sp" for bench in ("delay", "trip", "supply"))
 
 CONFIG = """include = "signoff/comparator.limits.toml"
 
@@ -93,11 +95,11 @@ def candidate(name):
 
 
 def build(name):
-    """Views and extraction of one candidate, or an error text."""
+    """(extracted netlist, r, None) of one candidate, or (None, None, error text)."""
     try:
         design, folder, path = candidate(name)
     except DesignError as error:
-        return None, f"{name}: {error}"
+        return None, None, f"{name}: {error}"
     relative = folder.relative_to(study.ROOT).as_posix()
     steps = [[sys.executable, "-m", "indecomp.cli", "netlist", str(path), "-o", str(folder / "comparator.spice")],
              [sys.executable, "-m", "indecomp.cli", "layout", str(path), "-o", str(folder / "comparator.gds")],
@@ -107,19 +109,11 @@ def build(name):
     for step in steps:
         done = subprocess.run(step, cwd=study.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         if done.returncode != 0:
-            return None, f"{name}: {' '.join(step[:4])} failed:\n{done.stdout[-2000:]}"
+            return None, None, f"{name}: {' '.join(step[:4])} failed:\n{done.stdout[-2000:]}"
     extracted = folder / "extracted" / "comparator.spice"
     if not extracted.is_file():
-        return None, f"{name}: no extracted netlist"
-    return extracted, design.decision.ratio
-
-
-def simulate(job):
-    bench, folder, corner, cell, seed, mismatch = job
-    try:
-        return spice.run(study.BENCHES / f"{bench}.sp", folder, corner, [cell], seed=seed, mismatch=mismatch).values
-    except spice.SpiceError as error:
-        return {"error": str(error)}
+        return None, None, f"{name}: no extracted netlist"
+    return extracted, design.decision.ratio, None
 
 
 def main():
@@ -138,9 +132,9 @@ def main():
     # views and extraction
     cells, failures = {}, []
     with ThreadPoolExecutor(max_workers=arguments.cores) as pool:
-        for name, (cell, ratio) in zip(names, pool.map(build, names)):
-            if cell is None:
-                failures.append(ratio)
+        for name, (cell, ratio, error) in zip(names, pool.map(build, names)):
+            if error:
+                failures.append(error)
             else:
                 cells[name] = (cell, ratio)
 
@@ -149,14 +143,14 @@ def main():
     for name, (cell, _) in cells.items():
         folder = WORK / name / "runs"
         for corner, vref in DELAYS:
-            jobs[(name, "delay", corner, vref)] = ("delay", folder / f"delay_{corner}_{vref:g}", corners[corner].changed(vref=vref), cell, spice.SEED, False)
+            jobs[(name, "delay", corner, vref)] = (DELAY, folder / f"delay_{corner}_{vref:g}", corners[corner].changed(vref=vref), [cell], spice.SEED, False)
         for corner, vref in TRIPS:
-            jobs[(name, "trip", corner, vref)] = ("trip", folder / f"trip_{corner}_{vref:g}", corners[corner].changed(vref=vref), cell, spice.SEED, False)
+            jobs[(name, "trip", corner, vref)] = (TRIP, folder / f"trip_{corner}_{vref:g}", corners[corner].changed(vref=vref), [cell], spice.SEED, False)
         corner, vref = SUPPLY
-        jobs[(name, "supply", corner, vref)] = ("supply", folder / f"supply_{corner}_{vref:g}", corners[corner].changed(vref=vref), cell, spice.SEED, False)
+        jobs[(name, "supply", corner, vref)] = (SUPPLY_BENCH, folder / f"supply_{corner}_{vref:g}", corners[corner].changed(vref=vref), [cell], spice.SEED, False)
         if arguments.offset:
             for sample in range(1, SAMPLES + 1):
-                jobs[(name, "sample", sample)] = ("trip", folder / f"sample_{sample}", corners["tt_85c"], cell, sample, True)
+                jobs[(name, "sample", sample)] = (TRIP, folder / f"sample_{sample}", corners["tt_85c"], [cell], sample, True)
     with ThreadPoolExecutor(max_workers=arguments.cores) as pool:
         results = dict(zip(jobs, pool.map(simulate, jobs.values())))
 

@@ -359,8 +359,9 @@ class Point:
 def fixed_stages(template: Comparator) -> Comparator:
     """The stages that the search does not size. The branch of MB2 and MB3 carries a quarter of ibias, which MBT
     multiplies to the buffer's 20 uA, and the clamp of 1.0/0.5 um narrows the spread of V_SPH over the corners.
-    The buffer's mirror and the inverter are half the first cut's width, which takes 0.3 ns off the worst extracted
-    delay, because bo carries the gates of the inverter and the drain of MN1."""
+    The buffer's mirror and the inverter are half the first cut's width, which took 0.1 ns off the worst extracted
+    delay on the compact decision group (0.3 ns before it), because bo carries the gates of the inverter and the
+    drain of MN1."""
     bias = replace(template.bias, sink=mos(NMOS, 2.0, 2.0, 1, "bias.sink"), mirror=mos(PMOS, 4.0, 1.0, 1, "bias.mirror"))
     buffer = replace(template.buffer, tail=mos(PMOS, 32.0, 1.0, 8, "buffer.tail"), load=mos(NMOS, 2.0, 0.5, 1, "buffer.load"))
     inverter = replace(template.inverter, n=mos(NMOS, 1.0, 0.13, 1, "inverter.n"), p=mos(PMOS, 2.0, 0.13, 1, "inverter.p"))
