@@ -78,6 +78,14 @@ def test_a_missing_run_is_refused(tmp_path):
         figures(tmp_path / "absent.log", BOUNDS)
 
 
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_the_lowest_of_two_binding_rows_is_kept(tmp_path, order):
+    header, *rows = (CASES / "crossings_two_rise_rows.limits.toml").read_text().split("[[spec]]")
+    rise = rows[:2] if order == "as written" else rows[1::-1]
+    path = write(tmp_path, "[[spec]]".join([header, *rise, *rows[2:]]), "limits.toml")
+    assert limits(path)["tpd_rise_ns"] == 2.5
+
+
 def test_limits_without_a_row_at_vref_are_refused(tmp_path):
     path = write(tmp_path, '[[spec]]\nname = "supply"\nfigure = "supply.idd_out_high_ua"\nmax = 150\n', "limits.toml")
     with pytest.raises(CrossingError, match="tpd_rise_ns"):
@@ -93,6 +101,26 @@ def test_table_is_written_and_a_miss_fails(tmp_path):
     assert cli.main(["crossings", str(met), "--limits", str(LIMITS), "-o", str(out)]) == 0
     assert cli.main(["crossings", str(met), str(missed), "--limits", str(LIMITS), "-o", str(out)]) == 1
     assert "| fs_85c | 0.85 | tpd_rise_ns | 5.7458 | at most 3 | missed |" in out.read_text()
+
+
+def test_the_table_holds_every_row_in_order(tmp_path):
+    met = write(tmp_path, SUPPLY.format(high="139.19", low="130.12"), "met.log")
+    missed = write(tmp_path, DELAY.format(rise="5.7458", fall="2.5"), "missed.log")
+    out = tmp_path / "table.md"
+    cli.main(["crossings", str(met), str(missed), "--limits", str(LIMITS), "-o", str(out)])
+    assert out.read_text().splitlines()[2:] == [
+        "| sf_0c | 0.85 | idd_out_high_ua | 139.19 | at most 150 | met |",
+        "| sf_0c | 0.85 | idd_out_low_ua | 130.12 | at most 150 | met |",
+        "| fs_85c | 0.85 | tpd_rise_ns | 5.7458 | at most 3 | missed |",
+        "| fs_85c | 0.85 | tpd_fall_ns | 2.5 | at most 3 | met |",
+    ]
+
+
+def test_a_run_without_a_figure_fails_the_command(tmp_path):
+    lacking = write(tmp_path, "delay fs_85c od=0.02 vref=0.85: tpd_fall_ns=2.5\n", "lacking.log")
+    out = tmp_path / "table.md"
+    assert cli.main(["crossings", str(lacking), "--limits", str(LIMITS), "-o", str(out)]) == 1
+    assert "| fs_85c | 0.85 | tpd_rise_ns | none | at most 3 | missing |" in out.read_text()
 
 
 def test_a_garbled_run_writes_no_table(tmp_path):
