@@ -1,4 +1,4 @@
-input pair headroom at balance
+input pair and tail headroom at balance
 
 vsupply vdd 0 {vdd}
 ibias vdd ibias {ibias}
@@ -19,5 +19,19 @@ let m1_headroom_mv = m1_vds_mv - m1_vdsat_mv
 let m2_headroom_mv = m2_vds_mv - m2_vdsat_mv
 let tail_mv = v(xdut.tail)*1e3
 print m1_vds_mv m1_vdsat_mv m1_headroom_mv m2_vds_mv m2_vdsat_mv m2_headroom_mv tail_mv
+
+* preamp tail
+let mb1_vds_mv = v(xdut.tail)*1e3
+let mb1_vdsat_mv = @n.xdut.xmb1.nsg13_lv_nmos[vdss]*1e3
+let mb1_headroom_mv = mb1_vds_mv - mb1_vdsat_mv
+print mb1_vds_mv mb1_vdsat_mv mb1_headroom_mv
+
+* buffer tail
+* psp gives vdss of a pmos as a positive magnitude, as it does vds. abs() keeps the figure right should that change
+let mbt_vsd_mv = (v(vdd) - v(xdut.bt))*1e3
+let mbt_vdsat_mv = abs(@n.xdut.xmbt.nsg13_lv_pmos[vdss])*1e3
+let mbt_headroom_mv = mbt_vsd_mv - mbt_vdsat_mv
+let bt_mv = v(xdut.bt)*1e3
+print mbt_vsd_mv mbt_vdsat_mv mbt_headroom_mv bt_mv
 .endc
 .end

@@ -133,6 +133,22 @@ def test_a_garbled_run_writes_no_table(tmp_path):
 # headroom deck
 
 HEADROOM = ["m1_vds_mv", "m1_vdsat_mv", "m1_headroom_mv", "m2_vds_mv", "m2_vdsat_mv", "m2_headroom_mv", "tail_mv"]
+TAILS = {"mb1": "vds", "mbt": "vsd"}
+HOT = spice.corners(CROSSINGS)["fs_85c"].changed(vref=0.85)
+
+# the headroom circuit with a control block that reads the tail devices apart from the deck
+PROBE = """.control
+op
+let tail_volts = v(xdut.tail)
+let bt_volts = v(xdut.bt)
+let mb1_vds_volts = @n.xdut.xmb1.nsg13_lv_nmos[vds]
+let mb1_vdss_volts = @n.xdut.xmb1.nsg13_lv_nmos[vdss]
+let mbt_vds_volts = @n.xdut.xmbt.nsg13_lv_pmos[vds]
+let mbt_vdss_volts = @n.xdut.xmbt.nsg13_lv_pmos[vdss]
+print tail_volts bt_volts mb1_vds_volts mb1_vdss_volts mbt_vds_volts mbt_vdss_volts
+.endc
+.end
+"""
 
 
 def test_headroom_deck_reads_the_input_pair(workdir):
@@ -144,10 +160,53 @@ def test_headroom_deck_reads_the_input_pair(workdir):
         assert found[f"{device}_headroom_mv"] == pytest.approx(found[f"{device}_vds_mv"] - found[f"{device}_vdsat_mv"])
 
 
+@pytest.mark.parametrize("device", sorted(TAILS))
+def test_headroom_deck_reads_the_tail_devices(workdir, device):
+    run = bench("headroom", schematic(workdir / "comparator.spice"), workdir / "run", HOT)
+    across, vdsat = run.figure(f"{device}_{TAILS[device]}_mv"), run.figure(f"{device}_vdsat_mv")
+    assert vdsat > 0
+    assert run.figure(f"{device}_headroom_mv") == pytest.approx(across - vdsat)
+
+
+def operating_point(cell, folder):
+    circuit = (ROOT / "benches" / "headroom.sp").read_text().split(".control")[0]
+    return spice.run(circuit + PROBE, folder, HOT, [cell])
+
+
+def test_preamp_tail_drain_is_the_tail_node(workdir):
+    cell = schematic(workdir / "comparator.spice")
+    run, probe = bench("headroom", cell, workdir / "run", HOT), operating_point(cell, workdir / "probe")
+    assert run.figure("mb1_vds_mv") == pytest.approx(run.figure("tail_mv"))
+    assert run.figure("mb1_vds_mv") == pytest.approx(probe.figure("mb1_vds_volts") * 1e3)
+    assert run.figure("mb1_vdsat_mv") == pytest.approx(probe.figure("mb1_vdss_volts") * 1e3)
+
+
+def test_buffer_tail_agrees_with_a_separate_operating_point(workdir):
+    cell = schematic(workdir / "comparator.spice")
+    run, probe = bench("headroom", cell, workdir / "run", HOT), operating_point(cell, workdir / "probe")
+    assert run.figure("mbt_vsd_mv") == pytest.approx((HOT.vdd - probe.figure("bt_volts")) * 1e3)
+
+    # psp gives vds and vdss of a pmos with the sign of an nmos, so source above drain reads positive
+    assert probe.figure("mbt_vds_volts") * 1e3 == pytest.approx(run.figure("mbt_vsd_mv"))
+    assert probe.figure("mbt_vdss_volts") > 0
+    assert run.figure("mbt_vdsat_mv") == pytest.approx(probe.figure("mbt_vdss_volts") * 1e3)
+
+
 def test_headroom_deck_fails_on_a_cell_without_the_input_pair(workdir):
     with pytest.raises(spice.SpiceError):
         bench("headroom", CASES / "comparator_window.spice", workdir, corner(edge_a=3e-3, edge_b=1.0, edge_c=1.0,
                                                                             level=1.2, idle=20e-6, extra=30e-6))
+
+
+@pytest.mark.parametrize("device, source", [("XMB1", "itail tail vss 20u"), ("XMBT", "ibt vdd bt 20u")])
+def test_headroom_deck_fails_on_a_cell_with_a_source_for_a_tail(workdir, device, source):
+    cell = schematic(workdir / "comparator.spice")
+    lines = cell.read_text().split("\n")
+    kept = [source if line.split()[:1] == [device] else line for line in lines]
+    assert kept != lines
+    cell.write_text("\n".join(kept))
+    with pytest.raises(spice.SpiceError, match=f"no such device .*{device.lower()}"):
+        bench("headroom", cell, workdir / "run", HOT)
 
 
 def test_crossings_share_the_supply_and_parameters_of_the_specification():
