@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table holds every finding of the Design review of the architecture against the comparator and its plan, DR1 to DR10 from its first round and DR11 to DR16 from its second, together with SR1, the slow-ramp case that the second round raised on the first cut. Each row gives the failing case with its numbers, the severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its row of the pending list, which stands until the part is built.
+This table holds every finding of the Design review of the architecture against the comparator and its plan, DR1 to DR10 from its first round, DR11 to DR16 from its second and DR17 to DR26 from its third, together with SR1, the slow-ramp case that the second round raised on the first cut. Each row gives the failing case with its numbers, the severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its row of the pending list, which stands until the part is built.
 
-Severity is high where a binding row or a gate of the sign-off would be wrong without the fix, medium where a figure, prediction or budget of the project's own would be wrong, and low where only the cost of a run changes. Figures marked as sketches are from the review's own ngspice runs, of rough sizes or of the first cut, and are quoted from the Design review of the architecture. Every other figure names the project's run that made it, and the studies are in Studies of the first cut.
+Severity is high where a binding row or a gate of the sign-off would be wrong without the fix, medium where a figure, prediction or budget of the project's own would be wrong, and low where only the cost of a run changes. Figures marked as sketches are from the review's own ngspice runs, of rough sizes or of the first cut, and are quoted from the Design review of the architecture. Figures of the third round that come from its two studies are quoted from Global sizing search of the comparator and NMOS-input buffer with strong-inversion decision devices. Every other figure names the project's run that made it, and the studies of the project are in Studies of the first cut. A figure of the sized design that stands on the pending list is given there and not repeated here.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - Mismatch moves V_SPH as much as it moves the offset. The first cut's decision devices (0.18 and 0.26 um2) give an offset of 13.7 mV (\|mean\| + 3 sigma of 40 samples, tt_85c) and a V_SPH whose mean - 3 sigma is 2.5 mV at tt_0c, under the 6 mV floor (``signoff run signoff/comparator.toml``). The decision devices alone give an offset sigma of 3.95 mV at tt_0c, against 1.39 mV from the input pair (offset study).
      - high
      - The decision devices are sized by area from the kit's mismatch parameters, V_SPH is centred in its window, and a 40-sample trip run at tt_0c is part of the sizing loop. hysteresis_mismatch is kept as a stretch row that the sizing aims at. The sizing tool reads the mismatch parameters from the kit, searches decision lengths of 0.3 to 0.75 um, and runs 40 samples at tt_0c in each iteration of its loop. It kept L 0.3 um, because the delay row is shorter than the offset row (DR12).
-     - The offset row (binding) and the hysteresis_mismatch row (stretch) run 40 samples at tt_0c and tt_85c in every sign-off. The sized design misses both, with an offset of 14.3 mV at tt_85c and a mean - 3 sigma of V_SPH of 3.0 mV at tt_0c (``signoff run signoff/comparator.toml``), and they are pending as ``comparator:spec:offset`` and ``own:stretch_hysteresis_mismatch``. The tool's offset model gives 13.0 mV at tt_0c and 15.2 mV at tt_85c for the sized design, and on the first cut it agrees with the offset split study within 20 % for each group of devices (tests/test_sizing.py, ``test_offset_model_against_the_study``).
+     - The offset row (binding) and the hysteresis_mismatch row (stretch) run 40 samples at tt_0c and tt_85c in every sign-off. The sized design misses both, and they are pending, with their figures, as ``comparator:spec:offset`` and ``own:stretch_hysteresis_mismatch``. The tool's offset model gives 13.0 mV at tt_0c and 15.2 mV at tt_85c for the sized design, and on the first cut it agrees with the offset split study within 20 % for each group of devices (tests/test_sizing.py, ``test_offset_model_against_the_study``).
    * - DR3
      - The period formula of the capacitance-to-time interface used the step delay. In a sketch at 1 pF and a 100 ns period the sense node ramped at 0.4 to 0.67 mV/ns, the delay past the trip point was 9.6 to 12.5 ns against 2.8 ns for a 20 mV step, and the period predicted with the step delay was 71 ns against about 92 ns (23 %).
      - high
@@ -38,7 +38,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - Removing the clamp barely moves the delay. In a sketch, removing a 0.3/1 um PMOS clamp changed both delays by less than 1.5 % at tt, ss and ff, and removing a 1/0.13 um clamp made the comparator faster (1.33 to 1.22 ns rising) because the gain rose and V_SPH fell.
      - medium
      - The clamp is sized for the recovery of the cut-off side, never so that the fault fires. The sizing loop records the delays with and without the clamp at every corner, for both edges and all three values of vref, and a fault that is not caught stays pending with those delays.
-     - The sizing loop ran the delay bench on the schematic of the sized design with and without the clamp at every corner and vref, and designs/comparator.json records both. Without the clamp the rising delay grows by 10 to 21 % (1.90 to 2.30 ns at tt_0c, vref 0.65 V) and the falling delay shrinks by 4 to 10 %, so on this design the clamp speeds the rising edge, unlike the sketch. The fault no_clamp runs in every sign-off (tests/faults/no_clamp.patch). On the extracted netlist of the compact layout the rising delay grows by 14 to 23 % without the clamp and the falling delay shrinks by 5 to 15 %, but the row delay_rise already fails at ss_85c and tt_85c, so signoff counts no catch, and the fault is pending as ``comparator:faults:no_clamp`` with those delays.
+     - The sizing loop ran the delay bench on the schematic of the sized design with and without the clamp at every corner and vref, and designs/comparator.json records both (Sizing of the comparator, section Result). On this design the clamp speeds the rising edge and slows the falling one, unlike the sketch. The fault no_clamp runs in every sign-off (tests/faults/no_clamp.patch), but the row delay_rise already fails at ss_85c and tt_85c, so signoff counts no catch, and the fault is pending as ``comparator:faults:no_clamp`` with the extracted delays of its run.
    * - DR6
      - A delay measure that never sees its edge voids the run or takes a later edge. In a sketch with the overdrive under V_SPH the comparator did not switch at the rising step, ngspice printed a failed measure that voids a run once another line uses it, and in another sketch the rising measure took the later step to vdd and printed 20.5 ns from the wrong phase.
      - high
@@ -73,17 +73,17 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - Offset, delay and current pull against each other. The decision devices scaled by 6.6 in area at the same W/L gave an offset of 8.1 mV on the schematic at tt_0c, but delays of 3.32/4.00 ns at tt_0c and 7.99/7.05 ns at ss_85c with vref 0.85 V before extraction, and buying that delay back with current was estimated at about 230 uA of supply (sketch on the first cut).
      - high
      - The sizing tool closes a first-order budget of offset, decision-node capacitance and current before its loop, works first the levers that do not load vop and vom (the layout of the decision group, a lower gm/ID of the decision devices, a narrower spread of V_SPH), and reports the best figure of each row when no point meets them all.
-     - indecomp size estimates offset, the decision-node capacitance in its delay model, and supply for each point of its search before the loop, and writes the rows that the loop's runs miss into designs/comparator.json (delay 111 % and offset 68 % past the aims with margin). The compact decision group took vop and vom wiring from 7.32 and 10.09 fF to 5.01 and 4.97 fF and the worst delay from 5.36 to 4.15 ns, and the halved buffer mirror and inverter to 4.05 ns. The candidates and their trade are in Delay, offset and supply of the sized comparator. The V_SPH spread as a lever of the tool is pending as ``own:sizing_tool``. The rows that it must close are pending as ``comparator:spec:offset``, ``comparator:spec:delay_rise``, ``comparator:spec:delay_fall``, ``comparator:spec:icmr_rise`` and ``comparator:spec:icmr_fall``.
+     - indecomp size estimates offset, the decision-node capacitance in its delay model, and supply for each point of its search before the loop, and writes the rows that the loop's runs miss into designs/comparator.json (Sizing of the comparator, section Result). The compact decision group and the halved buffer are the first two records of the delay rows (doc/attempts). The candidates and their trade are in Delay, offset and supply of the sized comparator. The V_SPH spread as a lever of the tool is pending as ``own:sizing_tool``. The rows that it must close are pending as ``comparator:spec:offset``, ``comparator:spec:delay_rise``, ``comparator:spec:delay_fall``, ``comparator:spec:icmr_rise`` and ``comparator:spec:icmr_fall``.
    * - DR13
      - The crossings missed the worst case, at the top of the input range. With vref 0.85 V the extracted first cut draws 153.1 uA at ff_85c and 151.2 uA at ff_0c with out high (``signoff sim signoff/comparator.toml supply --at vref=0.5,0.85``), while the supply rows ran at vref 0.65 V only. At fs_85c with vref 0.85 V the input pair has 27 mV across M1, and the extracted delays are 7.26/5.74 ns, 34 % worse than the worst sign-off corner (sketch).
      - high
      - The supply rows are also held at vref 0.5 and 0.85 V (supply_icmr_out_high and supply_icmr_out_low, added to the locked limits). The crossings run the delay bench at vref 0.5 and 0.85 V and the supply bench at vref 0.85 V at the sf and fs processes, and the headroom of the input pair at fs_85c with vref 0.85 V is a constraint of the sizing tool.
-     - The two rows run in every sign-off. On the sized design both are met, at 143.3 uA (out high) and 139.7 uA (out low) worst, ff_85c with vref 0.85 V (``signoff run signoff/comparator.toml``). The crossings ran once with ``make crossings`` (Crossings of the sized comparator). Supply is within 150 uA at every crossing, and the delays at fs_85c with vref 0.85 V (4.51 ns) and sf_85c with vref 0.5 V (4.25 ns) are worse than every sign-off corner, which ``own:crossings`` lists. The headroom constraint is pending as ``own:sizing_tool``.
+     - The two rows run in every sign-off. On the sized design both are met at every corner (Sizing of the comparator, section Result). The crossings ran once with ``make crossings`` (Crossings of the sized comparator). Supply is within 150 uA at every crossing, and two delay cases are worse than every sign-off corner, which ``own:crossings`` lists. The input pair's headroom is measured by the headroom testbench and pending as ``own:input_pair_headroom``, and as a constraint of the search as ``own:sizing_tool``.
    * - DR14
      - An out-of-reach row could not be set in the project's configuration. A project row named offset with out_of_reach gives SIGNOFF ERROR because the locked row holds the name, a row under a new name leaves the locked row open, and ``signoff validate`` accepts an out_of_reach list of 2 records where 3 are needed (sketch).
      - high
      - The three attempts and the analysis of a row out of reach are written up in doc/ and named on its pending row, and the out_of_reach entry with its three records is added to the locked limits at review.
-     - The three attempts and the analysis of the delay rows, and of the offset row, are in Delay, offset and supply of the sized comparator, named on the rows ``comparator:spec:delay_rise`` and ``comparator:spec:offset``. The out_of_reach entries are not in the locked limits yet.
+     - The four delay rows carry out_of_reach in the locked limits since the second review, with four records under doc/attempts, which ``signoff run`` requires to exist. Each record says what was changed, the run that measured it and what it shows, and the pending rows ``comparator:spec:delay_rise``, ``comparator:spec:delay_fall``, ``comparator:spec:icmr_rise`` and ``comparator:spec:icmr_fall`` name them. The three attempts at the offset row are in Delay, offset and supply of the sized comparator and named on ``comparator:spec:offset``.
    * - DR15
      - The planned LU.b check found no N+ area on a real cell. The kit's nmos PCell draws no nSD, so Activ with nSD outside NWell selects no shape of the first-cut GDS, against 228.1 um2 in 23 shapes with the kit's derivation (sketch), and a removed tie could never fail the check.
      - high
@@ -94,6 +94,56 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - medium
      - The ramp characterisation spans 0.02 mV/ns to the step, and the model's slow-ramp test uses the slope of the interface at 1 pF, about 0.04 mV/ns.
      - The ramp study reaches 0.02 mV/ns. The characterisation, the model and the interface are pending as ``own:behavioural_model``, ``own:datasheet`` and ``own:cap_to_time``.
+   * - DR17
+     - The sizing search could neither find nor refute a point that meets the delay rows. ``indecomp size`` varies three quantities, runs on the schematic and scales its delays by 1.82, and kept a design at 4.05 ns and 14.9 mV, while the global search over 19 sizes found points on both sides of it (3.74 ns at 14 mV, 4.41 ns at 9.66 mV).
+     - high
+     - The plan's sizing searches every size with a global method, judges each candidate on its own extraction and draws the front of delay against offset.
+     - Not built. Pending as ``own:sizing_tool`` and ``own:sizing_budget``.
+   * - DR18
+     - The preamp nets carry more wiring than the decision nodes. On the committed layout the tail carries 32.4 fF, dp 16.9 fF and dm 18.3 fF, against 5.0 fF on each of vop and vom (doc/studies/net_wiring.py).
+     - high
+     - The preamp nets are drawn as short as the devices allow, with the pair's common centroid kept, and the wiring of every net is reported before and after.
+     - Not built. Pending as ``own:preamp_layout``. doc/studies/net_wiring.py prints the wiring of each net, and tests/test_net_wiring.py holds it against a hand sum.
+   * - DR19
+     - The input pair and the buffer's PMOS tail are out of saturation at sign-off corners. By the model's V_DSAT the pair is 32.1 mV short at ss_85c with vref 0.85 V, and the buffer tail 112.1 mV short there (headroom testbench).
+     - medium
+     - The saturation margins of the input pair, the copies and the buffer tail become constraints of the sizing search.
+     - The headroom testbench prints V_DS - V_DSAT of M1, M2, MB1 and MBT (tests/test_crossings.py), and Crossings of the sized comparator gives them at every corner and vref. Pending as ``own:input_pair_headroom`` and ``own:buffer_tail_headroom``.
+   * - DR20
+     - Offset and delay cannot be met together at 150 uA. The global search reaches 2.82 ns only at 22.6 mV of offset, its fastest verified point with the offset row met takes 4.41 ns at 9.66 mV, and the NMOS-input buffer finds nothing faster than 3.93 ns.
+     - high
+     - The design keeps the offset row, because a die whose offset and V_SPH exceed the 20 mV overdrive does not switch at all. The delay rows carry out_of_reach in the locked limits with four records, and the buffer's polarity becomes a field of the design.
+     - The records Delay attempt 1 to Delay attempt 4 under doc/attempts, which ``signoff run`` requires. The delay rows are pending with their best figures, the offset row as ``comparator:spec:offset`` and the buffer's polarity as ``own:buffer_polarity``.
+   * - DR21
+     - One 40-sample draw decides the offset row within about 15 %. The same design read 14.30 and 14.89 mV after two layouts, because the extracted device order decides which device draws which sample, and the sizing's offset model is off by -17 to +30 % against 40 samples on seven points.
+     - medium
+     - The search holds an offset pooled over at least three seeds, and the model is only a filter before it.
+     - Not built. Pending as ``own:sizing_tool``.
+   * - DR22
+     - The kickback figure measured the input step, not the switching. kick_mv was the largest excursion of vm over the whole run, 59 to 65 mV, which is the 0.5 V common-mode step of vp coupling through the input pair, while the row reads "vp and vm ... while out switches".
+     - low
+     - benches/kickback.sp measures both pins, each as its departure from its own source, from 1.5 ns before to 3 ns after each edge of out, and takes the settling of the input step out by continuing the decay that each pin shows before the window. The old figure is printed as coupling_mv.
+     - tests/test_kickback_bench.py: the capacitive divider by hand, a kick on each pin alone, the larger pin and the larger edge in both orders, a kick either side of 5 mV, a large input step without a kick, a glitch at the step and one either side of the window's end, and a comparator that does not switch. The row kickback is met at every corner in ``signoff run signoff/comparator.toml``. Pins that settle with two time constants are a listed miss, pending as ``own:kickback_settling``.
+   * - DR23
+     - A pooled offset aim of 8.5 mV lets the sign-off draw fail one time in nine. With a true \|mean\| + 3 sigma of 8.5 mV, one 40-sample draw reads over 10 mV with probability 0.116, and three NMOS-buffer points that meet 8.5 mV pooled fail at seed 1 (n10k 8.43 mV pooled, 10.83 mV at seed 1).
+     - high
+     - The pooled aim is 8.1 mV on the netlist in its signed-off device order, and the exact sign-off draw must pass before a design is committed.
+     - Not built. Pending as ``own:sizing_tool``.
+   * - DR24
+     - The NMOS buffer's evidence was wider than its runs. Its 4.1 ns point n06p reads 13.10 mV on its own netlist at seed 1, so it does not meet the row, and at equal delay the own-netlist offset falls by about 15 %, not 20 to 26 %. No NMOS candidate was laid out.
+     - high
+     - The buffer's polarity is a variable of the search with both forms laid out and extracted, and the out_of_reach record quotes the study as measured.
+     - Delay attempt 4: NMOS-input buffer quotes the own-netlist figures. The buffer form is pending as ``own:buffer_polarity``.
+   * - DR25
+     - The budget of the global search did not hold. The constrained search took 279 core-minutes for 703 evaluations, and a pooled offset of three seeds at two corners costs about 4.6 core-minutes against 0.4 to 0.5 for an evaluation.
+     - medium
+     - The offset model filters inside the search and the pooled runs go to the final front alone, within 300 core-minutes, and the loop from the committed design is budgeted at 15 core-minutes.
+     - Not built. Pending as ``own:sizing_tool`` and ``own:sizing_budget``.
+   * - DR26
+     - The preamp tail is out of saturation at the bottom of the input range. MB1 is 5.3 mV short of saturation at ss_0c with vref 0.5 V on the schematic, on the edge where the worst delay falls, while the plan held the tail only at vref 0.85 V.
+     - medium
+     - The tail device's margin is held at vref 0.5 V at every corner and crossing.
+     - The headroom testbench prints it (tests/test_crossings.py), and Crossings of the sized comparator gives it at every corner and vref. Pending as ``own:preamp_tail_headroom``.
    * - SR1
      - A behavioural model that switches one step delay after the trip point is early for slow inputs. On the first-cut schematic at tt_0c, vp ramping at 0.2 mV/ns makes out switch 5.70 ns after it crosses the rising trip point, against a step delay of 1.86 ns, so such a model would be 3.85 ns early at each switch, about 15 ns a period in the capacitance-to-time interface (ramp study).
      - medium

@@ -13,7 +13,7 @@ The first block is the comparator of Nonlinear Analog Circuits, section 27.1. An
 | vdd | supply | 1.2 V |
 | vss | supply | ground and substrate |
 
-The specification is the table in `signoff/comparator.limits.toml`, a locked copy that the project never edits. Its binding rows must hold at tt, ss and ff, each at 0 and 85 C, on the extracted netlist.
+The specification is the table in `signoff/comparator.limits.toml`, a locked copy that the project never edits. Its binding rows must hold at tt, ss and ff, each at 0 and 85 C, on the extracted netlist. The four delay rows carry out_of_reach there, because they cannot be met together with the offset row in this topology at 150 uA, and `signoff run` requires their four records, which are under doc/attempts.
 
 ## Use on a fresh machine
 
@@ -39,7 +39,7 @@ Build a single view with, for example, `.venv/bin/python -m indecomp.cli netlist
 
 ## Sizing
 
-`make size` sweeps fresh gm/ID tables of both devices at every corner of the limits file into build/gmid (`indecomp gmid`) and then sizes the comparator (`indecomp size`). The tool predicts V_SPH with equation (27.6) from the table currents of the decision devices and the copies at the trip point, searches the decision devices and the preamp tail, and checks its choice with a fixed count of 140 ngspice runs on the schematic. It writes designs/comparator.json with every size, the predicted V_SPH at every corner and vref, the loop's figures and delays with and without the clamp, and the rows that the runs miss. The method and the figures of the committed design are in doc/sizing.md. Neither command is part of `make`, because the design file is committed. The sizing takes about 8 core-minutes.
+`make size` sweeps fresh gm/ID tables of both devices at every corner of the limits file into build/gmid (`indecomp gmid`) and then sizes the comparator (`indecomp size`). The tool predicts V_SPH with equation (27.6) from the table currents of the decision devices and the copies at the trip point, searches the decision devices and the preamp tail, and checks its choice with a fixed count of 140 ngspice runs on the schematic. It writes designs/comparator.json with every size, the predicted V_SPH at every corner and vref, the loop's figures and delays with and without the clamp, and the rows that the runs miss. The method and the figures of the committed design are in doc/sizing.md. Neither command is part of `make`, because the design file is committed. The cost of both commands is given in Sizing of the comparator, section Commands.
 
 ## Testbenches
 
@@ -49,14 +49,14 @@ Build a single view with, for example, `.venv/bin/python -m indecomp.cli netlist
 | trip | benches/trip.sp, with the post script benches/trip_post.py | trip_rise_mv, trip_fall_mv, hysteresis_mv, offset_mv, and hysteresis_error_pct against the prediction in the design file |
 | supply | benches/supply.sp | idd_out_high_ua, idd_out_low_ua |
 | ramp | benches/ramp.sp | edges_up, edges_down |
-| kickback | benches/kickback.sp | kick_mv |
-| headroom | benches/headroom.sp, in signoff/crossings.toml only | V_DS, V_DSAT and their difference for M1 and M2 at balance |
+| kickback | benches/kickback.sp | kick_mv, kick_vp_mv, kick_vm_mv, coupling_mv |
+| headroom | benches/headroom.sp, in signoff/crossings.toml only | V_DS, V_DSAT and their difference for M1, M2, the preamp tail MB1 and the buffer tail MBT at balance |
 
 The DC gain testbench benches/dc_gain.sp runs on the comparator built with r = 1, as in Figure 27.11. It prints `gain` and `ac_gain`, the small-signal gain of an AC analysis at the same bias, and refuses with an `Error:` line a sweep whose step caps the slope it can show at less than twice the largest slope measured. `indecomp.dc_gain.window` finds a sweep window fine enough. The test suite runs it, and no row of the specification holds it.
 
 The ramp testbench moves vp from vref - 25 mV to vref + 25 mV and back at the corner's ramp rate, with a seeded Gaussian noise of 1 mV rms held for 10 ns steps (trrandom), after 200 ns of settling in the low state. It counts every crossing of vdd/2 by out in each half, and refuses with an `Error:` line a ramp whose halves are shorter than one noise step. The test suite runs it on the comparator built with r = 1 at tt_0c and expects more than one edge, so that the bench is known to be able to fail.
 
-The kickback testbench drives vm from vref and vp from the delay stimulus, each through rsource, and prints the largest excursion of the vm pin from vref after the first step of vp.
+The kickback testbench drives vm from vref and vp from the delay stimulus, each through rsource, and measures each pin as its departure from its own source. kick_mv is the larger of kick_vp_mv and kick_vm_mv, the largest departure of each pin from 1.5 ns before to 3 ns after each edge of out. The pins settle through rsource into their own capacitance, and the input step has not settled when out switches, so the deck continues the exponential decay that each pin shows over the 0.5 ns before the window and takes it out. A comparator whose out does not rise after the rising step and fall after the falling step gets an `Error:` line and no figure. coupling_mv is the largest departure of vm over the whole run, which the 0.5 V common-mode step of vp dominates, and no row holds it.
 
 `make crossings CORES=6` runs the delay and supply testbenches at the sf and fs corners through signoff/crossings.toml, outside `make` and CI. The cases, the target and the figures are in the report Crossings of the sized comparator.
 
@@ -80,5 +80,5 @@ The faults of the sign-off configuration are planted by `signoff run` in a copy 
 | benches/ | ngspice testbenches and the post script of the trip bench |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | views/ | committed LEF |
-| doc/ | sizing report, first-cut report, the design-review table (design_review.rst) and the studies of the first cut (studies/, each deck with the command that runs it) |
+| doc/ | sizing report, first-cut report, trade and crossings reports, the design-review table (design_review.rst), the records of the rows out of reach (attempts/) and the studies (studies/, each script with the command that runs it) |
 | tests/ | test suite, with cases/ for inputs the project writes, fixtures/ for files from elsewhere and faults/ for the fault patches |

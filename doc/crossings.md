@@ -13,15 +13,15 @@ The target runs the 12 cases one after another, each with `signoff sim signoff/c
 
 signoff/crossings.toml includes the project's configuration and adds the corners sf_0c, sf_85c, fs_0c and fs_85c, with the supply and parameters of the sign-off corners. The delay runs pin od to 20 mV, because the stretch rows at 10 mV would otherwise add a run of their own at each case. Neither `make`, `make test` nor `.ci/run` reads this configuration.
 
-The configuration also holds the headroom testbench, which sets vp = vm = vref and prints V_DS, the drain saturation voltage V_DSAT (the vdss output of the PSP model) and their difference for M1 and M2. It is run on the schematic:
+The configuration also holds the headroom testbench, which sets vp = vm = vref and prints the drain voltage, the drain saturation voltage V_DSAT (the vdss output of the PSP model) and their difference for the input pair M1 and M2, the preamp tail MB1 and the buffer tail MBT. A positive difference means saturation. It is run on the schematic, whose DC figures equal the extracted ones:
 
 ```
-signoff sim signoff/crossings.toml headroom --schematic --corner fs_85c --at vref=0.85 --samples 0 -j 1
+signoff sim signoff/crossings.toml headroom --schematic --corner tt_0c,tt_85c,ss_0c,ss_85c,ff_0c,ff_85c,sf_0c,sf_85c,fs_0c,fs_85c --at vref=0.5,0.65,0.85 --samples 0 -j 3
 ```
 
 ## Results
 
-The delay and supply figures below were made by `make -j2 crossings CORES=0-1` on the sized design with the compact decision group (the design and layout of this commit, signoff 1.6c, ngspice-45, one thread a run, 53 s wall). The sign-off corners beside them are from `signoff run signoff/comparator.toml` on the same views. All are on the extracted netlist.
+The delay and supply figures below were made by `make -j4 crossings CORES=0-3` on the views of commit dc083fa, the sized design with the compact decision group (signoff 1.6c, ngspice-45, one thread a run, 25 s wall). The sign-off corners beside them are from `signoff run signoff/comparator.toml` on the same views. All are on the extracted netlist.
 
 ### Delay
 
@@ -38,7 +38,7 @@ The delay and supply figures below were made by `make -j2 crossings CORES=0-1` o
 | ss_85c, worst sign-off corner | 0.85 | 4.027 | |
 | ss_85c, worst sign-off corner | 0.5 | | 4.045 |
 
-Ten of the sixteen crossing delays miss 3 ns, and fs_0c meets it on both edges at both values of vref. Two cases are worse than every sign-off corner. At fs_85c with vref 0.85 V the rising delay is 4.505 ns, 12 % over the worst sign-off figure (4.027 ns, ss_85c with vref 0.85 V), and the falling delay is 4.309 ns against 4.045 ns. At sf_85c with vref 0.5 V the falling delay is 4.249 ns, 5 % over 4.045 ns. Before the compact decision group (commit 07fea9a) the same two cases were also the worst, at 5.746 and 5.717 ns.
+Nine of the sixteen crossing delays miss 3 ns, and fs_0c meets it on both edges at both values of vref. Two cases are worse than every sign-off corner. At fs_85c with vref 0.85 V the rising delay is 4.505 ns, 12 % over the worst sign-off figure (4.027 ns, ss_85c with vref 0.85 V), and the falling delay is 4.309 ns against 4.045 ns. At sf_85c with vref 0.5 V the falling delay is 4.249 ns, 5 % over 4.045 ns. Before the compact decision group the same two cases were also the worst, at 5.746 and 5.717 ns (the report as committed in 0d5b3a2).
 
 ### Supply current
 
@@ -54,27 +54,27 @@ All at vref 0.85 V. Every crossing is within the 150 uA limit and below ff_85c.
 
 The comparator switches at every crossing, and no figure is missing.
 
-### Input pair headroom at vref 0.85 V
+### Headroom
 
-From the headroom command above with `--corner` listing all ten corners (schematic, vp = vm = 0.85 V), run at commit 07fea9a, whose input pair, loads, copies and tail are those of this design.
+From the headroom command above on the views of commit dc083fa. The table gives V_DS - V_DSAT in mV (V_SD - |V_DSAT| for MBT) at the vref where each device is tightest: vref 0.85 V for the input pair, 0.5 V for the preamp tail and 0.85 V for the buffer tail.
 
-| corner | V_DS of M1 and M2 (mV) | V_DSAT (mV) | V_DS - V_DSAT (mV) | tail (mV) |
-| --- | --- | --- | --- | --- |
-| fs_85c | 62.5 | 141.6 | -79.1 | 540.5 |
-| fs_0c | 87.5 | 111.2 | -23.7 | 492.9 |
-| sf_85c | 150.1 | 137.0 | 13.1 | 508.2 |
-| sf_0c | 178.9 | 107.6 | 71.2 | 454.6 |
-| tt_0c | 131.8 | 110.0 | 21.8 | 474.4 |
-| tt_85c | 103.3 | 139.6 | -36.3 | 526.6 |
-| ss_0c | 134.3 | 106.4 | 27.9 | 428.4 |
-| ss_85c | 103.9 | 136.1 | -32.1 | 479.6 |
-| ff_0c | 133.7 | 111.1 | 22.6 | 519.3 |
-| ff_85c | 107.3 | 140.6 | -33.3 | 571.9 |
+| corner | M1 and M2, vref 0.85 V | MB1, vref 0.5 V | MBT, vref 0.85 V |
+| --- | --- | --- | --- |
+| tt_0c | 21.8 | 40.5 | -59.1 |
+| tt_85c | -36.3 | 59.6 | -52.4 |
+| ss_0c | 27.9 | -5.3 | -105.1 |
+| ss_85c | -32.1 | 12.8 | -112.1 |
+| ff_0c | 22.6 | 84.5 | 18.3 |
+| ff_85c | -33.3 | 104.0 | 33.3 |
+| sf_0c | 71.2 | 19.4 | -58.7 |
+| sf_85c | 13.1 | 38.8 | -51.2 |
+| fs_0c | -23.7 | 60.4 | -58.5 |
+| fs_85c | -79.1 | 79.0 | -52.8 |
 
-M1 and M2 give the same figures because the pair is balanced. At fs_85c the pair has 62.5 mV across each device (27 mV on the first cut) but is still 79 mV short of saturation. The rising delay there is the longest of all the runs. By the model's V_DSAT the pair is also out of saturation at vref 0.85 V at tt_85c, ss_85c and ff_85c.
+M1 and M2 give the same figures because the pair is balanced. At vref 0.5 and 0.65 V the pair keeps at least 88.5 mV, and MB1 keeps at least 120.6 mV at vref 0.65 and 0.85 V. The buffer tail MBT is in saturation only at ff_0c and ff_85c at every vref, because vop and vom sit at 0.42 to 0.57 V and the PMOS pair needs about 0.6 V between its source and its gates. The rising delay at fs_85c with vref 0.85 V, where the pair is furthest from saturation, is the longest of all the runs.
 
 ## Open items
 
-- The delays miss 3 ns at every crossing but fs_0c, as they do at the sign-off corners. fs_85c at vref 0.85 V and sf_85c at vref 0.5 V are worse than every sign-off corner, so they must be kept as cases when the delay is mended. They stand on the pending list as ``own:crossings``.
-- The input pair is out of saturation at fs_85c with vref 0.85 V (V_DS - V_DSAT = -79.1 mV), and at fs_0c and every 85 C corner but sf_85c. The sizing does not yet hold this headroom.
+- The delays miss 3 ns at every crossing but fs_0c, as they do at the sign-off corners. fs_85c at vref 0.85 V and sf_85c at vref 0.5 V are worse than every sign-off corner, so they must be kept as cases when the delay is mended (``own:crossings``).
+- The input pair, the preamp tail and the buffer tail are out of saturation where the table above gives a negative figure, and the sizing does not hold their headroom yet (``own:input_pair_headroom``, ``own:preamp_tail_headroom``, ``own:buffer_tail_headroom``).
 - The crossings of the capacitance-to-time interface are not run, because the interface is not built.

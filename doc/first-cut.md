@@ -1,6 +1,6 @@
 # First-cut comparator
 
-The sizes in designs/comparator.json are a first cut, chosen by hand calculation and short schematic sweeps before the sizing tool existed. They set the currents and the decision ratio, and they give the layout, the testbenches and the sign-off something real to run on. They do not meet the specification after extraction, and every row that they miss stands in the pending list.
+The first cut was sized by hand calculation and short schematic sweeps before the sizing tool existed. It set the currents and the decision ratio, and it gave the layout, the testbenches and the sign-off something real to run on. Its design file is kept as tests/cases/first_cut_design.json, and designs/comparator.json now holds the sized design (Sizing of the comparator).
 
 ## Currents
 
@@ -17,7 +17,7 @@ The hand estimate of the static current is 10 + 50 + 50 + 5 + 20 = 135 uA, again
 
 ## Preamp and hysteresis
 
-The input pair (40/0.3 um, 8 fingers) runs near weak inversion at 25 uA, so that its VGS stays low and the tail keeps its headroom at vref 0.5 V. At tt and 27 C the input-pair study (Studies of the first cut) gives g_m = 0.623 mS and g_m/I_D = 25 per volt for M1 at balance, so I_SS/g_m = 80 mV. The decision devices are 0.6/0.3 um (M5, M8) and 0.88/0.3 um (M6, M7), so r = 1.467, and equation (27.6) predicts V_SPH = 80 mV x 0.467 / 2.467 = 15.1 mV. Over the sign-off corners I_SS/g_m runs from 72 to 94 mV, and the plain prediction from 13.7 to 17.7 mV. The trip bench on the schematic gives 7.5 to 12.05 mV over the corners and 9.75 mV at tt_0c, which is the over-prediction of design-review finding DR1. The ratio was chosen for about 10 mV at tt on the schematic.
+The input pair (40/0.3 um, 8 fingers) runs near weak inversion at 25 uA, so that its VGS stays low and leaves the tail room at vref 0.5 V. At tt and 27 C the input-pair study (Studies of the first cut) gives g_m = 0.623 mS and g_m/I_D = 25 per volt for M1 at balance, so I_SS/g_m = 80 mV. The decision devices are 0.6/0.3 um (M5, M8) and 0.88/0.3 um (M6, M7), so r = 1.467, and equation (27.6) predicts V_SPH = 80 mV x 0.467 / 2.467 = 15.1 mV. Over the sign-off corners I_SS/g_m runs from 72 to 94 mV, and the plain prediction from 13.7 to 17.7 mV. The trip bench on the schematic gives 7.5 to 12.05 mV over the corners and 9.75 mV at tt_0c, which is the over-prediction of design-review finding DR1. The ratio was chosen for about 10 mV at tt on the schematic.
 
 Small decision devices in strong inversion were chosen because the decision nodes set the delay. The losing node must climb from near ground to about the threshold of the cross-coupled device on the difference current g_m (od - V_SPH), which is a few microamperes. Their area (0.18 and 0.26 um2) makes them the largest source of offset. In the offset study (Studies of the first cut), 40 samples at tt_0c on the schematic with the kit's mismatch left on one group at a time, the decision devices alone give an offset sigma of 3.95 mV, against 1.39 mV from the input pair, 1.49 mV from the loads and copies and 0.02 mV from all the other devices together.
 
@@ -37,7 +37,7 @@ The schematic figures are from `signoff sim signoff/comparator.toml BENCH --sche
 | idd_out_low_ua at vref 0.5 and 0.85 V, worst (ff_85c, vref 0.85 V) | | 146.6 | at most 150 |
 | area_um2 | | 1484.6 | at most 4000 |
 
-On the extracted netlist the delays grow by 60 to 100 %. The wiring study (Studies of the first cut) takes the capacitors out of the extracted netlist. At tt_0c with vref 0.65 V, removing all 159.8 fF brings the delays from 3.16 and 3.72 ns back to 1.71 and 1.88 ns, and removing only the 15.7 fF on vop and vom recovers 0.90 ns of the rising and 1.07 ns of the falling delay. The wiring of the decision nodes and of the buffer nodes is therefore as large as the devices on them. The layout places the current copies and the buffer pair in the PMOS row next to the decision devices for this reason.
+On the extracted netlist the worst delays grow by 85 % (rising) and 77 % (falling) over the schematic. The wiring study (Studies of the first cut) takes the capacitors out of the extracted netlist. At tt_0c with vref 0.65 V, removing all 159.8 fF brings the delays from 3.16 and 3.72 ns back to 1.71 and 1.88 ns, and removing only the 15.7 fF on vop and vom recovers 0.90 ns of the rising and 1.07 ns of the falling delay. The wiring of the decision nodes and of the buffer nodes is therefore as large as the devices on them. The layout places the current copies and the buffer pair in the PMOS row next to the decision devices for this reason.
 
 ## What the sizing tool must change
 

@@ -1,14 +1,16 @@
 # Sizing of the comparator
 
-The comparator in designs/comparator.json is sized by `indecomp size` (module `indecomp.sizing`) from gm/ID tables of the kit's devices and a loop of ngspice runs on the schematic. The tool predicts V_SPH of equation (27.6) of Nonlinear Analog Circuits, section 27.1, at every corner, searches the decision devices and the preamp tail for the least supply that meets the binding rows with the plan's margins, and checks its choice with a fixed count of runs. Every figure below comes from the sizing run recorded in designs/comparator.json, or from `signoff run signoff/comparator.toml` (signoff 1.6c) on the views built from it.
+The comparator in designs/comparator.json is sized by `indecomp size` (module `indecomp.sizing`) from gm/ID tables of the kit's devices and a loop of ngspice runs on the schematic. The tool predicts V_SPH of equation (27.6) of Nonlinear Analog Circuits, section 27.1, at every corner, searches the decision devices and the preamp tail for the least supply that meets the binding rows with the plan's margins, and checks its choice with a fixed count of runs. Every figure below comes from the sizing run recorded in designs/comparator.json, or from the runs named beside it.
 
 ## Commands
 
 | command | does | cost |
 | --- | --- | --- |
-| `indecomp gmid` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of signoff/comparator.limits.toml into build/gmid | 12 ngspice runs, 38 s on 4 workers, 2.3 CPU-minutes |
-| `indecomp size` | sizes the comparator and writes designs/comparator.json | 140 ngspice runs, 79 s on 5 workers, 5.6 CPU-minutes |
+| `indecomp gmid` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of signoff/comparator.limits.toml into build/gmid | 12 ngspice runs, 47 s on 4 workers, 2.7 CPU-minutes |
+| `indecomp size` | sizes the comparator and writes designs/comparator.json | 140 ngspice runs, 99 s on 5 workers, 6.9 CPU-minutes |
 | `make size` | both, in that order | |
+
+The costs were measured with `/usr/bin/time -v` on the two commands with `--workers 4` and `--workers 5`, fresh tables and output into a scratch folder, at commit dc083fa. The design file that this run wrote equals the committed one in every field but the tables folder named in its command. Earlier runs of `indecomp size` took 5.6 to 7.9 CPU-minutes on the same inputs, so the CPU time varies with the load of the machine.
 
 The tables hold ID/W, gm, gds, gmb, cgg and cdd per um of width, over gate lengths of 0.13 to 2 um, finger widths of 0.15 to 5 um, |VGS| and |VDS| from 0 to 1.2 V in 25 mV steps and |VSB| from 0 to 0.8 V. The finger width is an axis of its own, because at 0.3 um the current per width of a finger differs from that of a 1 um finger by up to 6 %, and by corner, which moved the predicted V_SPH of the first cut by up to 20 %. The tables are built, never committed.
 
@@ -26,7 +28,7 @@ V_SPH = (I_SS / g_m) (r_eff - 1) / (r_eff + 1) is evaluated at each corner and v
 
 The fold is found by walking the state with vop high as vom rises, holding i_op + i_om = I_SS. At each vom the high node is solved so that the copies deliver what M5 and M6 draw from vop and M8 and M7 draw from vom, each device and copy at its own drain voltage. r_eff is the largest ratio i_om / i_op of the preamp currents along the walk. A ratio that never passes 1 before the two nodes meet gives no hysteresis. With square-law devices, no output conductance and ideal copies the fold is exactly beta_B / beta_A, and the worked case of section 27.1 (I_SS 40 uA, g_m 150 uA/V, r 1.2) gives 24.2 mV. The preamp currents themselves follow equation (27.1), or the large-signal relation of the differential pair in OTA-Based High Frequency CMOS Multiplier and Squaring Circuit, section II, where the supply bench's 50 mV input is modelled.
 
-The share of the difference current matters at the top of the input range, where the input pair leaves saturation. At ss_85c with vref 0.85 V it raises the predicted V_SPH of the first cut from 10.5 to 14.7 mV, against 14.3 mV measured (Delay budget of the first-cut comparator).
+The share of the difference current matters at the top of the input range, where the input pair leaves saturation. On the first cut at ss_85c with vref 0.85 V the share is 0.661 against 0.763 at vref 0.65 V, and it raises the predicted V_SPH from 9.73 to 14.71 mV, against 14.15 mV from the trip bench on the schematic (`indecomp.sizing.predict` on tests/cases/first_cut_design.json with fresh tables, and benches/trip.sp on its netlist).
 
 | corner | predicted, mV | schematic, mV | error | extracted, mV | error |
 | --- | --- | --- | --- | --- | --- |
@@ -80,7 +82,7 @@ Every figure in the table is measured on the schematic. The offset is |mean| + 3
 | MB2, MB3 | 4/2 and 8/1 um (5 uA) | 2/2 and 4/1 um (2.5 uA) |
 | clamp | 0.5/0.5 um | 1.0/0.5 um |
 
-The sign-off run of the sized design on the compact decision group (`signoff run signoff/comparator.toml`, signoff 1.6c) gives these worst figures on the extracted netlist.
+`signoff run signoff/comparator.toml` (signoff 1.6c, ngspice-45) on the views of commit dc083fa, the sized design on the compact decision group, gives these worst figures on the extracted netlist. Other documents point to this table.
 
 | row | worst | where | limit | state |
 | --- | --- | --- | --- | --- |
@@ -90,14 +92,14 @@ The sign-off run of the sized design on the compact decision group (`signoff run
 | icmr_fall | 4.05 ns | ss_85c, vref 0.5 V | 3 ns | missed |
 | hysteresis | 8.20 to 11.70 mV | ff_85c, ss_85c | 6 to 16 mV | met |
 | hysteresis_prediction | -3.0 % | ff_85c | 30 % | met |
-| supply_out_high, supply_out_low | 138.0 uA | ff_85c | 150 uA | met |
-| supply_icmr_out_high, supply_icmr_out_low | 143.3 uA | ff_85c, vref 0.85 V | 150 uA | met |
+| supply_out_high / supply_out_low | 138.0 / 133.9 uA | ff_85c | 150 uA | met |
+| supply_icmr_out_high / supply_icmr_out_low | 143.3 / 139.2 uA | ff_85c, vref 0.85 V | 150 uA | met |
 | offset | 14.9 mV | tt_85c | 10 mV | missed |
 | area | 1370.4 um2 | | 4000 um2 | met |
 
-The delay rows are missed by 19 to 35 % and the offset by 49 %, and the tool wrote the shortfall of its own runs into the design file (delay 100 % and offset 68 % past the aims with margin, from the first cut's ratio of extracted to schematic delay). The trade is in Delay, offset and supply of the sized comparator. The delay row is the shorter, so every iteration chose the shortest decision length, and the offset was not bought with area. The supply of 143.3 uA stays above the plan's target of 100 uA for the same reason.
+The delay rows are missed by 19 to 35 % and the offset by 49 %. The stretch rows and their figures stand on the pending list, except kickback and chatter, which are met. The tool wrote the shortfall of its own runs into the design file (delay 100 % and offset 68 % past the aims with margin, from the first cut's ratio of extracted to schematic delay). The trade is in Delay, offset and supply of the sized comparator. The delay row is the shorter, so every iteration chose the shortest decision length, and the offset was not bought with area. The supply is spent on delay for the same reason.
 
-Without the clamp the schematic's rising delay grows by 10 to 21 % and the falling delay shrinks by 4 to 10 % over the corners and vrefs, for example 1.83 against 2.23 ns rising and 2.14 against 1.94 ns falling at tt_0c with vref 0.65 V. The loop records both tables in designs/comparator.json.
+Without the clamp the schematic's rising delay grows by 11 to 28 % and the falling delay shrinks by 4 to 15 % over the corners and vrefs, for example 1.83 against 2.23 ns rising and 2.14 against 1.94 ns falling at tt_0c with vref 0.65 V. The loop records both tables in designs/comparator.json.
 
 ## Limits of the models
 

@@ -1,6 +1,6 @@
 # Delay, offset and supply of the sized comparator
 
-The sized comparator meets the hysteresis, prediction, supply and area rows of the specification on the extracted netlist, and misses the four delay rows and the offset row. This report gives the trade between those rows (DR12) as a table of the candidates tried, and the three recorded attempts and the analysis that show the delay rows out of reach in this topology at 150 uA (DR14). The offset row can be met alone, but only at more than twice the delay limit, so it is out of reach together with the delay rows.
+The sized comparator meets the hysteresis, prediction, supply and area rows of the specification on the extracted netlist, and misses the four delay rows and the offset row. This report gives the trade between those rows (DR12) as a table of the candidates tried on the committed topology, and says which runs showed what. The runs here show that the delay rows are out of reach with the committed decision devices. That the delay rows and the offset row cannot be met together by any sizing of the topology at 150 uA was shown later, by two studies at the second review (DR20), and the four delay rows carry out_of_reach in the locked limits with the records under doc/attempts.
 
 ## Where the delay goes
 
@@ -26,11 +26,22 @@ The wiring is still the largest single part. The wiring study on the same views 
 | every wiring capacitor removed | 131.7 | 2.42 / 2.65 |
 | schematic | | 2.69 / 2.87 |
 
-With every wiring capacitor removed the falling delay is 2.65 ns, over the 2.61 ns aim that the plan's 15 % margin leaves under 3 ns. No layout of these devices can therefore meet the delay rows with margin at ss_85c, and the devices themselves would have to change.
+Both wiring-removed netlists are under the 3 ns limit, so these runs alone do not show the delay rows out of reach. They show that no layout of these devices meets the rows with the plan's 15 % margin (an aim of 2.61 ns) at ss_85c, and that the devices themselves would have to change. Removing the wiring of vop and vom alone brings the worst case to the limit. The extracted netlist with every wiring capacitor removed is faster than the schematic, which is also true of the first cut (Studies of the first cut, section Delay without the wiring), and the cause is not known (``own:extracted_faster_than_schematic``).
 
 ## Analysis
 
-The losing decision node climbs from about 10 mV to the threshold of the cross-coupled device on the current left past the trip point, dI = (1 + r)/2 k g_m (od - V_trip). The overdrive is fixed at 20 mV, and V_trip at the worst corner is set by the spread of V_SPH, because V_SPH must stay above 6 mV (7 mV with the plan's margin) at ff_85c. With the committed r of 1.417 the spread is 8.2 mV at ff_85c to 13.4 mV at ss_85c with vref 0.85 V, which leaves 6.6 mV of drive at the worst corner. With g_m = 0.54 mS at ss_85c and k = 1, dI is about 4.3 uA. By hand, with about 12 fF on the node after extraction (5 fF of wiring and an estimated 7 fF of devices), a swing of 0.4 V takes about 1.1 ns, before the regeneration, the preamp and the buffer. The three ways to shorten it are each bounded.
+The losing decision node climbs from about 10 mV to the threshold of the cross-coupled device on the current left past the trip point, dI = (1 + r)/2 k g_m (od - V_trip). The overdrive is fixed at 20 mV, and V_trip at the worst corner is set by the spread of V_SPH, because V_SPH must stay above 6 mV (7 mV with the plan's margin) at ff_85c. With the committed r of 1.417 the spread is 8.2 mV at ff_85c to 13.4 mV at ss_85c with vref 0.85 V (``signoff run signoff/comparator.toml``), which leaves 6.6 mV of drive at the worst corner.
+
+This hand calculation takes g_m = 0.5387 mS for one input device at ss_85c (Studies of the first cut, section Input pair at balance, whose pair and tail current are within 4 % of the sized design) and k = 1.
+
+| quantity | value |
+| --- | --- |
+| dI = (1 + 1.417)/2 x 0.5387 mS x 6.6 mV | 4.3 uA |
+| time per femtofarad on the node for a swing of 0.4 V | 0.093 ns/fF |
+| wiring on vop and on vom (``signoff extract signoff/comparator.toml``, pieces summed per net) | 5.0 and 4.97 fF |
+| climb on the wiring alone | 0.46 ns |
+
+The devices on the node add their own capacitance, so the climb is longer than 0.46 ns, and it comes before the regeneration, the preamp and the buffer. The three ways to shorten it are each bounded.
 
 - More drive past the trip point needs a smaller V_SPH at the worst corner. V_SPH falls with r at every corner together, and the floor at ff_85c is reached at r = 1.389 (cross_1.00 below, 7.05 mV).
 - More decision current needs k g_m larger. k loads dp and dm with the gates of the copies (DR11), and g_m needs I_SS. The supply is 143.3 uA against 150 uA, so neither can grow by more than a few percent.
@@ -57,17 +68,18 @@ Each candidate is the committed design with the changes given, laid out by the p
 
 The committed design is the one that `indecomp size` wrote, with the buffer's mirror and the inverter halved after first_cut_buffer was measured. cross_0.98 and copies_1.5 are faster but miss the hysteresis and supply rows. The 40-sample offset of the committed design varies by about 0.6 mV between layouts (14.30 and 14.89 mV), because the order of the devices in the extracted netlist decides which device draws which sample.
 
-## Delay rows: three attempts
+## Delay rows: the records
 
-The rows delay_rise, delay_fall, icmr_rise and icmr_fall share these attempts. Each worst figure is the worst of the rows at ss_85c on the extracted netlist.
+The rows delay_rise, delay_fall, icmr_rise and icmr_fall carry out_of_reach in the locked limits, with four records under doc/attempts. The first two are the runs of this report, and the last two quote the studies of the second review.
 
-| attempt | lever | worst delay before, ns | after, ns | run |
-| --- | --- | --- | --- | --- |
-| 1 | compact decision group: vop and vom wiring from 7.32 and 10.09 fF to 5.01 and 4.97 fF, bo from 11.81 to 4.75 fF | 5.36 | 4.15 | `signoff sim signoff/comparator.toml delay --corner ss_85c --at vref=0.5,0.85`, before and after the layout change |
-| 2 | levers that do not load vop and vom: buffer mirror and inverter halved (kept), a smaller buffer pair and a shorter tail device (not kept) | 4.15 | 4.05 | the candidates first_cut_buffer, small_buffer_pair and short_tail against committed |
-| 3 | drive and current past the trip point: r lowered until V_SPH reaches its floor at ff_85c, and k = 1.5 with I_SS cut to hold the supply | 4.05 | 3.87 | the candidates cross_1.00 and copies_1.5_tail_40 (4.32 ns) |
+| record | attempt | run | worst delay, ns |
+| --- | --- | --- | --- |
+| Delay attempt 1 | compact decision group | ``signoff extract`` and ``signoff sim ... delay`` at ss_85c, before and after | 5.36 to 4.15 |
+| Delay attempt 2 | buffer, decision ratio and copy ratio | the candidates above | 4.05, and 3.87 for cross_1.00 |
+| Delay attempt 3 | 19 sizes searched, each candidate extracted | Global sizing search of the comparator | 2.82 at 22.6 mV of offset, 4.41 with the offset row met |
+| Delay attempt 4 | NMOS-input buffer, long decision devices, k = 1.3 | NMOS-input buffer with strong-inversion decision devices | 3.94 or more, 4.1 to 4.8 near 10 mV |
 
-The best figure that keeps every other row met is 3.87 ns (cross_1.00, ss_85c, vref 0.5 V, falling edge), 29 % over the limit. The committed design gives 4.05 ns, because the sizing tool holds 7 mV of predicted V_SPH at every corner and its prediction reads 2 to 3 % under the trip bench, so it keeps r = 1.417. With every wiring capacitor removed the same views give 2.65 ns at ss_85c with vref 0.85 V, over the aim of 2.61 ns, so the rows are out of reach for this topology at this current, and a change of topology or of the current limit is needed to close them.
+The runs of this report show what the committed decision devices can reach. The committed design gives 4.05 ns, and the best candidate that keeps the hysteresis, supply and area rows gives 3.87 ns (cross_1.00), with the offset of the committed design. The sizing tool keeps r = 1.417, because it holds 7 mV of predicted V_SPH at every corner and its prediction reads 2 to 3 % under the trip bench. What every sizing of the topology can reach, and that the offset row then costs about 1.4 ns, is shown by the global search alone.
 
 ## Offset row: three attempts
 
@@ -77,4 +89,4 @@ The best figure that keeps every other row met is 3.87 ns (cross_1.00, ss_85c, v
 | 2 | M5 to M8 at L 0.6 um | 10.61 | 4.99 |
 | 3 | M5 to M8, loads and copies at L 0.6 um | 9.12 | 6.61 |
 
-In strong inversion the input-referred mismatch of a device falls as 1/L at a fixed current, whatever its width, so each halving of a group's share of the offset doubles its gate capacitance on its node. Attempt 3 meets the 10 mV limit but not the 7 mV aim with the plan's 30 % margin, and its delay is 2.2 times the limit. The offset row is therefore reachable only by giving up the delay rows further, and the committed design keeps the delay side (DR12). Both rows stay on the pending list with these figures.
+In strong inversion the input-referred mismatch of a device falls as 1/L at a fixed current, whatever its width, so each halving of a group's share of the offset doubles its gate capacitance on its node. Attempt 3 meets the 10 mV limit but not the 7.69 mV aim that the sizing tool holds (the limit less 30 %), and its delay is 2.2 times the limit. With the committed topology and its other sizes held, the offset row is therefore reachable only by giving up delay, and the committed design was sized for the delay side (DR12). The global search later met the offset row at 4.41 ns by changing every size together (Delay attempt 3), and since the second review the design keeps the offset row and lets the delay rows stand out of reach (DR20). The offset row stays on the pending list until the design is sized again.

@@ -8,10 +8,11 @@ These decks measure the first-cut comparator beyond its sign-off benches. Each o
 | ramp study | `.venv/bin/python doc/studies/ramp_delay.py` | delay past the trip point against input slope (SR1, DR16) | 35 s |
 | offset study | `.venv/bin/python doc/studies/offset_split.py` | offset and hysteresis under mismatch, split by device group (DR2) | 38 s |
 | wiring study | `.venv/bin/python doc/studies/wiring_removed.py` | delay with the wiring capacitance taken out of the extracted netlist | 44 s |
+| net wiring | `.venv/bin/python doc/studies/net_wiring.py [EXTRACTED]` | wiring capacitance of each net, its NET__* pieces summed, and of the whole cell | 3 s |
 | delay split | `.venv/bin/python doc/studies/delay_marks.py` | time from the input step to the crossing of each internal node | 25 s |
 | candidates | `.venv/bin/python doc/studies/delay_trade.py [--offset]` | each candidate laid out, extracted and simulated at its binding corners (Delay, offset and supply of the sized comparator) | 2 min, 8 min with --offset |
 
-A study exits non-zero when a run fails or a figure is missing. The wiring study calls `signoff extract signoff/comparator.toml` itself, which rewrites build/extracted/comparator.spice.
+A study exits non-zero when a run fails or a figure is missing. The wiring study and the net wiring study without an argument call `signoff extract signoff/comparator.toml` themselves, which rewrites build/extracted/comparator.spice. The net wiring study counts a capacitor between two nets on both, and the committed layout's figures are on the pending row ``own:preamp_layout``.
 
 ## Input pair at balance
 
