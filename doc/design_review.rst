@@ -110,7 +110,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - The saturation margins of the input pair, the copies and the buffer tail become constraints of the sizing search.
      - The headroom testbench prints V_DS - V_DSAT of M1, M2, MB1 and MBT (tests/test_crossings.py), and Crossings of the sized comparator gives them at every corner and vref. Pending as ``own:input_pair_headroom`` and ``own:buffer_tail_headroom``.
    * - DR20
-     - Offset and delay cannot be met together at 150 uA. The global search reaches 2.82 ns only at 22.6 mV of offset, its fastest verified point with the offset row met takes 4.41 ns at 9.66 mV, and the NMOS-input buffer finds nothing faster than 3.93 ns.
+     - Offset and delay cannot be met together at 150 uA. The global search reaches 2.82 ns only at 22.6 mV of offset, its fastest point with the offset row met on its own extracted netlist takes 4.41 ns at 9.66 mV, and the NMOS-input buffer finds nothing faster than 3.93 ns.
      - high
      - The design keeps the offset row, because a die whose offset and V_SPH exceed the 20 mV overdrive does not switch at all. The delay rows carry out_of_reach in the locked limits with four records, and the buffer's polarity becomes a field of the design.
      - The records Delay attempt 1 to Delay attempt 4 under doc/attempts, which ``signoff run`` requires. The delay rows are pending with their best figures, the offset row as ``comparator:spec:offset`` and the buffer's polarity as ``own:buffer_polarity``.

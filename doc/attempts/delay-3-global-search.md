@@ -8,7 +8,7 @@ The search varied 19 sizes of the topology at once: both tail currents, the inpu
 
 ## Figures
 
-The verified points were run again on their own extracted netlists with the project's benches (section Verified points).
+Five points were run again on their own extracted netlists with the project's benches, at all six corners with vref 0.65 V and at ss_85c with vref 0.5 and 0.85 V (section Verified points). DRC, LVS and `signoff run` were not run on them.
 
 | point | worst delay, ns | offset at tt_85c, mV | supply at ff_85c, vref 0.85 V, out high / low, uA | V_SPH at ff_85c / ss_85c with vref 0.85 V, mV |
 | --- | --- | --- | --- | --- |
