@@ -103,23 +103,20 @@ def test_the_window_of_a_known_gain(workdir):
     assert run.figure("gain") == pytest.approx(1000, rel=1e-9)
 
 
+def points_on_the_transition(at, folder):
+    sweep = spice.run(dc_gain.sweep_only(BENCHES.joinpath("dc_gain.sp").read_text()), folder, at, [LINEAR], raw=True)
+    waves = spice.read_raw(sweep.raw)
+    offset = numpy.array(waves["v(vp)"]) - numpy.array(waves["v(vm)"])
+    start, stop = dc_gain.transition(offset, numpy.array(waves["v(out)"]), 0.6)
+    return stop - start - 1
+
+
 def test_a_pass_one_point_short_is_not_enough(workdir):
     # 5.5 mV either side on 200 points is a step of 55 uV, which puts 19 points inside the 1.08 mV band
     first = linear(55e-6, span=5.5e-3)
-    sweep = spice.run(dc_gain.sweep_only(BENCHES.joinpath("dc_gain.sp").read_text()), workdir / "first", first,
-                      [LINEAR], raw=True)
-    waves = spice.read_raw(sweep.raw)
-    offset = numpy.array(waves["v(vp)"]) - numpy.array(waves["v(vm)"])
-    start, stop = dc_gain.transition(offset, numpy.array(waves["v(out)"]), 0.6)
-    assert stop - start - 1 == dc_gain.ENOUGH - 1
-
+    assert points_on_the_transition(first, workdir / "first") == dc_gain.ENOUGH - 1
     found = dc_gain.window(LINEAR, workdir / "window", first, span=5.5e-3, points=200)
-    sweep = spice.run(dc_gain.sweep_only(BENCHES.joinpath("dc_gain.sp").read_text()), workdir / "found", found,
-                      [LINEAR], raw=True)
-    waves = spice.read_raw(sweep.raw)
-    offset = numpy.array(waves["v(vp)"]) - numpy.array(waves["v(vm)"])
-    start, stop = dc_gain.transition(offset, numpy.array(waves["v(out)"]), 0.6)
-    assert stop - start - 1 >= dc_gain.ENOUGH
+    assert points_on_the_transition(found, workdir / "found") >= dc_gain.ENOUGH
 
 
 @pytest.mark.parametrize("below, top, message", [(1e15, 1.2, "no sweep window after 6 passes"),
