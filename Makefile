@@ -12,7 +12,13 @@ SPICE := build/spice/comparator.spice
 GDS := build/gds/comparator.gds
 LEF := build/lef/comparator.lef
 
-.PHONY: all views test lef-view size crossings FORCE
+# the NMOS-buffer point, checked beside the signed-off design
+NMOS_DESIGN := designs/comparator_nmos_buffer.json
+NMOS_SPICE := build/nmos_buffer/spice/comparator.spice
+NMOS_GDS := build/nmos_buffer/gds/comparator.gds
+NMOS_LEF := build/nmos_buffer/lef/comparator.lef
+
+.PHONY: all views nmos-buffer-views test lef-view size crossings FORCE
 
 all: views
 	signoff run signoff/comparator.toml
@@ -45,6 +51,17 @@ $(GDS): $(DESIGN) $(CORE) $(LAYOUT) | $(INSTALLED)
 	python -m indecomp.cli layout $< -o $@
 
 $(LEF): $(GDS) src/indecomp/lef.py src/indecomp/devices.py src/indecomp/cli.py | $(INSTALLED)
+	python -m indecomp.cli lef $< -o $@ --cell comparator
+
+nmos-buffer-views: $(NMOS_SPICE) $(NMOS_GDS) $(NMOS_LEF)
+
+$(NMOS_SPICE): $(NMOS_DESIGN) $(CORE) src/indecomp/netlist.py | $(INSTALLED)
+	python -m indecomp.cli netlist $< -o $@
+
+$(NMOS_GDS): $(NMOS_DESIGN) $(CORE) $(LAYOUT) | $(INSTALLED)
+	python -m indecomp.cli layout $< -o $@
+
+$(NMOS_LEF): $(NMOS_GDS) src/indecomp/lef.py src/indecomp/devices.py src/indecomp/cli.py | $(INSTALLED)
 	python -m indecomp.cli lef $< -o $@ --cell comparator
 
 # crossings outside the specification's corners, each run on one thread of CORES

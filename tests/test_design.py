@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from indecomp import sizing
 from indecomp.comparator import PORTS, Comparator
 from indecomp.devices import DesignError, Mos
 from indecomp.netlist import subcircuit
@@ -14,7 +15,10 @@ from indecomp.units import UnitError, length
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "comparator.json"
+NMOS_DESIGN = ROOT / "designs" / "comparator_nmos_buffer.json"
+LIMITS = ROOT / "signoff" / "comparator.limits.toml"
 CASES = ROOT / "tests" / "cases"
+MISSING = object()
 
 
 @pytest.fixture
@@ -22,6 +26,13 @@ def record():
     design = json.loads(DESIGN.read_text())
     design.pop("derived")
     design.pop("sizing")
+    return design
+
+
+@pytest.fixture
+def nmos_record():
+    design = json.loads(NMOS_DESIGN.read_text())
+    design.pop("derived")
     return design
 
 
@@ -177,6 +188,7 @@ def test_ratio_one_copy():
     (CASES / "garbled_design.json", r"garbled_design\.json: not JSON"),
     (CASES / "missing_design.json", r"missing_design\.json: can't read the design"),
     (CASES / "wrong_unit_design.json", r"preamp\.pair\.w: '40 uA' is a current"),
+    (CASES / "cmos_buffer_design.json", r"buffer\.polarity: 'cmos'"),
 ])
 def test_bad_design_writes_no_view(tmp_path, case, says):
     good = tmp_path / "comparator.spice"
@@ -233,3 +245,58 @@ def test_a_design_without_its_sizing_section_still_loads(tmp_path):
     path = tmp_path / "design.json"
     path.write_text(json.dumps(record))
     assert Comparator.load(path) == Comparator.load(DESIGN)
+
+
+# buffer forms
+
+@pytest.mark.parametrize("polarity", ["cmos", 5, ["nmos"], MISSING], ids=["cmos", "number", "list", "missing"])
+def test_buffer_polarity_must_name_a_form(record, polarity):
+    if polarity is MISSING:
+        record["buffer"].pop("polarity")
+    else:
+        record["buffer"]["polarity"] = polarity
+    with pytest.raises(DesignError, match=r"^buffer\.polarity"):
+        Comparator.from_record(record)
+
+
+def test_nmos_form_refuses_a_pmos_tail(nmos_record):
+    nmos_record["buffer"]["tail"]["model"] = "sg13_lv_pmos"
+    with pytest.raises(DesignError, match=r"^buffer\.tail\.model"):
+        Comparator.from_record(nmos_record)
+
+
+@pytest.mark.parametrize("name", ["sink", "mirror"])
+def test_nmos_form_refuses_the_pbias_branch(record, nmos_record, name):
+    nmos_record["bias"][name] = record["bias"][name]
+    with pytest.raises(DesignError, match=rf"^bias\.{name}: "):
+        Comparator.from_record(nmos_record)
+
+
+def test_pmos_form_needs_the_pbias_mirror(record):
+    record["bias"].pop("mirror")
+    with pytest.raises(DesignError, match=r"^bias\.mirror: missing"):
+        Comparator.from_record(record)
+
+
+def test_nmos_form_netlist():
+    cards = {line.split()[0]: line.split()[1:6] for line in subcircuit(Comparator.load(NMOS_DESIGN)).splitlines()[2:-1]}
+    assert not {"XMB2", "XMB3"} & set(cards)
+    assert not any("pbias" in nets for nets in cards.values())
+    assert cards["XMBT"] == ["bt", "ibias", "vss", "vss", "sg13_lv_nmos"]
+    assert cards["XMN1"] == ["bo", "vop", "bt", "vss", "sg13_lv_nmos"]
+    assert cards["XMN2"] == ["bd", "vom", "bt", "vss", "sg13_lv_nmos"]
+    assert cards["XMP1"] == ["bo", "bd", "vdd", "vdd", "sg13_lv_pmos"]
+    assert cards["XMP2"] == ["bd", "bd", "vdd", "vdd", "sg13_lv_pmos"]
+
+
+def test_nmos_design_reads_back_as_written(tmp_path):
+    design = Comparator.load(NMOS_DESIGN)
+    assert design.record() == json.loads(NMOS_DESIGN.read_text())
+    design.save(tmp_path / "design.json")
+    assert Comparator.load(tmp_path / "design.json").record() == design.record()
+
+
+def test_sizing_refuses_the_nmos_form_without_tables(tmp_path):
+    with pytest.raises(sizing.SizingError, match=r"buffer\.polarity is nmos"):
+        sizing.size(LIMITS, NMOS_DESIGN, tmp_path / "no_tables", tmp_path / "work", 1, "indecomp size")
+    assert list(tmp_path.iterdir()) == []

@@ -13,6 +13,7 @@ from indecomp.units import length
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "comparator.json"
+NMOS_BUFFER = ROOT / "designs" / "comparator_nmos_buffer.json"
 TEXT_LAYERS = {(8, 25), (8, 2), (10, 25), (10, 2), (30, 25), (30, 2)}
 
 
@@ -22,15 +23,15 @@ def build(design, out, **extra):
                           cwd=ROOT, env=env, capture_output=True, text=True)
 
 
-@pytest.fixture(scope="module")
-def builds(tmp_path_factory):
+@pytest.fixture(scope="module", params=[DESIGN, NMOS_BUFFER], ids=["pmos_buffer", "nmos_buffer"])
+def builds(request, tmp_path_factory):
     # a machine without KLayout or the kit must fail here, never skip
     assert shutil.which("klayout"), "klayout is not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     folder = tmp_path_factory.mktemp("layout")
     paths = []
     for name in ("first.gds", "second.gds"):
-        result = build(DESIGN, folder / name)
+        result = build(request.param, folder / name)
         assert result.returncode == 0, result.stderr
         paths.append(folder / name)
     return paths
@@ -132,11 +133,18 @@ def nmos_clamp(folder):
     return design
 
 
-@pytest.fixture(scope="module", params=["pmos", "nmos"])
-def placed(request, builds, tmp_path_factory):
+# (clamp polarity, buffer polarity)
+FLOORPLANS = [("pmos", "pmos"), ("nmos", "pmos"), ("pmos", "nmos")]
+
+
+@pytest.fixture(scope="module", params=FLOORPLANS, ids=["committed", "nmos_clamp", "nmos_buffer"])
+def placed(request, tmp_path_factory):
+    assert shutil.which("klayout"), "klayout is not on PATH"
     folder = tmp_path_factory.mktemp("placement")
-    record = placement(DESIGN if request.param == "pmos" else nmos_clamp(folder), folder)
-    record["clamp"] = request.param
+    clamp, buffer = request.param
+    design = NMOS_BUFFER if buffer == "nmos" else nmos_clamp(folder) if clamp == "nmos" else DESIGN
+    record = placement(design, folder)
+    record["clamp"], record["buffer"] = clamp, buffer
     return record
 
 
@@ -165,14 +173,48 @@ def test_decision_devices_are_mirrored_about_the_axis(placed):
         assert sorted([swap[net], mirrored(bar, axis)] for net, bar in left["pins"]) == sorted(right["pins"])
 
 
+def group_devices(record):
+    """The devices with a terminal on vop or vom: the decision devices, the copies and the buffer pair."""
+    pair = ("MP1", "MP2") if record["buffer"] == "pmos" else ("MN1", "MN2")
+    return ("M5", "M6", "M7", "M8", "M3C", "M4C", *pair)
+
+
 def test_decision_terminals_lie_in_the_group(placed):
+    # an NMOS buffer pair widens the group to take it in beside the decision devices
     left, bottom, right, _ = placed["zone"]
+    beside = [tile["box"] for name in ("MN1", "MN2") for tile in tiles(placed, name)] if placed["buffer"] == "nmos" else []
+    left, right = min([left] + [box[0] for box in beside]), max([right] + [box[2] for box in beside])
     top = max(tile["box"][3] for tile in placed["tiles"] if tile["role"] == "copies")
-    names = ("M5", "M6", "M7", "M8", "M3C", "M4C", "MP1", "MP2")
-    bars = [bar for name in names for tile in tiles(placed, name) for net, bar in tile["pins"] if net in ("vop", "vom")]
+    bars = [bar for name in group_devices(placed) for tile in tiles(placed, name) for net, bar in tile["pins"] if net in ("vop", "vom")]
     assert len(bars) == 10
     for bar in bars:
         assert left <= bar[0] and bar[2] <= right and bottom <= bar[1] and bar[3] <= top, bar
+
+
+def test_nmos_buffer_pair_sits_beside_the_decision_devices(placed):
+    pair = ("MN1", "MN2") if placed["buffer"] == "nmos" else ("MP1", "MP2")
+    load = ("MP1", "MP2") if placed["buffer"] == "nmos" else ("MN1", "MN2")
+    region = "nmos" if placed["buffer"] == "nmos" else "pmos"
+    decision = [tile for name in ("M5", "M8") for tile in tiles(placed, name)]
+    for name in pair:
+        (tile,) = tiles(placed, name)
+        assert tile["region"] == region
+    for name in load:
+        (tile,) = tiles(placed, name)
+        assert tile["region"] == ("pmos" if region == "nmos" else "nmos")
+    if placed["buffer"] == "nmos":
+        # in the decision row, next to M5 and M8, and as far from the axis on either side
+        axis = (placed["cell"][0] + placed["cell"][2]) / 2
+        (west,), (east,) = tiles(placed, "MN1"), tiles(placed, "MN2")
+        assert mirrored(west["box"], axis) == east["box"]
+        assert all(tile["box"][1] <= decision[0]["box"][3] and decision[0]["box"][1] <= tile["box"][3] for tile in (west, east))
+        gap = min(abs(west["box"][2] - decision[0]["box"][0]), abs(decision[1]["box"][2] - east["box"][0]))
+        assert gap <= 1000
+
+
+def test_preamp_tail_stays_in_the_pair_ring(placed):
+    regions = {tile["region"] for tile in placed["tiles"] if any(net == "tail" for net, _ in tile["pins"])}
+    assert regions == {"pair"}
 
 
 def test_other_nets_keep_their_metal2_off_the_group(placed):

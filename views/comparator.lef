@@ -5,16 +5,16 @@ DIVIDERCHAR "/" ;
 
 MACRO comparator
   CLASS BLOCK ;
-  ORIGIN 9.610 0.100 ;
+  ORIGIN 9.610 0.400 ;
   FOREIGN comparator ;
-  SIZE 19.220 BY 71.300 ;
+  SIZE 19.220 BY 69.080 ;
   SYMMETRY X Y ;
   PIN vp
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT -5.385 63.020 5.385 63.260 ;
+        RECT -5.385 48.020 5.385 48.260 ;
     END
   END vp
   PIN vm
@@ -22,7 +22,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT -5.385 54.080 5.385 54.320 ;
+        RECT -3.795 47.580 3.795 47.820 ;
     END
   END vm
   PIN out
@@ -30,7 +30,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT -8.445 29.700 -7.735 29.940 ;
+        RECT -8.445 25.520 -7.735 25.760 ;
     END
   END out
   PIN ibias
@@ -38,7 +38,7 @@ MACRO comparator
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT -2.595 13.580 3.330 13.820 ;
+        RECT -2.595 10.720 8.550 10.960 ;
     END
   END ibias
   PIN vdd
@@ -46,7 +46,7 @@ MACRO comparator
     USE POWER ;
     PORT
       LAYER Metal3 ;
-        RECT -9.210 50.740 9.210 51.100 ;
+        RECT -9.210 37.940 9.210 38.300 ;
     END
   END vdd
   PIN vss
@@ -54,427 +54,441 @@ MACRO comparator
     USE GROUND ;
     PORT
       LAYER Metal3 ;
-        RECT -9.210 0.000 9.210 0.360 ;
+        RECT -9.210 8.740 9.210 9.100 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
       RECT -9.210 0.000 9.210 0.360 ;
-      RECT -9.210 0.360 -8.850 6.680 ;
-      RECT -9.210 6.680 9.210 6.920 ;
-      RECT -9.210 6.920 -8.850 13.140 ;
-      RECT -9.210 13.140 9.210 13.380 ;
-      RECT -9.210 13.380 -8.850 21.080 ;
-      RECT -9.210 21.080 9.210 21.320 ;
-      RECT -9.210 21.320 -8.850 24.700 ;
-      RECT -9.210 24.700 -6.070 24.960 ;
-      RECT -9.210 24.960 -8.850 26.740 ;
-      RECT -9.210 26.740 9.210 27.100 ;
-      RECT -9.210 28.100 9.210 28.460 ;
-      RECT -9.210 28.460 -8.850 35.640 ;
-      RECT -9.210 35.640 9.210 35.880 ;
-      RECT -9.210 35.880 -8.850 42.260 ;
-      RECT -9.210 42.260 9.210 42.500 ;
-      RECT -9.210 42.500 -8.850 49.760 ;
-      RECT -9.210 49.760 9.210 50.000 ;
-      RECT -9.210 50.000 -8.850 50.740 ;
-      RECT -9.210 50.740 9.210 51.100 ;
-      RECT -9.210 52.100 9.210 52.460 ;
-      RECT -9.210 52.460 -8.850 53.640 ;
-      RECT -9.210 53.640 9.210 53.880 ;
-      RECT -9.210 53.880 -8.850 63.460 ;
-      RECT -9.210 63.460 9.210 63.700 ;
-      RECT -9.210 63.700 -8.850 70.740 ;
-      RECT -9.210 70.740 9.210 71.100 ;
-      RECT -8.445 14.460 -7.735 14.700 ;
-      RECT -8.250 15.460 -7.520 15.720 ;
-      RECT -8.250 17.080 -6.440 17.340 ;
-      RECT -8.250 22.080 -6.980 22.340 ;
-      RECT -8.250 32.460 -7.520 32.720 ;
-      RECT -8.250 35.080 -6.440 35.340 ;
-      RECT -8.050 55.080 -6.070 55.340 ;
-      RECT -8.050 55.340 -7.790 60.700 ;
-      RECT -8.050 60.700 -6.070 60.960 ;
-      RECT -8.050 64.020 -6.070 64.280 ;
-      RECT -8.050 64.280 -7.790 69.640 ;
-      RECT -8.050 69.640 -6.070 69.900 ;
-      RECT -7.765 21.520 7.310 21.760 ;
-      RECT -7.680 15.720 -7.520 16.900 ;
-      RECT -7.680 22.520 -7.520 24.700 ;
-      RECT -7.680 32.720 -7.520 34.900 ;
-      RECT -7.480 55.520 -7.320 60.700 ;
-      RECT -7.480 64.460 -7.320 69.640 ;
-      RECT -7.340 15.460 -6.440 15.720 ;
-      RECT -7.340 32.460 -6.440 32.720 ;
-      RECT -7.170 15.900 -7.010 17.080 ;
-      RECT -7.170 32.900 -7.010 35.080 ;
-      RECT -7.040 14.020 -6.285 14.260 ;
-      RECT -7.040 30.140 -4.765 30.380 ;
-      RECT -6.800 22.080 -6.070 22.340 ;
-      RECT -6.800 22.340 -6.640 24.520 ;
-      RECT -6.800 55.340 -6.640 60.520 ;
-      RECT -6.800 64.280 -6.640 69.460 ;
-      RECT -6.640 20.640 -6.230 20.880 ;
-      RECT -6.600 1.660 3.650 1.920 ;
-      RECT -6.600 6.120 6.600 6.380 ;
-      RECT -6.600 8.120 3.650 8.380 ;
-      RECT -6.600 12.580 6.600 12.840 ;
-      RECT -6.170 37.080 4.220 37.340 ;
-      RECT -6.170 41.700 6.170 41.960 ;
-      RECT -6.030 1.920 -5.870 5.940 ;
-      RECT -6.030 8.380 -5.870 12.400 ;
-      RECT -5.770 23.700 -3.110 23.960 ;
-      RECT -5.770 24.680 -3.110 24.940 ;
-      RECT -5.770 55.080 -4.700 55.340 ;
-      RECT -5.770 60.700 -3.110 60.960 ;
-      RECT -5.770 64.020 -4.700 64.280 ;
-      RECT -5.770 69.640 -3.110 69.900 ;
-      RECT -5.600 37.520 -5.440 41.700 ;
-      RECT -5.570 32.460 -4.260 32.720 ;
-      RECT -5.570 33.580 -3.110 33.840 ;
-      RECT -5.200 23.960 -5.040 24.500 ;
-      RECT -5.200 55.520 -5.040 60.700 ;
-      RECT -5.200 64.460 -5.040 69.640 ;
-      RECT -5.000 32.900 -4.840 33.580 ;
-      RECT -4.590 61.260 8.550 61.500 ;
-      RECT -4.590 70.200 4.590 70.440 ;
-      RECT -4.520 24.140 -4.360 24.680 ;
-      RECT -4.520 55.080 -3.110 55.340 ;
-      RECT -4.520 55.340 -4.360 60.520 ;
-      RECT -4.520 64.020 -3.110 64.280 ;
-      RECT -4.520 64.280 -4.360 69.460 ;
-      RECT -4.490 36.080 4.490 36.320 ;
-      RECT -4.420 32.720 -4.260 33.400 ;
-      RECT -4.220 37.340 -4.060 41.520 ;
-      RECT -4.080 32.460 -3.110 32.720 ;
-      RECT -4.050 44.580 -1.390 44.840 ;
-      RECT -4.050 47.200 -1.390 47.460 ;
-      RECT -3.965 52.760 3.965 53.000 ;
-      RECT -3.965 62.140 3.965 62.380 ;
-      RECT -3.840 23.960 -3.680 24.500 ;
-      RECT -3.840 32.900 -3.680 33.580 ;
-      RECT -3.840 55.520 -3.680 60.700 ;
-      RECT -3.840 64.460 -3.680 69.640 ;
-      RECT -3.830 15.460 -1.060 15.720 ;
-      RECT -3.830 18.080 -0.150 18.340 ;
-      RECT -3.650 2.100 -3.490 6.120 ;
-      RECT -3.650 8.560 -3.490 12.580 ;
-      RECT -3.480 45.020 -3.320 47.200 ;
-      RECT -3.410 25.700 0.450 25.940 ;
-      RECT -3.410 31.020 -1.260 31.260 ;
-      RECT -3.260 15.900 -3.100 18.080 ;
-      RECT -2.870 43.580 0.875 43.820 ;
-      RECT -2.840 37.520 -2.680 41.700 ;
-      RECT -2.835 62.580 2.425 62.820 ;
-      RECT -2.810 23.550 -0.150 23.810 ;
-      RECT -2.810 24.680 -1.400 24.940 ;
-      RECT -2.810 32.460 -1.740 32.720 ;
-      RECT -2.810 35.080 -0.150 35.340 ;
-      RECT -2.810 55.080 -1.740 55.340 ;
-      RECT -2.810 60.700 -0.150 60.960 ;
-      RECT -2.810 64.020 -1.740 64.280 ;
-      RECT -2.810 69.640 -0.150 69.900 ;
-      RECT -2.800 44.840 -2.640 47.020 ;
-      RECT -2.480 31.900 -2.070 32.140 ;
-      RECT -2.425 54.520 2.835 54.760 ;
-      RECT -2.240 23.810 -2.080 24.500 ;
-      RECT -2.240 32.900 -2.080 35.080 ;
-      RECT -2.240 55.520 -2.080 60.700 ;
-      RECT -2.240 64.460 -2.080 69.640 ;
-      RECT -2.120 45.020 -1.960 47.200 ;
-      RECT -1.680 1.100 -1.270 1.340 ;
-      RECT -1.625 7.560 8.550 7.800 ;
-      RECT -1.560 23.990 -1.400 24.680 ;
-      RECT -1.560 32.460 -0.150 32.720 ;
-      RECT -1.560 32.720 -1.400 34.900 ;
-      RECT -1.560 55.080 -0.150 55.340 ;
-      RECT -1.560 55.340 -1.400 60.520 ;
-      RECT -1.560 64.020 -0.150 64.280 ;
-      RECT -1.560 64.280 -1.400 69.460 ;
-      RECT -1.460 37.340 -1.300 41.520 ;
-      RECT -1.415 53.200 1.005 53.440 ;
-      RECT -1.270 1.920 -1.110 5.940 ;
-      RECT -1.270 8.380 -1.110 12.400 ;
-      RECT -1.220 24.680 -0.150 24.940 ;
-      RECT -1.090 44.580 0.180 44.840 ;
-      RECT -1.090 46.200 1.090 46.460 ;
-      RECT -1.005 61.700 1.005 61.940 ;
-      RECT -0.880 15.460 -0.150 15.720 ;
-      RECT -0.880 15.720 -0.720 17.900 ;
-      RECT -0.880 23.810 -0.720 24.500 ;
-      RECT -0.880 32.900 -0.720 35.080 ;
-      RECT -0.880 55.520 -0.720 60.700 ;
-      RECT -0.880 64.460 -0.720 69.640 ;
-      RECT -0.665 14.900 8.140 15.140 ;
-      RECT -0.660 44.020 -0.250 44.260 ;
-      RECT -0.520 45.020 -0.360 46.200 ;
-      RECT -0.450 25.260 3.410 25.500 ;
-      RECT -0.150 50.200 1.815 50.440 ;
-      RECT -0.080 37.520 0.080 41.700 ;
-      RECT 0.150 15.460 6.210 15.720 ;
-      RECT 0.150 20.080 6.210 20.340 ;
-      RECT 0.150 23.550 2.810 23.810 ;
-      RECT 0.150 24.680 1.220 24.940 ;
-      RECT 0.150 32.460 1.560 32.720 ;
-      RECT 0.150 35.080 2.810 35.340 ;
-      RECT 0.150 55.080 1.560 55.340 ;
-      RECT 0.150 60.700 2.810 60.960 ;
-      RECT 0.150 64.020 1.560 64.280 ;
-      RECT 0.150 69.640 2.810 69.900 ;
-      RECT 0.360 44.580 1.090 44.840 ;
-      RECT 0.360 44.840 0.520 46.020 ;
-      RECT 0.720 15.900 0.880 20.080 ;
-      RECT 0.720 23.810 0.880 24.500 ;
-      RECT 0.720 32.900 0.880 35.080 ;
-      RECT 0.720 55.520 0.880 60.700 ;
-      RECT 0.720 64.460 0.880 69.640 ;
-      RECT 1.110 2.100 1.270 6.120 ;
-      RECT 1.110 8.560 1.270 12.580 ;
-      RECT 1.260 30.580 3.410 30.820 ;
-      RECT 1.300 37.340 1.460 41.520 ;
-      RECT 1.390 44.580 4.050 44.840 ;
-      RECT 1.390 47.200 4.050 47.460 ;
-      RECT 1.400 23.990 1.560 24.680 ;
-      RECT 1.400 24.680 2.810 24.940 ;
-      RECT 1.400 32.720 1.560 34.900 ;
-      RECT 1.400 55.340 1.560 60.520 ;
-      RECT 1.400 64.280 1.560 69.460 ;
-      RECT 1.515 43.140 2.870 43.380 ;
-      RECT 1.740 32.460 2.810 32.720 ;
-      RECT 1.740 55.080 2.810 55.340 ;
-      RECT 1.740 64.020 2.810 64.280 ;
-      RECT 1.960 45.020 2.120 47.200 ;
-      RECT 2.070 31.460 2.480 31.700 ;
-      RECT 2.080 23.810 2.240 24.500 ;
-      RECT 2.080 32.900 2.240 35.080 ;
-      RECT 2.080 55.520 2.240 60.700 ;
-      RECT 2.080 64.460 2.240 69.640 ;
-      RECT 2.620 7.120 5.365 7.360 ;
-      RECT 2.640 44.840 2.800 47.020 ;
-      RECT 2.680 37.520 2.840 41.700 ;
-      RECT 3.100 15.720 3.260 19.900 ;
-      RECT 3.110 23.700 5.770 23.960 ;
-      RECT 3.110 24.680 5.770 24.940 ;
-      RECT 3.110 32.460 4.080 32.720 ;
-      RECT 3.110 33.580 5.570 33.840 ;
-      RECT 3.110 55.080 4.520 55.340 ;
-      RECT 3.110 60.700 5.770 60.960 ;
-      RECT 3.110 64.020 4.520 64.280 ;
-      RECT 3.110 69.640 5.770 69.900 ;
-      RECT 3.320 45.020 3.480 47.200 ;
-      RECT 3.490 1.920 3.650 5.940 ;
-      RECT 3.490 8.380 3.650 12.400 ;
-      RECT 3.680 23.960 3.840 24.500 ;
-      RECT 3.680 32.900 3.840 33.580 ;
-      RECT 3.680 55.520 3.840 60.700 ;
-      RECT 3.680 64.460 3.840 69.640 ;
-      RECT 3.830 1.660 6.600 1.920 ;
-      RECT 3.830 8.120 6.600 8.380 ;
-      RECT 4.060 37.340 4.220 41.520 ;
-      RECT 4.260 32.460 5.570 32.720 ;
-      RECT 4.260 32.720 4.420 33.400 ;
-      RECT 4.350 44.580 7.030 44.840 ;
-      RECT 4.350 49.200 7.030 49.460 ;
-      RECT 4.360 24.140 4.520 24.680 ;
-      RECT 4.360 55.340 4.520 60.520 ;
-      RECT 4.360 64.280 4.520 69.460 ;
-      RECT 4.400 37.080 6.170 37.340 ;
-      RECT 4.700 55.080 5.770 55.340 ;
-      RECT 4.700 64.020 5.770 64.280 ;
-      RECT 4.725 36.520 8.140 36.760 ;
-      RECT 4.725 42.700 5.840 42.940 ;
-      RECT 4.765 29.260 6.020 29.500 ;
-      RECT 4.840 32.900 5.000 33.580 ;
-      RECT 4.920 44.840 5.080 49.020 ;
-      RECT 5.010 0.660 5.420 0.900 ;
-      RECT 5.040 23.960 5.200 24.500 ;
-      RECT 5.040 55.520 5.200 60.700 ;
-      RECT 5.040 64.460 5.200 69.640 ;
-      RECT 5.440 37.520 5.600 41.700 ;
-      RECT 5.480 15.900 5.640 20.080 ;
-      RECT 5.870 2.100 6.030 6.120 ;
-      RECT 5.870 8.560 6.030 12.580 ;
-      RECT 6.070 22.080 8.250 22.340 ;
-      RECT 6.070 24.700 9.210 24.960 ;
-      RECT 6.070 55.080 8.050 55.340 ;
-      RECT 6.070 60.700 8.050 60.960 ;
-      RECT 6.070 64.020 8.050 64.280 ;
-      RECT 6.070 69.640 8.050 69.900 ;
-      RECT 6.300 45.020 6.460 49.200 ;
-      RECT 6.640 22.340 6.800 24.520 ;
-      RECT 6.640 55.340 6.800 60.520 ;
-      RECT 6.640 64.280 6.800 69.460 ;
-      RECT 7.320 55.520 7.480 60.700 ;
-      RECT 7.320 64.460 7.480 69.640 ;
-      RECT 7.520 22.520 7.680 24.700 ;
-      RECT 7.790 55.340 8.050 60.700 ;
-      RECT 7.790 64.280 8.050 69.640 ;
-      RECT 8.850 0.360 9.210 6.680 ;
-      RECT 8.850 6.920 9.210 13.140 ;
-      RECT 8.850 13.380 9.210 21.080 ;
-      RECT 8.850 21.320 9.210 24.700 ;
-      RECT 8.850 24.960 9.210 26.740 ;
-      RECT 8.850 28.460 9.210 35.640 ;
-      RECT 8.850 35.880 9.210 42.260 ;
-      RECT 8.850 42.500 9.210 49.760 ;
-      RECT 8.850 50.000 9.210 50.740 ;
-      RECT 8.850 52.460 9.210 53.640 ;
-      RECT 8.850 53.880 9.210 63.460 ;
-      RECT 8.850 63.700 9.210 70.740 ;
+      RECT -9.210 0.360 -8.850 6.840 ;
+      RECT -9.210 6.840 9.210 7.080 ;
+      RECT -9.210 7.080 -8.850 7.380 ;
+      RECT -9.210 7.380 9.210 7.740 ;
+      RECT -9.210 8.740 9.210 9.100 ;
+      RECT -9.210 9.100 -8.850 16.900 ;
+      RECT -9.210 16.900 9.210 17.140 ;
+      RECT -9.210 17.140 -8.850 20.520 ;
+      RECT -9.210 20.520 -6.070 20.780 ;
+      RECT -9.210 20.780 -8.850 22.560 ;
+      RECT -9.210 22.560 9.210 22.920 ;
+      RECT -9.210 23.920 9.210 24.280 ;
+      RECT -9.210 24.280 -8.850 31.900 ;
+      RECT -9.210 31.900 9.210 32.140 ;
+      RECT -9.210 32.140 -8.850 36.960 ;
+      RECT -9.210 36.960 9.210 37.200 ;
+      RECT -9.210 37.200 -8.850 37.940 ;
+      RECT -9.210 37.940 9.210 38.300 ;
+      RECT -9.210 39.300 9.210 39.660 ;
+      RECT -9.210 39.660 -8.850 48.460 ;
+      RECT -9.210 48.460 9.210 48.700 ;
+      RECT -9.210 48.700 -8.850 61.220 ;
+      RECT -9.210 61.220 9.210 61.460 ;
+      RECT -9.210 61.460 -8.850 67.680 ;
+      RECT -9.210 67.680 9.210 67.920 ;
+      RECT -9.210 67.920 -8.850 68.220 ;
+      RECT -9.210 68.220 9.210 68.580 ;
+      RECT -8.445 10.280 -7.735 10.520 ;
+      RECT -8.250 11.280 -7.520 11.540 ;
+      RECT -8.250 12.900 -6.440 13.160 ;
+      RECT -8.250 17.900 -6.980 18.160 ;
+      RECT -8.250 28.280 -7.520 28.540 ;
+      RECT -8.250 30.900 -6.440 31.160 ;
+      RECT -8.050 40.500 -6.070 40.760 ;
+      RECT -8.050 46.120 -6.070 46.380 ;
+      RECT -8.050 49.020 -6.070 49.280 ;
+      RECT -8.050 49.280 -7.790 54.640 ;
+      RECT -8.050 54.640 -6.070 54.900 ;
+      RECT -7.765 17.340 7.310 17.580 ;
+      RECT -7.680 11.540 -7.520 12.720 ;
+      RECT -7.680 18.340 -7.520 20.520 ;
+      RECT -7.680 28.540 -7.520 30.720 ;
+      RECT -7.660 1.660 -4.980 1.920 ;
+      RECT -7.660 6.280 -4.980 6.540 ;
+      RECT -7.480 40.940 -7.320 46.120 ;
+      RECT -7.480 49.460 -7.320 54.640 ;
+      RECT -7.340 11.280 -6.440 11.540 ;
+      RECT -7.340 28.280 -6.440 28.540 ;
+      RECT -7.170 11.720 -7.010 12.900 ;
+      RECT -7.170 28.720 -7.010 30.900 ;
+      RECT -7.090 2.100 -6.930 6.280 ;
+      RECT -7.040 9.840 -6.285 10.080 ;
+      RECT -7.040 25.960 -4.765 26.200 ;
+      RECT -6.800 17.900 -6.070 18.160 ;
+      RECT -6.800 18.160 -6.640 20.340 ;
+      RECT -6.800 40.760 -6.640 45.940 ;
+      RECT -6.800 49.280 -6.640 54.460 ;
+      RECT -6.640 16.460 -6.230 16.700 ;
+      RECT -6.600 56.200 3.650 56.460 ;
+      RECT -6.600 60.660 6.600 60.920 ;
+      RECT -6.600 62.660 3.650 62.920 ;
+      RECT -6.600 67.120 6.600 67.380 ;
+      RECT -6.470 1.100 6.925 1.340 ;
+      RECT -6.330 40.760 -6.070 46.120 ;
+      RECT -6.030 56.460 -5.870 60.480 ;
+      RECT -6.030 62.920 -5.870 66.940 ;
+      RECT -5.770 19.520 -3.110 19.780 ;
+      RECT -5.770 20.500 -3.110 20.760 ;
+      RECT -5.770 40.500 -3.110 40.760 ;
+      RECT -5.770 46.120 -4.360 46.380 ;
+      RECT -5.770 49.020 -4.700 49.280 ;
+      RECT -5.770 54.640 -3.110 54.900 ;
+      RECT -5.710 1.920 -5.550 6.100 ;
+      RECT -5.570 28.280 -4.260 28.540 ;
+      RECT -5.570 29.400 -3.110 29.660 ;
+      RECT -5.215 46.700 5.215 46.940 ;
+      RECT -5.200 19.780 -5.040 20.320 ;
+      RECT -5.200 40.760 -5.040 45.940 ;
+      RECT -5.200 49.460 -5.040 54.640 ;
+      RECT -5.000 28.720 -4.840 29.400 ;
+      RECT -4.680 1.660 5.710 1.920 ;
+      RECT -4.680 6.280 7.660 6.540 ;
+      RECT -4.590 39.960 4.590 40.200 ;
+      RECT -4.590 55.200 4.590 55.440 ;
+      RECT -4.520 19.960 -4.360 20.500 ;
+      RECT -4.520 40.940 -4.360 46.120 ;
+      RECT -4.520 49.020 -3.110 49.280 ;
+      RECT -4.520 49.280 -4.360 54.460 ;
+      RECT -4.490 31.460 8.140 31.700 ;
+      RECT -4.420 28.540 -4.260 29.220 ;
+      RECT -4.205 47.140 4.205 47.380 ;
+      RECT -4.180 46.120 -3.110 46.380 ;
+      RECT -4.110 2.100 -3.950 6.280 ;
+      RECT -4.080 28.280 -3.110 28.540 ;
+      RECT -4.050 33.780 -1.390 34.040 ;
+      RECT -4.050 36.400 -1.390 36.660 ;
+      RECT -3.840 19.780 -3.680 20.320 ;
+      RECT -3.840 28.720 -3.680 29.400 ;
+      RECT -3.840 40.760 -3.680 45.940 ;
+      RECT -3.840 49.460 -3.680 54.640 ;
+      RECT -3.830 11.280 -1.060 11.540 ;
+      RECT -3.830 13.900 -0.150 14.160 ;
+      RECT -3.650 56.640 -3.490 60.660 ;
+      RECT -3.650 63.100 -3.490 67.120 ;
+      RECT -3.480 34.220 -3.320 36.400 ;
+      RECT -3.410 21.520 0.450 21.760 ;
+      RECT -3.410 26.840 -1.260 27.080 ;
+      RECT -3.280 32.780 0.875 33.020 ;
+      RECT -3.260 11.720 -3.100 13.900 ;
+      RECT -2.810 19.370 -0.150 19.630 ;
+      RECT -2.810 20.500 -1.400 20.760 ;
+      RECT -2.810 28.280 -1.740 28.540 ;
+      RECT -2.810 30.900 -0.150 31.160 ;
+      RECT -2.810 40.500 -0.150 40.760 ;
+      RECT -2.810 46.120 -1.400 46.380 ;
+      RECT -2.810 49.020 -1.740 49.280 ;
+      RECT -2.810 54.640 -0.150 54.900 ;
+      RECT -2.800 34.040 -2.640 36.220 ;
+      RECT -2.730 1.920 -2.570 6.100 ;
+      RECT -2.480 27.720 -2.070 27.960 ;
+      RECT -2.425 37.400 0.150 37.640 ;
+      RECT -2.240 19.630 -2.080 20.320 ;
+      RECT -2.240 28.720 -2.080 30.900 ;
+      RECT -2.240 40.760 -2.080 45.940 ;
+      RECT -2.240 49.460 -2.080 54.640 ;
+      RECT -2.120 34.220 -1.960 36.400 ;
+      RECT -1.625 62.100 -0.425 62.340 ;
+      RECT -1.560 19.810 -1.400 20.500 ;
+      RECT -1.560 28.280 -0.150 28.540 ;
+      RECT -1.560 28.540 -1.400 30.720 ;
+      RECT -1.560 40.940 -1.400 46.120 ;
+      RECT -1.560 49.020 -0.150 49.280 ;
+      RECT -1.560 49.280 -1.400 54.460 ;
+      RECT -1.350 2.100 -1.190 6.280 ;
+      RECT -1.270 56.460 -1.110 60.480 ;
+      RECT -1.270 62.920 -1.110 66.940 ;
+      RECT -1.220 20.500 -0.150 20.760 ;
+      RECT -1.220 46.120 -0.150 46.380 ;
+      RECT -1.090 33.780 0.180 34.040 ;
+      RECT -1.090 35.400 1.090 35.660 ;
+      RECT -0.880 11.280 -0.150 11.540 ;
+      RECT -0.880 11.540 -0.720 13.720 ;
+      RECT -0.880 19.630 -0.720 20.320 ;
+      RECT -0.880 28.720 -0.720 30.900 ;
+      RECT -0.880 40.760 -0.720 45.940 ;
+      RECT -0.880 49.460 -0.720 54.640 ;
+      RECT -0.720 9.400 -0.310 9.640 ;
+      RECT -0.660 33.220 -0.250 33.460 ;
+      RECT -0.520 34.220 -0.360 35.400 ;
+      RECT -0.450 21.080 3.410 21.320 ;
+      RECT -0.150 32.340 2.870 32.580 ;
+      RECT 0.030 1.920 0.190 6.100 ;
+      RECT 0.150 11.280 6.210 11.540 ;
+      RECT 0.150 15.900 6.210 16.160 ;
+      RECT 0.150 19.370 2.810 19.630 ;
+      RECT 0.150 20.500 1.220 20.760 ;
+      RECT 0.150 28.280 1.560 28.540 ;
+      RECT 0.150 30.900 2.810 31.160 ;
+      RECT 0.150 40.500 2.810 40.760 ;
+      RECT 0.150 46.120 1.220 46.380 ;
+      RECT 0.150 49.020 1.560 49.280 ;
+      RECT 0.150 54.640 2.810 54.900 ;
+      RECT 0.360 33.780 1.090 34.040 ;
+      RECT 0.360 34.040 0.520 35.220 ;
+      RECT 0.365 0.660 8.140 0.900 ;
+      RECT 0.720 11.720 0.880 15.900 ;
+      RECT 0.720 19.630 0.880 20.320 ;
+      RECT 0.720 28.720 0.880 30.900 ;
+      RECT 0.720 40.760 0.880 45.940 ;
+      RECT 0.720 49.460 0.880 54.640 ;
+      RECT 1.110 56.640 1.270 60.660 ;
+      RECT 1.110 63.100 1.270 67.120 ;
+      RECT 1.260 26.400 3.410 26.640 ;
+      RECT 1.390 33.780 4.050 34.040 ;
+      RECT 1.390 36.400 4.050 36.660 ;
+      RECT 1.400 19.810 1.560 20.500 ;
+      RECT 1.400 20.500 2.810 20.760 ;
+      RECT 1.400 28.540 1.560 30.720 ;
+      RECT 1.400 40.940 1.560 46.120 ;
+      RECT 1.400 46.120 2.810 46.380 ;
+      RECT 1.400 49.280 1.560 54.460 ;
+      RECT 1.410 2.100 1.570 6.280 ;
+      RECT 1.740 28.280 2.810 28.540 ;
+      RECT 1.740 49.020 2.810 49.280 ;
+      RECT 1.960 34.220 2.120 36.400 ;
+      RECT 2.070 27.280 2.480 27.520 ;
+      RECT 2.080 19.630 2.240 20.320 ;
+      RECT 2.080 28.720 2.240 30.900 ;
+      RECT 2.080 40.760 2.240 45.940 ;
+      RECT 2.080 49.460 2.240 54.640 ;
+      RECT 2.640 34.040 2.800 36.220 ;
+      RECT 2.790 1.920 2.950 6.100 ;
+      RECT 3.100 11.540 3.260 15.720 ;
+      RECT 3.110 19.520 5.770 19.780 ;
+      RECT 3.110 20.500 5.770 20.760 ;
+      RECT 3.110 28.280 4.080 28.540 ;
+      RECT 3.110 29.400 5.570 29.660 ;
+      RECT 3.110 40.500 5.770 40.760 ;
+      RECT 3.110 46.120 4.180 46.380 ;
+      RECT 3.110 49.020 4.520 49.280 ;
+      RECT 3.110 54.640 5.770 54.900 ;
+      RECT 3.320 34.220 3.480 36.400 ;
+      RECT 3.490 56.460 3.650 60.480 ;
+      RECT 3.490 62.920 3.650 66.940 ;
+      RECT 3.680 19.780 3.840 20.320 ;
+      RECT 3.680 28.720 3.840 29.400 ;
+      RECT 3.680 40.760 3.840 45.940 ;
+      RECT 3.680 49.460 3.840 54.640 ;
+      RECT 3.830 56.200 6.600 56.460 ;
+      RECT 3.830 62.660 6.600 62.920 ;
+      RECT 4.170 2.100 4.330 6.280 ;
+      RECT 4.260 28.280 5.570 28.540 ;
+      RECT 4.260 28.540 4.420 29.220 ;
+      RECT 4.360 19.960 4.520 20.500 ;
+      RECT 4.360 40.940 4.520 46.120 ;
+      RECT 4.360 46.120 5.770 46.380 ;
+      RECT 4.360 49.280 4.520 54.460 ;
+      RECT 4.700 49.020 5.770 49.280 ;
+      RECT 4.765 25.080 6.020 25.320 ;
+      RECT 4.840 28.720 5.000 29.400 ;
+      RECT 5.010 61.660 5.420 61.900 ;
+      RECT 5.040 19.780 5.200 20.320 ;
+      RECT 5.040 40.760 5.200 45.940 ;
+      RECT 5.040 49.460 5.200 54.640 ;
+      RECT 5.065 55.640 8.550 55.880 ;
+      RECT 5.480 11.720 5.640 15.900 ;
+      RECT 5.550 1.920 5.710 6.100 ;
+      RECT 5.870 56.640 6.030 60.660 ;
+      RECT 5.870 63.100 6.030 67.120 ;
+      RECT 5.890 1.660 7.660 1.920 ;
+      RECT 6.070 17.900 8.250 18.160 ;
+      RECT 6.070 20.520 9.210 20.780 ;
+      RECT 6.070 40.500 8.050 40.760 ;
+      RECT 6.070 40.760 6.330 46.120 ;
+      RECT 6.070 46.120 8.050 46.380 ;
+      RECT 6.070 49.020 8.050 49.280 ;
+      RECT 6.070 54.640 8.050 54.900 ;
+      RECT 6.640 18.160 6.800 20.340 ;
+      RECT 6.640 40.760 6.800 45.940 ;
+      RECT 6.640 49.280 6.800 54.460 ;
+      RECT 6.930 2.100 7.090 6.280 ;
+      RECT 7.320 40.940 7.480 46.120 ;
+      RECT 7.320 49.460 7.480 54.640 ;
+      RECT 7.520 18.340 7.680 20.520 ;
+      RECT 7.790 49.280 8.050 54.640 ;
+      RECT 8.850 0.360 9.210 6.840 ;
+      RECT 8.850 7.080 9.210 7.380 ;
+      RECT 8.850 9.100 9.210 16.900 ;
+      RECT 8.850 17.140 9.210 20.520 ;
+      RECT 8.850 20.780 9.210 22.560 ;
+      RECT 8.850 24.280 9.210 31.900 ;
+      RECT 8.850 32.140 9.210 36.960 ;
+      RECT 8.850 37.200 9.210 37.940 ;
+      RECT 8.850 39.660 9.210 48.460 ;
+      RECT 8.850 48.700 9.210 61.220 ;
+      RECT 8.850 61.460 9.210 67.680 ;
+      RECT 8.850 67.920 9.210 68.220 ;
     LAYER Metal2 ;
-      RECT -8.395 14.430 -8.195 29.970 ;
+      RECT -9.610 0.030 -8.850 38.270 ;
+      RECT -8.395 10.250 -8.195 25.790 ;
       RECT -8.350 0.030 -8.150 0.750 ;
-      RECT -8.350 50.350 -8.150 51.070 ;
-      RECT -8.350 52.130 -8.150 52.850 ;
-      RECT -8.350 70.350 -8.150 71.070 ;
-      RECT -7.985 14.430 -7.785 15.740 ;
-      RECT -7.985 29.670 -7.785 32.740 ;
-      RECT -7.715 21.490 -7.515 22.360 ;
-      RECT -7.445 35.060 -7.245 35.910 ;
-      RECT -7.305 17.060 -7.105 21.350 ;
-      RECT -7.160 53.610 -6.960 55.360 ;
-      RECT -7.160 63.430 -6.960 64.300 ;
-      RECT -6.990 13.990 -6.790 15.740 ;
-      RECT -6.990 30.110 -6.790 32.740 ;
+      RECT -8.350 6.990 -8.150 7.710 ;
+      RECT -8.350 8.770 -8.150 9.490 ;
+      RECT -8.350 37.550 -8.150 38.270 ;
+      RECT -8.350 39.330 -8.150 40.050 ;
+      RECT -8.350 67.830 -8.150 68.550 ;
+      RECT -7.985 10.250 -7.785 11.560 ;
+      RECT -7.985 25.490 -7.785 28.560 ;
+      RECT -7.715 17.310 -7.515 18.180 ;
+      RECT -7.445 30.880 -7.245 32.170 ;
+      RECT -7.305 12.880 -7.105 17.170 ;
+      RECT -7.160 46.100 -6.960 49.300 ;
+      RECT -6.990 9.810 -6.790 11.560 ;
+      RECT -6.990 25.930 -6.790 28.560 ;
       RECT -6.850 0.030 -6.650 0.750 ;
-      RECT -6.850 50.350 -6.650 51.070 ;
-      RECT -6.850 52.130 -6.650 52.850 ;
-      RECT -6.850 70.350 -6.650 71.070 ;
-      RECT -6.535 13.990 -6.335 30.410 ;
+      RECT -6.850 6.990 -6.650 7.710 ;
+      RECT -6.850 8.770 -6.650 9.490 ;
+      RECT -6.850 37.550 -6.650 38.270 ;
+      RECT -6.850 39.330 -6.650 40.050 ;
+      RECT -6.850 67.830 -6.650 68.550 ;
+      RECT -6.535 9.810 -6.335 26.230 ;
+      RECT -6.420 1.070 -6.220 1.940 ;
+      RECT -6.420 6.260 -6.220 7.110 ;
       RECT -5.350 0.030 -5.150 0.750 ;
-      RECT -5.350 26.350 -5.150 27.070 ;
-      RECT -5.350 28.130 -5.150 28.850 ;
-      RECT -5.350 50.350 -5.150 51.070 ;
-      RECT -5.350 52.130 -5.150 52.850 ;
-      RECT -5.350 70.350 -5.150 71.070 ;
-      RECT -5.335 54.050 -5.135 55.360 ;
-      RECT -5.335 62.990 -5.135 64.300 ;
-      RECT -5.015 30.110 -4.815 32.740 ;
-      RECT -4.540 21.050 -4.340 23.980 ;
-      RECT -4.540 60.680 -4.340 61.530 ;
-      RECT -4.540 69.620 -4.340 70.470 ;
-      RECT -4.440 33.560 -4.240 36.350 ;
-      RECT -3.915 52.730 -3.715 55.360 ;
-      RECT -3.915 62.110 -3.715 64.300 ;
+      RECT -5.350 6.990 -5.150 7.710 ;
+      RECT -5.350 8.770 -5.150 9.490 ;
+      RECT -5.350 22.170 -5.150 22.890 ;
+      RECT -5.350 23.950 -5.150 24.670 ;
+      RECT -5.350 37.550 -5.150 38.270 ;
+      RECT -5.350 39.330 -5.150 40.050 ;
+      RECT -5.350 67.830 -5.150 68.550 ;
+      RECT -5.335 47.990 -5.135 49.300 ;
+      RECT -5.165 46.100 -4.965 46.970 ;
+      RECT -5.015 25.930 -4.815 28.560 ;
+      RECT -4.540 16.870 -4.340 19.800 ;
+      RECT -4.540 39.930 -4.340 40.780 ;
+      RECT -4.540 54.620 -4.340 55.470 ;
+      RECT -4.440 29.380 -4.240 31.730 ;
+      RECT -4.155 47.110 -3.955 49.300 ;
       RECT -3.850 0.030 -3.650 0.750 ;
-      RECT -3.850 26.350 -3.650 27.070 ;
-      RECT -3.850 28.130 -3.650 28.850 ;
-      RECT -3.850 50.350 -3.650 51.070 ;
-      RECT -3.850 70.350 -3.650 71.070 ;
-      RECT -3.360 24.660 -3.160 25.970 ;
-      RECT -3.360 30.990 -3.160 32.740 ;
-      RECT -2.820 43.550 -2.620 44.860 ;
-      RECT -2.820 47.180 -2.620 50.030 ;
-      RECT -2.785 54.050 -2.585 62.850 ;
-      RECT -2.545 13.550 -2.345 15.740 ;
-      RECT -2.375 31.870 -2.175 43.850 ;
-      RECT -2.375 54.490 -2.175 55.360 ;
-      RECT -2.375 62.550 -2.175 64.300 ;
+      RECT -3.850 6.990 -3.650 7.710 ;
+      RECT -3.850 8.770 -3.650 9.490 ;
+      RECT -3.850 22.170 -3.650 22.890 ;
+      RECT -3.850 23.950 -3.650 24.670 ;
+      RECT -3.850 37.550 -3.650 38.270 ;
+      RECT -3.850 39.330 -3.650 40.050 ;
+      RECT -3.850 67.830 -3.650 68.550 ;
+      RECT -3.745 46.100 -3.545 47.850 ;
+      RECT -3.360 20.480 -3.160 21.790 ;
+      RECT -3.360 26.810 -3.160 28.560 ;
+      RECT -3.230 32.750 -3.030 47.410 ;
+      RECT -2.820 32.750 -2.620 34.060 ;
+      RECT -2.820 36.380 -2.620 37.230 ;
+      RECT -2.545 10.690 -2.345 11.560 ;
+      RECT -2.375 27.690 -2.175 33.050 ;
+      RECT -2.375 37.370 -2.175 46.970 ;
+      RECT -2.375 47.550 -2.175 49.300 ;
       RECT -2.350 0.030 -2.150 0.750 ;
-      RECT -2.350 50.350 -2.150 51.070 ;
-      RECT -2.350 52.130 -2.150 52.850 ;
-      RECT -2.350 70.350 -2.150 71.070 ;
-      RECT -2.090 18.060 -1.890 21.350 ;
-      RECT -2.060 25.670 -1.860 31.290 ;
-      RECT -1.650 24.660 -1.450 25.970 ;
-      RECT -1.580 21.050 -1.380 23.830 ;
-      RECT -1.580 35.060 -1.380 35.910 ;
-      RECT -1.580 60.680 -1.380 61.530 ;
-      RECT -1.580 69.620 -1.380 70.470 ;
-      RECT -1.575 1.070 -1.375 8.400 ;
-      RECT -1.510 30.990 -1.310 32.740 ;
-      RECT -1.365 43.550 -1.165 53.470 ;
-      RECT -1.075 36.050 -0.875 37.360 ;
-      RECT -0.955 53.170 -0.755 55.360 ;
-      RECT -0.955 61.670 -0.755 64.300 ;
+      RECT -2.350 6.990 -2.150 7.710 ;
+      RECT -2.350 8.770 -2.150 9.490 ;
+      RECT -2.350 67.830 -2.150 68.550 ;
+      RECT -2.090 13.880 -1.890 17.170 ;
+      RECT -2.060 21.490 -1.860 27.110 ;
+      RECT -1.965 46.100 -1.765 47.410 ;
+      RECT -1.650 20.480 -1.450 21.790 ;
+      RECT -1.580 16.870 -1.380 19.650 ;
+      RECT -1.580 30.880 -1.380 32.170 ;
+      RECT -1.580 39.930 -1.380 40.780 ;
+      RECT -1.580 54.620 -1.380 56.480 ;
+      RECT -1.575 62.070 -1.375 62.940 ;
+      RECT -1.510 26.810 -1.310 28.560 ;
+      RECT -1.195 46.670 -0.995 49.300 ;
       RECT -0.850 0.030 -0.650 0.750 ;
-      RECT -0.850 26.350 -0.650 27.070 ;
-      RECT -0.850 28.130 -0.650 28.850 ;
-      RECT -0.850 70.350 -0.650 71.070 ;
-      RECT -0.615 14.870 -0.415 15.740 ;
-      RECT -0.555 43.990 -0.355 52.430 ;
-      RECT -0.510 53.170 -0.310 62.410 ;
-      RECT -0.400 24.660 -0.200 25.530 ;
-      RECT -0.100 6.100 0.100 6.950 ;
-      RECT -0.100 12.560 0.100 13.410 ;
-      RECT -0.100 41.680 0.100 42.530 ;
-      RECT -0.100 46.180 0.100 50.470 ;
-      RECT -0.100 52.730 0.100 61.970 ;
-      RECT 0.200 24.660 0.400 25.970 ;
-      RECT 0.310 50.170 0.510 53.030 ;
-      RECT 0.310 61.230 0.510 70.470 ;
-      RECT 0.625 43.550 0.825 44.860 ;
-      RECT 0.650 0.030 0.850 0.750 ;
-      RECT 0.650 26.350 0.850 27.070 ;
-      RECT 0.650 28.130 0.850 28.850 ;
-      RECT 0.755 53.170 0.955 55.360 ;
-      RECT 0.755 61.670 0.955 64.300 ;
-      RECT 1.310 30.550 1.510 32.740 ;
-      RECT 1.380 21.050 1.580 23.830 ;
-      RECT 1.380 35.060 1.580 35.910 ;
-      RECT 1.380 60.680 1.580 61.530 ;
-      RECT 1.380 69.620 1.580 70.470 ;
-      RECT 1.450 24.660 1.650 25.530 ;
-      RECT 1.565 43.110 1.765 50.470 ;
-      RECT 1.860 25.230 2.060 30.850 ;
+      RECT -0.850 22.170 -0.650 22.890 ;
+      RECT -0.850 23.950 -0.650 24.670 ;
+      RECT -0.850 67.830 -0.650 68.550 ;
+      RECT -0.785 46.100 -0.585 48.290 ;
+      RECT -0.675 55.170 -0.475 62.370 ;
+      RECT -0.615 1.070 -0.415 11.560 ;
+      RECT -0.555 33.190 -0.355 39.630 ;
+      RECT -0.400 20.480 -0.200 21.350 ;
+      RECT -0.265 39.930 -0.065 55.470 ;
+      RECT -0.100 32.310 0.100 37.670 ;
+      RECT -0.100 60.640 0.100 61.490 ;
+      RECT -0.100 67.100 0.100 67.950 ;
+      RECT 0.200 20.480 0.400 21.790 ;
+      RECT 0.415 0.630 0.615 1.940 ;
+      RECT 0.585 46.100 0.785 48.290 ;
+      RECT 0.625 32.750 0.825 34.060 ;
+      RECT 0.650 6.990 0.850 7.710 ;
+      RECT 0.650 8.770 0.850 9.490 ;
+      RECT 0.650 22.170 0.850 22.890 ;
+      RECT 0.650 23.950 0.850 24.670 ;
+      RECT 0.650 37.550 0.850 38.270 ;
+      RECT 0.650 39.330 0.850 40.050 ;
+      RECT 0.650 67.830 0.850 68.550 ;
+      RECT 0.995 46.670 1.195 49.300 ;
+      RECT 1.310 26.370 1.510 28.560 ;
+      RECT 1.380 16.870 1.580 19.650 ;
+      RECT 1.380 30.880 1.580 32.170 ;
+      RECT 1.380 39.930 1.580 40.780 ;
+      RECT 1.380 54.620 1.580 55.470 ;
+      RECT 1.390 6.260 1.590 7.110 ;
+      RECT 1.450 20.480 1.650 21.350 ;
+      RECT 1.765 46.100 1.965 47.410 ;
+      RECT 1.860 21.050 2.060 26.670 ;
       RECT 2.150 0.030 2.350 0.750 ;
-      RECT 2.150 50.350 2.350 51.070 ;
-      RECT 2.150 52.130 2.350 52.850 ;
-      RECT 2.150 70.350 2.350 71.070 ;
-      RECT 2.175 31.430 2.375 43.410 ;
-      RECT 2.175 54.490 2.375 55.360 ;
-      RECT 2.175 62.550 2.375 64.300 ;
-      RECT 2.585 54.490 2.785 63.290 ;
-      RECT 2.620 43.110 2.820 44.860 ;
-      RECT 2.620 47.180 2.820 50.030 ;
-      RECT 2.670 7.090 2.870 13.850 ;
-      RECT 3.080 13.550 3.280 15.740 ;
-      RECT 3.080 20.060 3.280 21.350 ;
-      RECT 3.160 24.660 3.360 25.530 ;
-      RECT 3.160 30.550 3.360 32.740 ;
+      RECT 2.150 6.990 2.350 7.710 ;
+      RECT 2.150 8.770 2.350 9.490 ;
+      RECT 2.150 37.550 2.350 38.270 ;
+      RECT 2.150 39.330 2.350 40.050 ;
+      RECT 2.150 67.830 2.350 68.550 ;
+      RECT 2.175 27.250 2.375 32.610 ;
+      RECT 2.175 47.550 2.375 49.300 ;
+      RECT 2.620 32.310 2.820 34.060 ;
+      RECT 2.620 36.380 2.820 37.230 ;
+      RECT 3.080 10.690 3.280 11.560 ;
+      RECT 3.080 15.880 3.280 17.170 ;
+      RECT 3.160 20.480 3.360 21.350 ;
+      RECT 3.160 26.370 3.360 28.560 ;
+      RECT 3.545 46.100 3.745 47.850 ;
       RECT 3.650 0.030 3.850 0.750 ;
-      RECT 3.650 26.350 3.850 27.070 ;
-      RECT 3.650 28.130 3.850 28.850 ;
-      RECT 3.650 50.350 3.850 51.070 ;
-      RECT 3.650 70.350 3.850 71.070 ;
-      RECT 3.715 52.730 3.915 55.360 ;
-      RECT 3.715 62.110 3.915 64.300 ;
-      RECT 4.240 33.560 4.440 36.350 ;
-      RECT 4.340 21.050 4.540 23.980 ;
-      RECT 4.340 60.680 4.540 61.530 ;
-      RECT 4.340 69.620 4.540 70.470 ;
-      RECT 4.775 36.490 4.975 42.970 ;
-      RECT 4.815 29.230 5.015 32.740 ;
-      RECT 5.115 0.630 5.315 8.400 ;
-      RECT 5.135 54.050 5.335 55.360 ;
-      RECT 5.135 62.990 5.335 64.300 ;
-      RECT 5.150 26.350 5.350 27.070 ;
-      RECT 5.150 28.130 5.350 28.850 ;
-      RECT 5.150 50.350 5.350 51.070 ;
-      RECT 5.150 52.130 5.350 52.850 ;
-      RECT 5.150 70.350 5.350 71.070 ;
-      RECT 5.185 36.490 5.385 37.360 ;
-      RECT 5.590 42.670 5.790 44.860 ;
-      RECT 5.590 49.180 5.790 50.030 ;
-      RECT 5.770 21.490 5.970 29.530 ;
+      RECT 3.650 6.990 3.850 7.710 ;
+      RECT 3.650 8.770 3.850 9.490 ;
+      RECT 3.650 22.170 3.850 22.890 ;
+      RECT 3.650 23.950 3.850 24.670 ;
+      RECT 3.650 37.550 3.850 38.270 ;
+      RECT 3.650 39.330 3.850 40.050 ;
+      RECT 3.650 67.830 3.850 68.550 ;
+      RECT 3.955 47.110 4.155 49.300 ;
+      RECT 4.240 29.380 4.440 31.730 ;
+      RECT 4.340 16.870 4.540 19.800 ;
+      RECT 4.340 39.930 4.540 40.780 ;
+      RECT 4.340 54.620 4.540 55.470 ;
+      RECT 4.815 25.050 5.015 28.560 ;
+      RECT 4.965 46.100 5.165 46.970 ;
+      RECT 5.115 55.610 5.315 62.940 ;
+      RECT 5.135 47.990 5.335 49.300 ;
+      RECT 5.150 0.030 5.350 0.750 ;
+      RECT 5.150 6.990 5.350 7.710 ;
+      RECT 5.150 8.770 5.350 9.490 ;
+      RECT 5.150 22.170 5.350 22.890 ;
+      RECT 5.150 23.950 5.350 24.670 ;
+      RECT 5.150 37.550 5.350 38.270 ;
+      RECT 5.150 39.330 5.350 40.050 ;
+      RECT 5.150 67.830 5.350 68.550 ;
+      RECT 5.770 17.310 5.970 25.350 ;
       RECT 6.650 0.030 6.850 0.750 ;
-      RECT 6.650 26.350 6.850 27.070 ;
-      RECT 6.650 28.130 6.850 28.850 ;
-      RECT 6.650 50.350 6.850 51.070 ;
-      RECT 6.650 52.130 6.850 52.850 ;
-      RECT 6.650 70.350 6.850 71.070 ;
-      RECT 6.960 53.610 7.160 55.360 ;
-      RECT 6.960 63.430 7.160 64.300 ;
-      RECT 7.060 21.490 7.260 22.360 ;
-      RECT 7.890 14.870 8.090 36.790 ;
-      RECT 8.150 0.030 8.350 0.750 ;
-      RECT 8.150 70.350 8.350 71.070 ;
-      RECT 8.300 7.530 8.500 61.530 ;
+      RECT 6.650 6.990 6.850 7.710 ;
+      RECT 6.650 8.770 6.850 9.490 ;
+      RECT 6.650 22.170 6.850 22.890 ;
+      RECT 6.650 23.950 6.850 24.670 ;
+      RECT 6.650 37.550 6.850 38.270 ;
+      RECT 6.650 39.330 6.850 40.050 ;
+      RECT 6.650 67.830 6.850 68.550 ;
+      RECT 6.675 1.070 6.875 1.940 ;
+      RECT 6.960 46.100 7.160 49.300 ;
+      RECT 7.060 17.310 7.260 18.180 ;
+      RECT 7.890 0.630 8.090 31.730 ;
+      RECT 8.150 67.830 8.350 68.550 ;
+      RECT 8.300 10.690 8.500 55.910 ;
+      RECT 8.850 8.770 9.610 68.550 ;
     LAYER Metal3 ;
-      RECT -9.210 26.740 9.210 27.100 ;
-      RECT -9.210 28.100 9.210 28.460 ;
-      RECT -9.210 52.100 9.210 52.460 ;
-      RECT -9.210 70.740 9.210 71.100 ;
+      RECT -9.210 0.000 9.210 0.360 ;
+      RECT -9.210 7.380 9.210 7.740 ;
+      RECT -9.210 22.560 9.210 22.920 ;
+      RECT -9.210 23.920 9.210 24.280 ;
+      RECT -9.210 39.300 9.210 39.660 ;
+      RECT -9.210 68.220 9.210 68.580 ;
   END
 END comparator
 

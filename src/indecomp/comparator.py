@@ -26,12 +26,18 @@ class Instance:
 
 @dataclass(frozen=True)
 class Bias:
+    """MB0 to MB3. The pbias branch of MB2 and MB3 serves only the PMOS buffer's tail, so the NMOS form has none."""
+
     diode: Mos
     tail: Mos
-    sink: Mos
-    mirror: Mos
+    sink: Mos | None = None
+    mirror: Mos | None = None
 
     polarities = {"diode": "n", "tail": "n", "sink": "n", "mirror": "p"}
+
+    @property
+    def devices(self) -> dict[str, Mos]:
+        return {name: getattr(self, name) for name in self.polarities if getattr(self, name) is not None}
 
 
 @dataclass(frozen=True)
@@ -40,6 +46,10 @@ class Preamp:
     load: Mos
 
     polarities = {"pair": "n", "load": "p"}
+
+    @property
+    def devices(self) -> dict[str, Mos]:
+        return {name: getattr(self, name) for name in self.polarities}
 
 
 @dataclass(frozen=True)
@@ -50,18 +60,45 @@ class Decision:
     polarities = {"diode": "n", "cross": "n"}
 
     @property
+    def devices(self) -> dict[str, Mos]:
+        return {name: getattr(self, name) for name in self.polarities}
+
+    @property
     def ratio(self) -> float:
         """r = beta_B / beta_A of equation (27.6), from the drawn sizes."""
         return (self.cross.w_um / self.cross.l_um) / (self.diode.w_um / self.diode.l_um)
 
 
+# device polarities of each buffer form, named by its pair
+BUFFER_FORMS = {"pmos": {"tail": "p", "pair": "p", "load": "n"}, "nmos": {"tail": "n", "pair": "n", "load": "p"}}
+
+
 @dataclass(frozen=True)
 class Buffer:
+    """The differential-to-single-ended buffer. Its pair is PMOS, as in Figure 27.9, or NMOS, with the tail and
+    the mirror load of the other polarity."""
+
+    polarity: str
     tail: Mos
     pair: Mos
     load: Mos
 
-    polarities = {"tail": "p", "pair": "p", "load": "n"}
+    def __post_init__(self):
+        if not isinstance(self.polarity, str) or self.polarity not in BUFFER_FORMS:
+            raise DesignError(f"buffer.polarity: {self.polarity!r} is neither nmos nor pmos")
+        for name, polarity in self.polarities.items():
+            device = getattr(self, name)
+            if device.polarity != polarity:
+                raise DesignError(f"buffer.{name}.model: the {self.polarity.upper()} buffer's {name} must be "
+                                  f"{'NMOS' if polarity == 'n' else 'PMOS'}, not {device.model}")
+
+    @property
+    def polarities(self) -> dict[str, str]:
+        return BUFFER_FORMS[self.polarity]
+
+    @property
+    def devices(self) -> dict[str, Mos]:
+        return {name: getattr(self, name) for name in self.polarities}
 
 
 @dataclass(frozen=True)
@@ -70,6 +107,10 @@ class Inverter:
     p: Mos
 
     polarities = {"n": "n", "p": "p"}
+
+    @property
+    def devices(self) -> dict[str, Mos]:
+        return {name: getattr(self, name) for name in self.polarities}
 
 
 STAGES = {"bias": Bias, "preamp": Preamp, "decision": Decision, "buffer": Buffer, "inverter": Inverter}
@@ -97,17 +138,39 @@ class Comparator:
             raise DesignError("copies.model: the current copies mirror the PMOS loads, so they must be PMOS")
         if abs(self.copies.l_um - self.preamp.load.l_um) > 1e-9:
             raise DesignError("copies.l: a copy must have the length of the load that it mirrors, preamp.load.l")
+        branch = [name for name in ("sink", "mirror") if getattr(self.bias, name) is not None]
+        if self.buffer.polarity == "pmos" and len(branch) < 2:
+            missing = "sink" if "sink" not in branch else "mirror"
+            raise DesignError(f"bias.{missing}: missing, and the PMOS buffer's tail needs the pbias branch of MB2 and MB3")
+        if self.buffer.polarity == "nmos" and branch:
+            raise DesignError(f"bias.{branch[0]}: the NMOS buffer's tail is mirrored from MB0, so the design has no pbias branch")
 
     def instances(self) -> list[Instance]:
         """Every transistor with its nets, in netlist order. The clamp's gate sits on the rail that turns it on."""
         b, p, d, o, i = self.bias, self.preamp, self.decision, self.buffer, self.inverter
         clamp_gate = "vss" if self.clamp.polarity == "p" else "vdd"
         clamp_body = "vdd" if self.clamp.polarity == "p" else "vss"
+        bias = [Instance("MB0", b.diode, "ibias", "ibias", "vss", "vss", "bias"),
+                Instance("MB1", b.tail, "tail", "ibias", "vss", "vss", "bias")]
+
+        # either form: the pair device on vop drives bo, and the one on vom drives the mirror's diode bd,
+        # so that bo falls and out rises when vp exceeds vm
+        if o.polarity == "pmos":
+            bias += [Instance("MB2", b.sink, "pbias", "ibias", "vss", "vss", "bias"),
+                     Instance("MB3", b.mirror, "pbias", "pbias", "vdd", "vdd", "bias")]
+            buffer = [Instance("MBT", o.tail, "bt", "pbias", "vdd", "vdd", "buffer"),
+                      Instance("MP1", o.pair, "bo", "vop", "bt", "vdd", "buffer"),
+                      Instance("MP2", o.pair, "bd", "vom", "bt", "vdd", "buffer"),
+                      Instance("MN1", o.load, "bo", "bd", "vss", "vss", "buffer"),
+                      Instance("MN2", o.load, "bd", "bd", "vss", "vss", "buffer")]
+        else:
+            buffer = [Instance("MBT", o.tail, "bt", "ibias", "vss", "vss", "buffer"),
+                      Instance("MN1", o.pair, "bo", "vop", "bt", "vss", "buffer"),
+                      Instance("MN2", o.pair, "bd", "vom", "bt", "vss", "buffer"),
+                      Instance("MP1", o.load, "bo", "bd", "vdd", "vdd", "buffer"),
+                      Instance("MP2", o.load, "bd", "bd", "vdd", "vdd", "buffer")]
         return [
-            Instance("MB0", b.diode, "ibias", "ibias", "vss", "vss", "bias"),
-            Instance("MB1", b.tail, "tail", "ibias", "vss", "vss", "bias"),
-            Instance("MB2", b.sink, "pbias", "ibias", "vss", "vss", "bias"),
-            Instance("MB3", b.mirror, "pbias", "pbias", "vdd", "vdd", "bias"),
+            *bias,
             Instance("M1", p.pair, "dp", "vp", "tail", "vss", "preamp"),
             Instance("M2", p.pair, "dm", "vm", "tail", "vss", "preamp"),
             Instance("M3", p.load, "dp", "dp", "vdd", "vdd", "preamp"),
@@ -119,11 +182,7 @@ class Comparator:
             Instance("M6", d.cross, "vop", "vom", "vss", "vss", "decision"),
             Instance("M7", d.cross, "vom", "vop", "vss", "vss", "decision"),
             Instance("M8", d.diode, "vom", "vom", "vss", "vss", "decision"),
-            Instance("MBT", o.tail, "bt", "pbias", "vdd", "vdd", "buffer"),
-            Instance("MP1", o.pair, "bo", "vop", "bt", "vdd", "buffer"),
-            Instance("MP2", o.pair, "bd", "vom", "bt", "vdd", "buffer"),
-            Instance("MN1", o.load, "bo", "bd", "vss", "vss", "buffer"),
-            Instance("MN2", o.load, "bd", "bd", "vss", "vss", "buffer"),
+            *buffer,
             Instance("MIN", i.n, "out", "bo", "vss", "vss", "inverter"),
             Instance("MIP", i.p, "out", "bo", "vdd", "vdd", "inverter"),
         ]
@@ -143,18 +202,27 @@ class Comparator:
         for key in sorted(known):
             if key not in record:
                 raise DesignError(f"{key}: missing")
+        for key in STAGES:
+            if not isinstance(record[key], dict):
+                raise DesignError(f"{key}: expected an object of devices")
+        form = record["buffer"].get("polarity")
+        if form is None:
+            raise DesignError("buffer.polarity: missing (pmos or nmos)")
+        if not isinstance(form, str) or form not in BUFFER_FORMS:
+            raise DesignError(f"buffer.polarity: {form!r} is neither nmos nor pmos")
         values = {}
         for key, kind in STAGES.items():
-            stage = record[key]
-            if not isinstance(stage, dict):
-                raise DesignError(f"{key}: expected an object of devices")
-            unknown = set(stage) - set(kind.polarities)
+            stage = dict(record[key])
+            polarities = BUFFER_FORMS[stage.pop("polarity")] if key == "buffer" else kind.polarities
+            needed = ("diode", "tail", "sink", "mirror")[:4 if form == "pmos" else 2] if key == "bias" else tuple(polarities)
+            unknown = set(stage) - set(polarities)
             if unknown:
                 raise DesignError(f"{key}.{sorted(unknown)[0]}: unknown device")
-            for name in kind.polarities:
+            for name in needed:
                 if name not in stage:
                     raise DesignError(f"{key}.{name}: missing")
-            values[key] = kind(**{name: Mos.read(stage[name], f"{key}.{name}", polarity) for name, polarity in kind.polarities.items()})
+            devices = {name: Mos.read(stage[name], f"{key}.{name}", polarities[name]) for name in polarities if name in stage}
+            values[key] = kind(form, **devices) if key == "buffer" else kind(**devices)
         values["clamp"] = Mos.read(record["clamp"], "clamp")
         values["copies"] = Mos.read(record["copies"], "copies", "p")
         for key in ("cell", "generator"):
@@ -170,7 +238,9 @@ class Comparator:
         out = {"cell": self.cell, "generator": self.generator, "ibias": self.ibias.text("u")}
         for key in ("bias", "preamp", "clamp", "copies", "decision", "buffer", "inverter"):
             part = getattr(self, key)
-            out[key] = part.record() if isinstance(part, Mos) else {name: getattr(part, name).record() for name in part.polarities}
+            out[key] = part.record() if isinstance(part, Mos) else {name: device.record() for name, device in part.devices.items()}
+            if key == "buffer":
+                out[key] = {"polarity": part.polarity, **out[key]}
         out["derived"] = {"r": round(self.decision.ratio, 4)}
         return out
 

@@ -27,6 +27,7 @@ GRID = 5
 CONTACT, CONTACT_PITCH = 160, 340
 VIA, VIA_END = 190, 150
 WIRE, WIRE_SPACE, WIRE_MIN_LENGTH = 200, 210, 720
+WIDE_SPACE = 240
 BAR, BAR_SPACE = 260, 180
 GATE_STRAP = 300
 PAD_REACH = 500
@@ -432,27 +433,47 @@ class Generator:
         pair = self.design.preamp.pair
         if pair.ng % 4:
             raise LayoutError(f"preamp.pair.ng: {pair.ng} is not a multiple of 4, so the input pair can't be drawn as 4 units a device")
-        units = {}
-        for name in ("M1", "M2"):
-            instance = instances[name]
-            units[name] = self.tile(name, pair, (instance.gate, instance.drain, instance.source), pair.w_um / 4, pair.ng // 4)
-        dummy = self.tile("dummy", pair, ("vss", "vss", "vss"), pair.w_um / pair.ng, 1, tied=True)
-        a, b = units["M1"], units["M2"]
-        pair_rows = [Row(pairs=[(a, a), (b, b), (dummy, dummy)], open=False), Row(pairs=[(b, b), (a, a), (dummy, dummy)], open=False)]
+        # the lower row hangs upside down, so that the gates and drains of both rows meet in the channel between them
+        def units(flipped):
+            made = {}
+            for name in ("M1", "M2"):
+                instance = instances[name]
+                made[name] = self.tile(name, pair, (instance.gate, instance.drain, instance.source), pair.w_um / 4, pair.ng // 4)
+            made["dummy"] = self.tile("dummy", pair, ("vss", "vss", "vss"), pair.w_um / pair.ng, 1, tied=True)
+            return {name: tile.flip().turn() if flipped else tile for name, tile in made.items()}
+
+        low, high = units(True), units(False)
+        pair_rows = [Row(pairs=[(low[name], low[name]) for name in ("M1", "M2", "dummy")], open=False),
+                     Row(pairs=[(high[name], high[name]) for name in ("M2", "M1", "dummy")], open=False)]
 
         # matched devices in fixed rows, the rest packed around them
-        # the decision devices hang upside down from the top of the NMOS region and the copies and the buffer
-        # pair face them across the well gap, because vop and vom are the slowest nodes and every micron of
-        # their wiring adds to the delay
+        # the decision devices hang upside down from the top of the NMOS region and the copies face them across
+        # the well gap, because vop and vom are the slowest nodes and every micron of their wiring adds to the
+        # delay. A PMOS buffer pair sits beside the copies and an NMOS one beside the decision devices, upside
+        # down as they are, with its mirror load beside the copies. The loads and the clamp hang from the top of
+        # the NWell, so that dp and dm cross the well gap to the pair and no more.
         pmos_clamp = self.design.clamp.polarity == "p"
-        decision = [(tile("M6").flip().turn(), tile("M7").flip().turn()), (tile("M5").flip(), tile("M8").flip()), (tile("MN1"), tile("MN2"))]
+        nmos_buffer = self.design.buffer.polarity == "nmos"
+        beside = (tile("MN1").flip().turn(), tile("MN2").flip().turn()) if nmos_buffer else (tile("MN1"), tile("MN2"))
+        decision = [(tile("M6").flip().turn(), tile("M7").flip().turn()), (tile("M5").flip(), tile("M8").flip()), beside]
         nmos_rows = [Row(ends=[(tile("MIN").turn(), None)]), Row(pairs=decision, open=False)]
         pmos_rows = [Row(pairs=[(tile("M3C"), tile("M4C")), (tile("MP1").turn(), tile("MP2").turn())], ends=[(tile("MIP").turn(), None)], open=False),
-                     Row(tile("MC") if pmos_clamp else None, [(tile("M3"), tile("M4"))])]
+                     Row(tile("MC") if pmos_clamp else None, [(tile("M3"), tile("M4"))], open=False)]
         half = max(row.half_width() for row in pair_rows + nmos_rows + pmos_rows)
-        self.pack(nmos_rows, [instances[name] for name in ("MB1", "MB0", "MB2", *(() if pmos_clamp else ("MC",)))], half)
-        self.pack(pmos_rows, [instances[name] for name in ("MBT", "MB3")], half, at=1)
-        return [Region("nmos", "ptap", "vss", nmos_rows), Region("pmos", "ntap", "vdd", pmos_rows), Region("pair", "ptap", "vss", pair_rows)]
+
+        # the preamp tail sits above the pair inside its ring, so that the tail node stays short
+        self.pack(pair_rows, [instances["MB1"]], half, at=len(pair_rows))
+        bias = ["MB0", "MBT"] if nmos_buffer else ["MB0", "MB2"]
+        self.pack(nmos_rows, [instances[name] for name in bias + ([] if pmos_clamp else ["MC"])], half)
+        regions = [Region("nmos", "ptap", "vss", nmos_rows), Region("pmos", "ntap", "vdd", pmos_rows), Region("pair", "ptap", "vss", pair_rows)]
+
+        # the PMOS buffer's tail and the pbias diode go in an NWell of their own under the NMOS region, because
+        # wiring on bt costs no delay and anywhere else they would lie between the loads and the copies
+        if not nmos_buffer:
+            bias_rows = []
+            self.pack(bias_rows, [instances[name] for name in ("MBT", "MB3")], half)
+            regions.insert(0, Region("bias", "ntap", "vdd", bias_rows))
+        return regions
 
     def pack(self, rows, instances, half, at=0):
         """Fold each device into tiles no wider than the cell, then fill the open rows first fit, adding rows below."""
@@ -655,6 +676,31 @@ class Generator:
     def straps(self):
         """Metal3 over every horizontal ring edge, tied down by via stacks wherever Metal2 is free."""
         straps = []
+
+        # rings of one supply are joined in metal by a wide Metal2 bar over a ring side, vdd on the left and vss on
+        # the right, because apart they would meet only through the substrate, or not at all in separate wells.
+        # The bar reaches out under the NWell's overhang, which costs no area, so that MB1's 48 uA drops under
+        # 0.5 mV on its way from the top of the cell to the vss port
+        for net, side in zip(SUPPLIES, ("left", "right")):
+            rings = [region for region in self.regions if region.net == net]
+            if len(rings) < 2:
+                continue
+            outer, inner = rings[0].outer, rings[0].inner
+            x = outer.left + RING // 2 if side == "left" else outer.right - RING // 2
+            ys = sorted(edge.center().y for region in rings for edge in region.edges())
+            low, high = (outer.left - WELL_OVER, inner.left) if side == "left" else (inner.right, outer.right + WELL_OVER)
+            bar = pya.Box(low, ys[0] - VIA_END, high, ys[-1] + VIA_END)
+            for wire, owner in self.router.wires:
+                if owner != net and not (wire.right + WIDE_SPACE <= bar.left or wire.left - WIDE_SPACE >= bar.right
+                                         or wire.top + WIDE_SPACE <= bar.bottom or wire.bottom - WIDE_SPACE >= bar.top):
+                    raise LayoutError(f"the {net} rings have no free Metal2 column to join them: {owner} runs beside the ring")
+            self.router.wires.append((bar, net))
+            sides = [y for region in rings for y in range(region.inner.bottom + STACK_PITCH // 2, region.inner.top - VIA, STACK_PITCH)]
+            for y in sorted(set(ys) | set(sides)):
+                self.router.vias.append(pya.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
+            for y in ys:
+                self.add(VIA2, pya.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
+
         for region in self.regions:
             for edge in region.edges():
                 y = edge.center().y

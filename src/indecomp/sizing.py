@@ -704,12 +704,15 @@ def rounded(values, digits=3):
 
 def size(limits: Path, start: Path, tables: Path, work: Path, workers: int, command: str, say=print) -> dict:
     """Size the comparator and return its design record with the predictions and the loop's figures."""
+    start_design = Comparator.load(start)
+    if start_design.buffer.polarity != "pmos":
+        raise SizingError(f"{start}: buffer.polarity is {start_design.buffer.polarity}, and indecomp size sizes only the pmos form so far")
     kits = load_kits(limits, tables)
     for needed in ("tt_0c", "tt_85c", "ss_85c", "ff_0c", "ff_85c"):
         if needed not in kits:
             raise SizingError(f"the limits file has no corner {needed}, which the sizing loop runs")
     mismatch = kit_mismatch()
-    template = replace(fixed_stages(Comparator.load(start)), generator=f"indecomp size ({command})")
+    template = replace(fixed_stages(start_design), generator=f"indecomp size ({command})")
     calibration = Calibration()
     iterations = []
     tried = []
