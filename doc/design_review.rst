@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of the Design review of the architecture against the comparator and its plan, DR1 to DR10 from its first round, DR11 to DR16 from its second and DR17 to DR26 from its third, together with SR1, the slow-ramp case that the second round raised on the first cut. Each row gives the failing case with its numbers, the severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its row of the pending list, which stands until the part is built.
+This table holds every finding of the Design review of the architecture against the comparator and its plan, DR1 to DR10 from its first round, DR11 to DR16 from its second, DR17 to DR26 from its third, and DR27 to DR39 from the review of the changed Layout section of the plan (Layout of the comparator), which was given only the specification and the changed plan, together with SR1, the slow-ramp case that the second round raised on the first cut. Each row gives the failing case with its numbers, the severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its row of the pending list, which stands until the part is built.
 
 Severity is high where a binding row or a gate of the sign-off would be wrong without the fix, medium where a figure, prediction or budget of the project's own would be wrong, and low where only the cost of a run changes. Figures marked as sketches are from the review's own ngspice runs, of rough sizes or of the first cut, and are quoted from the Design review of the architecture. Figures of the third round that come from its two studies are quoted from Global sizing search of the comparator and NMOS-input buffer with strong-inversion decision devices. Every other figure names the project's run that made it, and the studies of the project are in Studies of the first cut. A figure of the sized design that stands on the pending list is given there and not repeated here.
 
@@ -103,7 +103,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - The preamp nets carry more wiring than the decision nodes. On the committed layout the tail carries 32.4 fF, dp 16.9 fF and dm 18.3 fF, against 5.0 fF on each of vop and vom (doc/studies/net_wiring.py).
      - high
      - The preamp nets are drawn as short as the devices allow, with the pair's common centroid kept, and the wiring of every net is reported before and after.
-     - Not built. Pending as ``own:preamp_layout``. doc/studies/net_wiring.py prints the wiring of each net, and tests/test_net_wiring.py holds it against a hand sum.
+     - Built. Layout of the comparator, section Measurements, gives the wiring of every net before and after (tail 20.34, dp 15.38 and dm 16.65 fF) and the delay at ss_85c at each vref. doc/studies/net_wiring.py prints the wiring of each net, tests/test_net_wiring.py holds it against a hand sum, and tests/test_layout.py ``test_preamp_tail_stays_in_the_pair_ring`` holds the tail device inside the pair's ring.
    * - DR19
      - The input pair and the buffer's PMOS tail are out of saturation at sign-off corners. By the model's V_DSAT the pair is 32.1 mV short at ss_85c with vref 0.85 V, and the buffer tail 112.1 mV short there (headroom testbench).
      - medium
@@ -113,7 +113,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - Offset and delay cannot be met together at 150 uA. The global search reaches 2.82 ns only at 22.6 mV of offset, its fastest point with the offset row met on its own extracted netlist takes 4.41 ns at 9.66 mV, and the NMOS-input buffer finds nothing faster than 3.93 ns.
      - high
      - The design keeps the offset row, because a die whose offset and V_SPH exceed the 20 mV overdrive does not switch at all. The delay rows carry out_of_reach in the locked limits with four records, and the buffer's polarity becomes a field of the design.
-     - The records Delay attempt 1 to Delay attempt 4 under doc/attempts, which ``signoff run`` requires. The delay rows are pending with their best figures, the offset row as ``comparator:spec:offset`` and the buffer's polarity as ``own:buffer_polarity``.
+     - The records Delay attempt 1 to Delay attempt 4 under doc/attempts, which ``signoff run`` requires. The delay rows are pending with their best figures and the offset row as ``comparator:spec:offset``. The buffer's polarity is the field buffer.polarity, with both forms built (DR24).
    * - DR21
      - One 40-sample draw decides the offset row within about 15 %. The same design read 14.30 and 14.89 mV after two layouts, because the extracted device order decides which device draws which sample, and the sizing's offset model is off by -17 to +30 % against 40 samples on seven points.
      - medium
@@ -133,7 +133,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - The NMOS buffer's evidence was wider than its runs. Its 4.1 ns point n06p reads 13.10 mV on its own netlist at seed 1, so it does not meet the row, and at equal delay the own-netlist offset falls by about 15 %, not 20 to 26 %. No NMOS candidate was laid out.
      - high
      - The buffer's polarity is a variable of the search with both forms laid out and extracted, and the out_of_reach record quotes the study as measured.
-     - Delay attempt 4: NMOS-input buffer quotes the own-netlist figures. The buffer form is pending as ``own:buffer_polarity``.
+     - Delay attempt 4: NMOS-input buffer quotes the own-netlist figures. Both forms are built, laid out and extracted, and the NMOS form's point n06p is checked in DRC, LVS and LEF in every CI run (The NMOS-buffer point). The search over both forms is pending as ``own:sizing_tool``.
    * - DR25
      - The budget of the global search did not hold. The constrained search took 279 core-minutes for 703 evaluations, and a pooled offset of three seeds at two corners costs about 4.6 core-minutes against 0.4 to 0.5 for an evaluation.
      - medium
@@ -144,6 +144,71 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - medium
      - The tail device's margin is held at vref 0.5 V at every corner and crossing.
      - The headroom testbench prints it (tests/test_crossings.py), and Crossings of the sized comparator gives it at every corner and vref. Pending as ``own:preamp_tail_headroom``.
+   * - DR27
+     - Dummies tied to vss would short dp or dm to vss if a row of the pair shared its diffusion from unit to unit, because each row would then end in a drain, and the dummy of one 5 um finger abutting it would put that drain on vss.
+     - low
+     - None needed. Each unit of the pair and each dummy is a PCell with its own diffusion, 0.3 um from the next, so no diffusion is shared.
+     - LVS in every sign-off, clean for both forms (``signoff run signoff/comparator.toml`` and ``signoff run signoff/comparator_nmos_buffer.toml --only drc,lvs,lef,pex`` in .ci/run).
+   * - DR28
+     - The changed Layout section placed "the clamp" in the top row of the NWell. An NMOS clamp (sg13_lv_nmos, 1/0.5 um) drawn there would not be extracted as a device, and LVS would fail.
+     - low
+     - Wording. The generator puts an NMOS clamp in the bias row of the NMOS region, and Layout of the comparator says so.
+     - tests/test_layout.py ``test_clamp_lies_in_the_region_of_its_polarity`` on the nmos_clamp floorplan.
+   * - DR29
+     - With the lower pair row upside down its sources face away from MB1, so the tail runs through both rows of the pair, 2 x 5.9 um of tile height, and the tail's slew sets the worst falling edge at vref 0.5 V.
+     - low
+     - Measured and kept. The tail carries 20.34 fF against 20.02 fF with both rows upright (variant 5) and 32.39 fF before, while the upside-down row took dp and dm from 16.07 and 17.40 to 15.38 and 16.65 fF. 12 fF more on the tail moved the delays at ss_85c by +0.3 to +6.5 ps, and 5 fF more on each of dp and dm by +39.5 to +74.4 ps.
+     - Layout of the comparator, sections Measurements, Sensitivities and Variants.
+   * - DR30
+     - vp, vm, dp and dm share the channel between the pair's rows, so coupling from the drains to the gates could raise the kickback (at most 5 mV). The review's rough figure was 7 mV behind rsource for 0.5 fF more, with dp swinging 0.3 V.
+     - medium
+     - Measured. The coupling of dp and dm to vp and vm went from 4.95 to 6.24 fF in all, and the kickback row fell from 1.31 to 1.17 mV at ss_0c, its worst corner, because the tail and the drains carry less wiring.
+     - The stretch row kickback in every sign-off (Sizing of the comparator, section Result, points to its run), and doc/studies/net_wiring.py.
+   * - DR31
+     - Each trip point is set by a diode and a cross-coupled device on opposite sides of the axis (M5 with M7, M6 with M8), so a linear gradient of threshold across the cell becomes offset, which the Monte Carlo of the kit does not model.
+     - medium
+     - Not changed in this round. The four decision devices hang from the top of one row, so each stands at the same distance from the NWell edge, but the ratio pairs are not common-centroid. Splitting each device about the axis would load vop and vom, and its cost must be measured by extraction first.
+     - Not run. No gradient case exists yet, and the layout rule check that will measure the mirror images is pending as ``own:layout_rule_check``.
+   * - DR32
+     - vdd enters on the left and vss on the right, so source drops differ between the two halves (the review's estimate was 80 uA through 3 Ohm, 0.24 mV at the decision sources), and MB1's source sits above MB0's by the drop of vss across the cell.
+     - medium
+     - The bar that joins the rings of a supply is 0.76 um wide. On the extracted netlist at ss_85c with vref 0.85 V, MB1's sources sit 0.45 mV above MB0's (0.97 mV with a 0.2 um bar), the gates of the copies see dp and dm 0.24 and 0.47 mV below the loads, and the V_SG of the two copies differ by 86 uV. The midpoint of the trip points there is 0.35 mV, against 0.25 mV before the change.
+     - Layout of the comparator, sections Measurements and Variants. MB1's margin at ss_0c with vref 0.5 V is pending as ``own:preamp_tail_headroom`` and is about 0.5 mV tighter on the extracted netlist than on the schematic.
+   * - DR33
+     - Rings joined in metal carry the inverter's supply current, as it charges the 50 fF load, past the pair's ring, and a ring-closure check that works by connectivity can't see a 1 um gap in the pair's ring once every ptap ring is one net.
+     - medium
+     - The joins stay, because the sign-off's LVS refuses a device that reaches its net only through the substrate, which MB1 in the pair's ring did without them. The layout rule check must test the closure of each ring on its Activ shape, never by connectivity.
+     - LVS in every sign-off. The ring-closure check and its fault are pending as ``own:layout_rule_check`` and ``own:fault_no_guard_ring``.
+   * - DR34
+     - Long wires at the cell's edge, up to about 60 um, could couple out or bo into ibias, so that each 1.2 V edge of out moves the preamp tail current.
+     - medium
+     - Measured. ibias runs up the left edge beside bt (4.87 fF between them) and couples 0.03 fF to bo and nothing to out. A variant that let the passing wires take the two edges in turn put ibias beside bo (3.87 fF) and was dropped. ibias carries about 0.8 pF of gate, so a few femtofarads move it by under 1 %.
+     - Layout of the comparator, section Variants, and doc/studies/net_wiring.py.
+   * - DR35
+     - A wire at the Metal2 minimum space beside a bar wider than 0.39 um breaks the wide-line rule of 0.24 um.
+     - high
+     - The join bars keep WIDE_SPACE (0.24 um) from every other net's wire, and the generator fails with the net's name otherwise. The passing wires stay 0.35 um from them.
+     - The kit's DRC in every sign-off, clean for both forms. The own measurement of the wide-line rules is pending as ``own:kit_rules``.
+   * - DR36
+     - The second NWell rests on one run: 10 fF more on bt moved the delay by -2.6 to -14.2 ps at ss_85c alone, and the PMOS form pays for the extra ring in the comparison of the two forms.
+     - low
+     - Measured again. 20 fF more on bt at every corner and vref of the delay rows moved the 36 delays by -20.3 to -1.6 ps, and the worst from 4.005 to 4.001 ns. The cell is 1327.7 um2 against 1370.4 um2 before, so the extra ring costs no area overall.
+     - Layout of the comparator, section Sensitivities.
+   * - DR37
+     - The lower pair row is drawn upside down (its tiles mirrored about a horizontal line or rotated by 180 degrees), which could unbalance the centroid or the orientation of M1 against M2.
+     - low
+     - None needed. Each device keeps one unit on each side of the axis in each row, so the centroid and the balance of orientations hold.
+     - tests/test_layout.py ``test_decision_devices_are_mirrored_about_the_axis`` covers the decision devices only. The centroid of the pair is checked by the layout rule check, pending as ``own:layout_rule_check``.
+   * - DR38
+     - A new layout reorders the extracted devices and so moves the 40-sample offset draw by about 15 % (DR21, DR23).
+     - medium
+     - Measured. The sign-off draw at tt_85c moved from 14.89 to 13.54 mV on the new layout. The pooled estimate belongs to the sizing search.
+     - The offset row in every sign-off. The pooled estimate is pending as ``own:sizing_tool``.
+   * - DR39
+     - The preamp drains carry unequal wiring (16.9 against 18.3 fF before the change), and a clamp off the axis would add to it, which skews the rising delay against the falling one.
+     - low
+     - The clamp is the centre tile of the loads row, on the axis. dp and dm carry 15.38 and 16.65 fF, because the clamp's drain and source face different channels and the router does not mirror the two nets. vop and vom carry 5.01 and 4.98 fF.
+     - Layout of the comparator, section Measurements. No test holds dp and dm within a bound.
    * - SR1
      - A behavioural model that switches one step delay after the trip point is early for slow inputs. On the first-cut schematic at tt_0c, vp ramping at 0.2 mV/ns makes out switch 5.70 ns after it crosses the rising trip point, against a step delay of 1.86 ns, so such a model would be 3.85 ns early at each switch, about 15 ns a period in the capacitance-to-time interface (ramp study).
      - medium

@@ -109,8 +109,9 @@ tiles = [{"name": p.tile.device.name, "role": generator.roles.get(p.tile.device.
           "box": corners(p.bbox), "trans": str(p.trans), "pins": [[pin.net, corners(pin.bar)] for pin in p.pins]}
          for region in generator.regions for p in region.placed]
 wires = [[net, corners(box)] for box, net in generator.router.wires]
+rings = [{"name": region.name, "net": region.net, "outer": corners(region.outer), "inner": corners(region.inner)} for region in generator.regions]
 with open(record, "w") as out:
-    json.dump({"cell": corners(generator.top.bbox()), "zone": corners(zone), "tiles": tiles, "wires": wires}, out)
+    json.dump({"cell": corners(generator.top.bbox()), "zone": corners(zone), "tiles": tiles, "wires": wires, "rings": rings}, out)
 """
 
 
@@ -222,3 +223,32 @@ def test_other_nets_keep_their_metal2_off_the_group(placed):
     crossing = [net for net, box in placed["wires"] if net not in ("vop", "vom", "vdd", "vss") and db.Box(*box).overlaps(zone)]
     assert not crossing
     assert {net for net, box in placed["wires"] if db.Box(*box).overlaps(zone)} >= {"vop", "vom"}
+
+
+def test_rings_of_a_supply_are_joined_by_a_wide_bar(placed):
+    from indecomp.layout import WIDE_SPACE, WIRE
+    for net in ("vdd", "vss"):
+        rings = [ring for ring in placed["rings"] if ring["net"] == net]
+        bars = [box for owner, box in placed["wires"] if owner == net and box[2] - box[0] > WIRE]
+        if len(rings) < 2:
+            assert not bars
+            continue
+        (bar,) = bars
+        assert bar[1] <= min(ring["outer"][1] for ring in rings) + 360 and bar[3] >= max(ring["outer"][3] for ring in rings) - 360
+        side = [ring["outer"][0] for ring in rings] if net == "vdd" else [ring["outer"][2] for ring in rings]
+        assert all(bar[0] <= x <= bar[2] for x in side)
+        for owner, box in placed["wires"]:
+            if owner != net:
+                apart = max(bar[0] - box[2], box[0] - bar[2], bar[1] - box[3], box[1] - bar[3])
+                assert apart >= WIDE_SPACE, (owner, box)
+
+
+def test_each_form_has_its_own_bias(placed):
+    names = {tile["name"] for tile in placed["tiles"]}
+    regions = {ring["name"] for ring in placed["rings"]}
+    if placed["buffer"] == "pmos":
+        assert {"MB2", "MB3"} <= names and "bias" in regions
+        assert {tile["region"] for tile in placed["tiles"] if tile["name"] in ("MBT", "MB3")} == {"bias"}
+    else:
+        assert not {"MB2", "MB3"} & names and "bias" not in regions
+        assert {tile["region"] for tile in placed["tiles"] if tile["name"] == "MBT"} == {"nmos"}

@@ -1,6 +1,6 @@
 import pya
 
-from indecomp.layout import VIA_END, WIRE, Pin, Router, nearest_end
+from indecomp.layout import VIA_END, WIDE_SPACE, WIRE, Pin, Router, crowding, nearest_end
 
 ZONE = pya.Box(-1000, 5000, 1000, 9000)
 
@@ -55,3 +55,31 @@ def test_terminal_drops_at_the_end_nearest_its_net():
 
 def test_terminal_alone_drops_at_its_middle():
     assert nearest_end(pin(0, 2000), []) == 1000
+
+
+BAR = pya.Box(0, 0, 760, 20000)
+
+
+def test_wire_at_the_wide_space_clears_the_bar():
+    assert crowding(BAR, "vss", [(pya.Box(760 + WIDE_SPACE, 0, 960 + WIDE_SPACE, 5000), "bt")]) is None
+    assert crowding(BAR, "vss", [(pya.Box(-200 - WIDE_SPACE, 0, -WIDE_SPACE, 5000), "bt")]) is None
+
+
+def test_wire_just_inside_the_wide_space_is_named():
+    assert crowding(BAR, "vss", [(pya.Box(755 + WIDE_SPACE, 0, 955 + WIDE_SPACE, 5000), "bt")]) == "bt"
+    assert crowding(BAR, "vss", [(pya.Box(-195 - WIDE_SPACE, 0, 5 - WIDE_SPACE, 5000), "ibias")]) == "ibias"
+
+
+def test_wire_past_the_end_of_the_bar_clears_it():
+    assert crowding(BAR, "vss", [(pya.Box(0, 20000 + WIDE_SPACE, 200, 22000), "out")]) is None
+    assert crowding(BAR, "vss", [(pya.Box(0, 19995 + WIDE_SPACE, 200, 22000), "out")]) == "out"
+
+
+def test_wire_of_the_same_net_may_touch_the_bar():
+    assert crowding(BAR, "vss", [(pya.Box(700, 0, 900, 5000), "vss")]) is None
+
+
+def test_first_crowding_wire_is_named_in_either_order():
+    wires = [(pya.Box(900, 0, 1100, 5000), "bt"), (pya.Box(-400, 0, -200, 5000), "ibias")]
+    assert crowding(BAR, "vss", wires) == "bt"
+    assert crowding(BAR, "vss", wires[::-1]) == "ibias"

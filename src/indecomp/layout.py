@@ -353,6 +353,15 @@ def nearest_end(pin, others):
     return min((pin.low, pin.high), key=lambda x: (abs(x - middle), x))
 
 
+def crowding(bar, net, wires):
+    """The net of the first wire that comes closer to a wide bar of another net than WIDE_SPACE, or None."""
+    for wire, owner in wires:
+        if owner != net and not (wire.right + WIDE_SPACE <= bar.left or wire.left - WIDE_SPACE >= bar.right
+                                 or wire.top + WIDE_SPACE <= bar.bottom or wire.bottom - WIDE_SPACE >= bar.top):
+            return owner
+    return None
+
+
 class Router:
     """Vertical Metal2 wires, each with a Via1 at both ends, that keep the Metal2 spacing to one another.
 
@@ -690,10 +699,9 @@ class Generator:
             ys = sorted(edge.center().y for region in rings for edge in region.edges())
             low, high = (outer.left - WELL_OVER, inner.left) if side == "left" else (inner.right, outer.right + WELL_OVER)
             bar = pya.Box(low, ys[0] - VIA_END, high, ys[-1] + VIA_END)
-            for wire, owner in self.router.wires:
-                if owner != net and not (wire.right + WIDE_SPACE <= bar.left or wire.left - WIDE_SPACE >= bar.right
-                                         or wire.top + WIDE_SPACE <= bar.bottom or wire.bottom - WIDE_SPACE >= bar.top):
-                    raise LayoutError(f"the {net} rings have no free Metal2 column to join them: {owner} runs beside the ring")
+            near = crowding(bar, net, self.router.wires)
+            if near is not None:
+                raise LayoutError(f"the {net} rings have no free Metal2 column to join them: {near} runs beside the ring")
             self.router.wires.append((bar, net))
             sides = [y for region in rings for y in range(region.inner.bottom + STACK_PITCH // 2, region.inner.top - VIA, STACK_PITCH)]
             for y in sorted(set(ys) | set(sides)):

@@ -2,7 +2,7 @@
 
 Indecomp sizes and generates fast continuous-time comparators on IHP SG13G2 at 1.2 V, for capacitive and current-sense readout chips that must detect a threshold in under 3 ns. Each block is a typed Python object whose fields carry units, and the same object writes the block's SPICE subcircuit, GDS and LEF.
 
-The first block is the comparator of Nonlinear Analog Circuits, section 27.1. An NMOS preamplifier with PMOS diode loads converts vp - vm into two currents (equation (27.1)). A small PMOS clamp between the preamplifier drains keeps the losing side from cutting off (Figure 27.14). PMOS copies of the load currents drive the decision circuit, whose diodes M5 and M8 and cross-coupled pair M6 and M7 give positive feedback with hysteresis set by r = beta_B / beta_A (equation (27.6)). A PMOS differential pair with an NMOS mirror load and an inverter turn the low-swing decision outputs into a rail-to-rail `out`. Every device is sg13_lv_nmos or sg13_lv_pmos.
+The first block is the comparator of Nonlinear Analog Circuits, section 27.1. An NMOS preamplifier with PMOS diode loads converts vp - vm into two currents (equation (27.1)). A small PMOS clamp between the preamplifier drains keeps the losing side from cutting off (Figure 27.14). PMOS copies of the load currents drive the decision circuit, whose diodes M5 and M8 and cross-coupled pair M6 and M7 give positive feedback with hysteresis set by r = beta_B / beta_A (equation (27.6)). A differential pair with a mirror load and an inverter turn the low-swing decision outputs into a rail-to-rail `out`. The field buffer.polarity of the design file names the pair's polarity: pmos, as in Figure 27.9, with an NMOS mirror load and a PMOS tail from the pbias branch of MB2 and MB3, or nmos, with a PMOS mirror load and an NMOS tail mirrored from the bias diode MB0 and no pbias branch. In both forms the pair device on vop drives bo, so that out rises when vp exceeds vm. Every device is sg13_lv_nmos or sg13_lv_pmos.
 
 | port | direction | description |
 | --- | --- | --- |
@@ -24,22 +24,22 @@ make         # builds every view and runs the sign-off
 
 Both commands do their own set-up. They need these tools on PATH: python3 (3.11), ngspice, KLayout, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the installed sign-off command. `signoff run signoff/comparator.toml` judges the views against the specification. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items, and each of them stands in `signoff/pending` with its reason.
 
-`.ci/run` does the same on a clean clone: it installs what it uses, runs `make test`, builds every view from source, runs `signoff run` whole and prints `signoff/pending`.
+`.ci/run` does the same on a clean clone: it installs what it uses, runs `make test`, builds every view from source, runs `signoff run` whole and prints `signoff/pending`. It also builds the views of the NMOS-buffer point designs/comparator_nmos_buffer.json (`make nmos-buffer-views`, into build/nmos_buffer/) and runs the rule checks on them with `signoff run signoff/comparator_nmos_buffer.toml --only drc,lvs,lef,pex`. That point is not signed off, and its figures are in The NMOS-buffer point.
 
 ## Views
 
 | view | file | written by |
 | --- | --- | --- |
-| design | designs/comparator.json | `indecomp size`, which also records its predictions and its runs there |
+| design | designs/comparator.json, and the NMOS-buffer point designs/comparator_nmos_buffer.json | `indecomp size`, which also records its predictions and its runs there. The NMOS-buffer point was written by hand from the study that chose it |
 | SPICE subcircuit | build/spice/comparator.spice | `indecomp netlist` |
 | GDS | build/gds/comparator.gds | `indecomp layout`, which runs KLayout with the kit's SG13_dev PCells |
 | LEF | build/lef/comparator.lef, committed as views/comparator.lef | `indecomp lef`, from the GDS |
 
-Build a single view with, for example, `.venv/bin/python -m indecomp.cli netlist designs/comparator.json -o build/spice/comparator.spice`. A design file with a wrong unit, an unknown device, a device of another kit or a width under the kit's minimum is refused with the name of the field, and no view is written.
+Build a single view with, for example, `.venv/bin/python -m indecomp.cli netlist designs/comparator.json -o build/spice/comparator.spice`. A design file with a wrong unit, an unknown device, a device of another kit, a width under the kit's minimum or a buffer.polarity that is neither nmos nor pmos is refused with the name of the field, and no view is written. The floorplan of both buffer forms and the measurements of its preamp nets are in Layout of the comparator.
 
 ## Sizing
 
-`make size` sweeps fresh gm/ID tables of both devices at every corner of the limits file into build/gmid (`indecomp gmid`) and then sizes the comparator (`indecomp size`). The tool predicts V_SPH with equation (27.6) from the table currents of the decision devices and the copies at the trip point, searches the decision devices and the preamp tail, and checks its choice with a fixed count of 140 ngspice runs on the schematic. It writes designs/comparator.json with every size, the predicted V_SPH at every corner and vref, the loop's figures and delays with and without the clamp, and the rows that the runs miss. The method and the figures of the committed design are in doc/sizing.md. Neither command is part of `make`, because the design file is committed. The cost of both commands is given in Sizing of the comparator, section Commands.
+`make size` sweeps fresh gm/ID tables of both devices at every corner of the limits file into build/gmid (`indecomp gmid`) and then sizes the comparator (`indecomp size`). The tool predicts V_SPH with equation (27.6) from the table currents of the decision devices and the copies at the trip point, searches the decision devices and the preamp tail, and checks its choice with a fixed count of 140 ngspice runs on the schematic. It writes designs/comparator.json with every size, the predicted V_SPH at every corner and vref, the loop's figures and delays with and without the clamp, and the rows that the runs miss. The method and the figures of the committed design are in doc/sizing.md. `indecomp size` sizes the pmos form only and refuses a start design whose buffer.polarity is nmos, and the search over both forms stands on the pending list. Neither command is part of `make`, because the design file is committed. The cost of both commands is given in Sizing of the comparator, section Commands.
 
 ## Testbenches
 
@@ -51,6 +51,7 @@ Build a single view with, for example, `.venv/bin/python -m indecomp.cli netlist
 | ramp | benches/ramp.sp | edges_up, edges_down |
 | kickback | benches/kickback.sp | kick_mv, kick_vp_mv, kick_vm_mv, coupling_mv |
 | headroom | benches/headroom.sp, in signoff/crossings.toml only | V_DS, V_DSAT and their difference for M1, M2, the preamp tail MB1 and the buffer tail MBT at balance |
+| headroom of the NMOS form | benches/headroom_nmos_buffer.sp, in signoff/comparator_nmos_buffer.toml only | the same figures with the NMOS tail MBT (mbt_vds_mv, mbt_vdsat_mv, mbt_headroom_mv) |
 
 The DC gain testbench benches/dc_gain.sp runs on the comparator built with r = 1, as in Figure 27.11. It prints `gain` and `ac_gain`, the small-signal gain of an AC analysis at the same bias, and refuses with an `Error:` line a sweep whose step caps the slope it can show at less than twice the largest slope measured. `indecomp.dc_gain.window` finds a sweep window fine enough. The test suite runs it, and no row of the specification holds it.
 
@@ -78,7 +79,7 @@ The faults of the sign-off configuration are planted by `signoff run` in a copy 
 | src/indecomp/ | units, devices, the comparator design, gm/ID tables, hysteresis model, sizing, netlist, layout, LEF, ngspice runner, command line |
 | designs/ | sized designs |
 | benches/ | ngspice testbenches and the post script of the trip bench |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations (the committed design, the NMOS-buffer point and the crossings), locked limits and the pending list |
 | views/ | committed LEF |
-| doc/ | sizing report, first-cut report, trade and crossings reports, the design-review table (design_review.rst), the records of the rows out of reach (attempts/) and the studies (studies/, each script with the command that runs it) |
+| doc/ | sizing report, first-cut report, trade and crossings reports, the layout report and the report of the NMOS-buffer point, the design-review table (design_review.rst), the records of the rows out of reach (attempts/) and the studies (studies/, each script with the command that runs it) |
 | tests/ | test suite, with cases/ for inputs the project writes, fixtures/ for files from elsewhere and faults/ for the fault patches |

@@ -21,34 +21,34 @@ signoff sim signoff/crossings.toml headroom --schematic --corner tt_0c,tt_85c,ss
 
 ## Results
 
-The delay and supply figures below were made by `make -j4 crossings CORES=0-3` on the views of commit dc083fa, the sized design with the compact decision group (signoff 1.6c, ngspice-45, one thread a run, 25 s wall). The sign-off corners beside them are from `signoff run signoff/comparator.toml` on the same views. All are on the extracted netlist.
+The delay and supply figures below were made by `make -j4 crossings CORES=0-3` on the views of commit 5104a82, the sized design with the short preamp nets of Layout of the comparator (signoff 1.6c, ngspice-45, one thread a run, 27 s wall). The sign-off corners beside them are from `signoff run signoff/comparator.toml` on the same views. All are on the extracted netlist.
 
 ### Delay
 
 | corner | vref (V) | tpd_rise_ns | tpd_fall_ns |
 | --- | --- | --- | --- |
-| sf_0c | 0.5 | 2.865 | 3.690 |
-| sf_0c | 0.85 | 2.793 | 3.176 |
-| sf_85c | 0.5 | 3.405 | 4.249 |
-| sf_85c | 0.85 | 3.429 | 3.903 |
-| fs_0c | 0.5 | 2.443 | 2.855 |
-| fs_0c | 0.85 | 2.569 | 2.623 |
-| fs_85c | 0.5 | 2.787 | 3.232 |
-| fs_85c | 0.85 | 4.505 | 4.309 |
-| ss_85c, worst sign-off corner | 0.85 | 4.027 | |
-| ss_85c, worst sign-off corner | 0.5 | | 4.045 |
+| sf_0c | 0.5 | 2.864 | 3.585 |
+| sf_0c | 0.85 | 2.779 | 3.094 |
+| sf_85c | 0.5 | 3.415 | 4.151 |
+| sf_85c | 0.85 | 3.423 | 3.815 |
+| fs_0c | 0.5 | 2.430 | 2.790 |
+| fs_0c | 0.85 | 2.542 | 2.589 |
+| fs_85c | 0.5 | 2.777 | 3.172 |
+| fs_85c | 0.85 | 4.399 | 4.308 |
+| ss_85c, worst sign-off corner | 0.85 | 4.005 | |
+| ss_85c, worst sign-off corner | 0.5 | | 3.955 |
 
-Nine of the sixteen crossing delays miss 3 ns, and fs_0c meets it on both edges at both values of vref. Two cases are worse than every sign-off corner. At fs_85c with vref 0.85 V the rising delay is 4.505 ns, 12 % over the worst sign-off figure (4.027 ns, ss_85c with vref 0.85 V), and the falling delay is 4.309 ns against 4.045 ns. At sf_85c with vref 0.5 V the falling delay is 4.249 ns, 5 % over 4.045 ns. Before the compact decision group the same two cases were also the worst, at 5.746 and 5.717 ns (the report as committed in 0d5b3a2).
+Nine of the sixteen crossing delays miss 3 ns, and fs_0c meets it on both edges at both values of vref. Two cases are worse than every sign-off corner. At fs_85c with vref 0.85 V the rising delay is 4.399 ns, 10 % over the worst sign-off figure (4.005 ns, ss_85c with vref 0.85 V), and the falling delay is 4.308 ns against 3.955 ns. At sf_85c with vref 0.5 V the falling delay is 4.151 ns, 5 % over 3.955 ns. On the views of commit dc083fa, before the preamp nets were drawn short, the same two cases were the worst, at 4.505 and 4.249 ns (the report as committed in 03a5a05), and before the compact decision group at 5.746 and 5.717 ns (the report as committed in 0d5b3a2).
 
 ### Supply current
 
 | corner | idd_out_high_ua | idd_out_low_ua |
 | --- | --- | --- |
-| sf_0c | 132.55 | 119.14 |
-| sf_85c | 136.43 | 125.97 |
-| fs_0c | 136.20 | 123.09 |
-| fs_85c | 139.24 | 129.62 |
-| ff_85c, worst sign-off corner | 143.31 | 139.20 |
+| sf_0c | 132.36 | 119.02 |
+| sf_85c | 136.28 | 125.85 |
+| fs_0c | 136.00 | 122.96 |
+| fs_85c | 139.09 | 129.49 |
+| ff_85c, worst sign-off corner | 143.13 | 139.05 |
 
 All at vref 0.85 V. Every crossing is within the 150 uA limit and below ff_85c.
 
@@ -56,7 +56,7 @@ The comparator switches at every crossing, and no figure is missing.
 
 ### Headroom
 
-From the headroom command above on the views of commit dc083fa. The table gives V_DS - V_DSAT in mV (V_SD - |V_DSAT| for MBT) at the vref where each device is tightest: vref 0.85 V for the input pair, 0.5 V for the preamp tail and 0.85 V for the buffer tail.
+From the headroom command above on the views of commit dc083fa. It runs on the schematic, which the layout does not change. The table gives V_DS - V_DSAT in mV (V_SD - |V_DSAT| for MBT) at the vref where each device is tightest: vref 0.85 V for the input pair, 0.5 V for the preamp tail and 0.85 V for the buffer tail.
 
 | corner | M1 and M2, vref 0.85 V | MB1, vref 0.5 V | MBT, vref 0.85 V |
 | --- | --- | --- | --- |

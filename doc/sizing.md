@@ -82,22 +82,22 @@ Every figure in the table is measured on the schematic. The offset is |mean| + 3
 | MB2, MB3 | 4/2 and 8/1 um (5 uA) | 2/2 and 4/1 um (2.5 uA) |
 | clamp | 0.5/0.5 um | 1.0/0.5 um |
 
-`signoff run signoff/comparator.toml` (signoff 1.6c, ngspice-45) on the views of commit dc083fa, the sized design on the compact decision group, gives these worst figures on the extracted netlist. Other documents point to this table.
+`signoff run signoff/comparator.toml` (signoff 1.6c, ngspice-45) on the views of commit 5104a82, the sized design with the short preamp nets of Layout of the comparator, gives these worst figures on the extracted netlist. Other documents point to this table.
 
 | row | worst | where | limit | state |
 | --- | --- | --- | --- | --- |
-| delay_rise | 3.56 ns | ss_85c | 3 ns | missed |
-| delay_fall | 3.85 ns | ss_85c | 3 ns | missed |
-| icmr_rise | 4.03 ns | ss_85c, vref 0.85 V | 3 ns | missed |
-| icmr_fall | 4.05 ns | ss_85c, vref 0.5 V | 3 ns | missed |
+| delay_rise | 3.55 ns | ss_85c | 3 ns | missed |
+| delay_fall | 3.77 ns | ss_85c | 3 ns | missed |
+| icmr_rise | 4.00 ns | ss_85c, vref 0.85 V | 3 ns | missed |
+| icmr_fall | 3.95 ns | ss_85c, vref 0.5 V | 3 ns | missed |
 | hysteresis | 8.20 to 11.70 mV | ff_85c, ss_85c | 6 to 16 mV | met |
-| hysteresis_prediction | -3.0 % | ff_85c | 30 % | met |
-| supply_out_high / supply_out_low | 138.0 / 133.9 uA | ff_85c | 150 uA | met |
-| supply_icmr_out_high / supply_icmr_out_low | 143.3 / 139.2 uA | ff_85c, vref 0.85 V | 150 uA | met |
-| offset | 14.9 mV | tt_85c | 10 mV | missed |
-| area | 1370.4 um2 | | 4000 um2 | met |
+| hysteresis_prediction | -3.2 % | ff_0c | 30 % | met |
+| supply_out_high / supply_out_low | 137.9 / 133.8 uA | ff_85c | 150 uA | met |
+| supply_icmr_out_high / supply_icmr_out_low | 143.1 / 139.0 uA | ff_85c, vref 0.85 V | 150 uA | met |
+| offset | 13.5 mV | tt_85c | 10 mV | missed |
+| area | 1327.7 um2 | | 4000 um2 | met |
 
-The delay rows are missed by 19 to 35 % and the offset by 49 %. The stretch rows and their figures stand on the pending list, except kickback and chatter, which are met. The tool wrote the shortfall of its own runs into the design file (delay 100 % and offset 68 % past the aims with margin, from the first cut's ratio of extracted to schematic delay). The trade is in Delay, offset and supply of the sized comparator. The delay row is the shorter, so every iteration chose the shortest decision length, and the offset was not bought with area. The supply is spent on delay for the same reason.
+The delay rows are missed by 18 to 34 % and the offset by 35 %. The stretch rows and their figures stand on the pending list, except kickback and chatter, which are met. The tool wrote the shortfall of its own runs into the design file (delay 100 % and offset 68 % past the aims with margin, from the first cut's ratio of extracted to schematic delay). The trade is in Delay, offset and supply of the sized comparator. The delay row is the shorter, so every iteration chose the shortest decision length, and the offset was not bought with area. The supply is spent on delay for the same reason.
 
 Without the clamp the schematic's rising delay grows by 11 to 28 % and the falling delay shrinks by 4 to 15 % over the corners and vrefs, for example 1.83 against 2.23 ns rising and 2.14 against 1.94 ns falling at tt_0c with vref 0.65 V. The loop records both tables in designs/comparator.json.
 

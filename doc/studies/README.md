@@ -12,7 +12,7 @@ These decks measure the first-cut comparator beyond its sign-off benches. Each o
 | delay split | `.venv/bin/python doc/studies/delay_marks.py` | time from the input step to the crossing of each internal node | 25 s |
 | candidates | `.venv/bin/python doc/studies/delay_trade.py [--offset]` | each candidate laid out, extracted and simulated at its binding corners (Delay, offset and supply of the sized comparator) | 2 min, 8 min with --offset |
 
-A study exits non-zero when a run fails or a figure is missing. The wiring study and the net wiring study without an argument call `signoff extract signoff/comparator.toml` themselves, which rewrites build/extracted/comparator.spice. The net wiring study counts a capacitor between two nets on both, and the committed layout's figures are on the pending row ``own:preamp_layout``.
+A study exits non-zero when a run fails or a figure is missing. The wiring study and the net wiring study without an argument call `signoff extract signoff/comparator.toml` themselves, which rewrites build/extracted/comparator.spice. The net wiring study counts a capacitor between two nets on both, and its figures for the committed layout, before and after the preamp nets were drawn short, are in Layout of the comparator, section Measurements.
 
 ## Input pair at balance
 
