@@ -35,10 +35,6 @@ class Bias:
 
     polarities = {"diode": "n", "tail": "n", "sink": "n", "mirror": "p"}
 
-    @property
-    def devices(self) -> dict[str, Mos]:
-        return {name: getattr(self, name) for name in self.polarities if getattr(self, name) is not None}
-
 
 @dataclass(frozen=True)
 class Preamp:
@@ -47,10 +43,6 @@ class Preamp:
 
     polarities = {"pair": "n", "load": "p"}
 
-    @property
-    def devices(self) -> dict[str, Mos]:
-        return {name: getattr(self, name) for name in self.polarities}
-
 
 @dataclass(frozen=True)
 class Decision:
@@ -58,10 +50,6 @@ class Decision:
     cross: Mos
 
     polarities = {"diode": "n", "cross": "n"}
-
-    @property
-    def devices(self) -> dict[str, Mos]:
-        return {name: getattr(self, name) for name in self.polarities}
 
     @property
     def ratio(self) -> float:
@@ -96,10 +84,6 @@ class Buffer:
     def polarities(self) -> dict[str, str]:
         return BUFFER_FORMS[self.polarity]
 
-    @property
-    def devices(self) -> dict[str, Mos]:
-        return {name: getattr(self, name) for name in self.polarities}
-
 
 @dataclass(frozen=True)
 class Inverter:
@@ -108,9 +92,10 @@ class Inverter:
 
     polarities = {"n": "n", "p": "p"}
 
-    @property
-    def devices(self) -> dict[str, Mos]:
-        return {name: getattr(self, name) for name in self.polarities}
+
+def stage_devices(stage) -> dict[str, Mos]:
+    """The devices that a stage has, by name."""
+    return {name: getattr(stage, name) for name in stage.polarities if getattr(stage, name) is not None}
 
 
 STAGES = {"bias": Bias, "preamp": Preamp, "decision": Decision, "buffer": Buffer, "inverter": Inverter}
@@ -214,12 +199,12 @@ class Comparator:
         for key, kind in STAGES.items():
             stage = dict(record[key])
             polarities = BUFFER_FORMS[stage.pop("polarity")] if key == "buffer" else kind.polarities
-            needed = ("diode", "tail", "sink", "mirror")[:4 if form == "pmos" else 2] if key == "bias" else tuple(polarities)
+            optional = ("sink", "mirror") if key == "bias" and form == "nmos" else ()
             unknown = set(stage) - set(polarities)
             if unknown:
                 raise DesignError(f"{key}.{sorted(unknown)[0]}: unknown device")
-            for name in needed:
-                if name not in stage:
+            for name in polarities:
+                if name not in stage and name not in optional:
                     raise DesignError(f"{key}.{name}: missing")
             devices = {name: Mos.read(stage[name], f"{key}.{name}", polarities[name]) for name in polarities if name in stage}
             values[key] = kind(form, **devices) if key == "buffer" else kind(**devices)
@@ -238,7 +223,7 @@ class Comparator:
         out = {"cell": self.cell, "generator": self.generator, "ibias": self.ibias.text("u")}
         for key in ("bias", "preamp", "clamp", "copies", "decision", "buffer", "inverter"):
             part = getattr(self, key)
-            out[key] = part.record() if isinstance(part, Mos) else {name: device.record() for name, device in part.devices.items()}
+            out[key] = part.record() if isinstance(part, Mos) else {name: device.record() for name, device in stage_devices(part).items()}
             if key == "buffer":
                 out[key] = {"polarity": part.polarity, **out[key]}
         out["derived"] = {"r": round(self.decision.ratio, 4)}

@@ -459,8 +459,8 @@ class Generator:
         # the decision devices hang upside down from the top of the NMOS region and the copies face them across
         # the well gap, because vop and vom are the slowest nodes and every micron of their wiring adds to the
         # delay. A PMOS buffer pair sits beside the copies and an NMOS one beside the decision devices, upside
-        # down as they are, with its mirror load beside the copies. The loads and the clamp hang from the top of
-        # the NWell, so that dp and dm cross the well gap to the pair and no more.
+        # down as they are, with its mirror load beside the copies. The loads and the clamp stand in the top row
+        # of the NWell, next to the pair's ring, so that dp and dm drop one row to the gates of the copies.
         pmos_clamp = self.design.clamp.polarity == "p"
         nmos_buffer = self.design.buffer.polarity == "nmos"
         beside = (tile("MN1").flip().turn(), tile("MN2").flip().turn()) if nmos_buffer else (tile("MN1"), tile("MN2"))
@@ -485,7 +485,7 @@ class Generator:
         return regions
 
     def pack(self, rows, instances, half, at=0):
-        """Fold each device into tiles no wider than the cell, then fill the open rows first fit, adding rows below."""
+        """Fold each device into tiles no wider than the cell, then fill the open rows first fit, adding rows at index at."""
         tiles = []
         for instance in instances:
             device, nets = instance.device, (instance.gate, instance.drain, instance.source)
