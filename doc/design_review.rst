@@ -182,7 +182,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
    * - DR34
      - Long wires at the cell's edge, up to about 60 um, could couple out or bo into ibias, so that each 1.2 V edge of out moves the preamp tail current.
      - medium
-     - Measured. ibias runs up the left edge beside bt (4.87 fF between them) and couples 0.03 fF to bo and nothing to out. A variant that let the passing wires take the two edges in turn put ibias beside bo (3.87 fF) and was dropped. ibias carries about 0.8 pF of gate, so a few femtofarads move it by under 1 %.
+     - Measured. ibias runs up the left edge beside bt (4.87 fF between them) and couples 0.03 fF to bo and nothing to out. A variant that let the passing wires take the two edges in turn put ibias beside bo (3.87 fF) and was dropped. ibias carries about 97 um2 of gate, roughly 1 pF, so a few femtofarads move it by under 1 %.
      - Layout of the comparator, section Variants, and doc/studies/net_wiring.py.
    * - DR35
      - A wire at the Metal2 minimum space beside a bar wider than 0.39 um breaks the wide-line rule of 0.24 um.

@@ -24,7 +24,7 @@ After vop and vom, the preamp drains cost the most delay. On the extracted netli
 
 - The lower pair row hangs upside down, so that the gates and drains of both rows meet in the one channel between the rows. Each half of the pair joins its four drains on one trunk there, and its sources face outward. The pair keeps its common centroid, because each row holds one unit of M1 and one of M2 on each side of the axis.
 - The loads and the clamp stand in the top row of the NWell, just under the pair's ring, and the copies stand under them. A drain trunk of the pair drops once through the lower pair row to the loads, and the gates of the copies take it one row further down.
-- The tail device MB1 stands in two rows above the pair, inside the pair's ring, so that the tail node never leaves it. Its bias ibias comes up the cell's edge from MB0, and a drop on ibias costs nothing, because the node carries about 0.8 pF of gate.
+- The tail device MB1 stands in two rows above the pair, inside the pair's ring, so that the tail node never leaves it. Its bias ibias comes up the cell's edge from MB0. A few femtofarads of coupling onto ibias move it little, because MB0, MB1 and MB2 put about 97 um2 of gate, roughly 1 pF, on that node.
 
 The PMOS buffer's tail and MB3 have an NWell of their own below the NMOS region, because anywhere in the main NWell they would stand between the loads and the copies and lengthen dp and dm. bt then runs up the cell's edge, and its wiring grows from 7.2 to 18.9 fF, which costs nothing (Measurements, below).
 
