@@ -5,7 +5,7 @@ The comparator is one cell, drawn by `indecomp layout` from its design file with
 | region | ring | rows, from the bottom |
 | --- | --- | --- |
 | buffer tail (PMOS form only) | ntap, vdd | MBT and the pbias diode MB3 |
-| NMOS | ptap, vss | the bias row (MB0, then MB2 in the PMOS form or the NMOS tail MBT in the NMOS form, an NMOS clamp, and MIN at the left end), and the decision row |
+| NMOS | ptap, vss | the bias rows (MB0, MB2 in the PMOS form or the NMOS tail MBT in the NMOS form, an NMOS clamp, and MIN at the left end, packed as they fit), and the decision row |
 | PMOS | ntap, vdd | the copies row (M3C and M4C, then the buffer's PMOS devices, and MIP at the left end), and the loads row (M3 and M4 about the clamp MC) |
 | pair | ptap, vss | the lower pair row (BAAB, upside down), the upper pair row (ABBA), and two rows of the preamp tail MB1 |
 
@@ -14,7 +14,7 @@ The decision devices hang upside down from the top of the decision row and face 
 | buffer form | in the decision row, beside M5 and M8 | in the copies row, beside M3C and M4C | tail |
 | --- | --- | --- | --- |
 | pmos | MN1 and MN2, the NMOS mirror load, upright | MP1 and MP2, the PMOS pair, gates toward the copies | MBT from pbias, in the buffer-tail region |
-| nmos | MN1 and MN2, the NMOS pair, upside down with their gates toward M5 and M8 | MP1 and MP2, the PMOS mirror load | MBT from ibias, in the bias row |
+| nmos | MN1 and MN2, the NMOS pair, upside down with their gates toward M5 and M8 | MP1 and MP2, the PMOS mirror load | MBT from ibias, in the bias rows |
 
 Rings of one supply are joined by a Metal2 bar 0.76 um wide over a ring side, vdd on the left and vss on the right. Without it the buffer-tail NWell would be a net of its own, and the pair's ring would reach the vss port only through the substrate, which the sign-off's LVS refuses. The bar reaches out under the NWell's overhang, where it costs no area. Vertical wires that pass the decision group run at the cell's edge, away from vop and vom, and every other net keeps its Metal2 off the group.
 
