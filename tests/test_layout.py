@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from indecomp.comparator import PORTS
+from indecomp.layout import RING, WIDE_SPACE, WIRE
 from indecomp.units import length
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -226,7 +227,6 @@ def test_other_nets_keep_their_metal2_off_the_group(placed):
 
 
 def test_rings_of_a_supply_are_joined_by_a_wide_bar(placed):
-    from indecomp.layout import WIDE_SPACE, WIRE
     for net in ("vdd", "vss"):
         rings = [ring for ring in placed["rings"] if ring["net"] == net]
         bars = [box for owner, box in placed["wires"] if owner == net and box[2] - box[0] > WIRE]
@@ -234,7 +234,7 @@ def test_rings_of_a_supply_are_joined_by_a_wide_bar(placed):
             assert not bars
             continue
         (bar,) = bars
-        assert bar[1] <= min(ring["outer"][1] for ring in rings) + 360 and bar[3] >= max(ring["outer"][3] for ring in rings) - 360
+        assert bar[1] <= min(ring["outer"][1] for ring in rings) + RING and bar[3] >= max(ring["outer"][3] for ring in rings) - RING
         side = [ring["outer"][0] for ring in rings] if net == "vdd" else [ring["outer"][2] for ring in rings]
         assert all(bar[0] <= x <= bar[2] for x in side)
         for owner, box in placed["wires"]:
