@@ -18,7 +18,7 @@ NMOS_SPICE := build/nmos_buffer/spice/comparator.spice
 NMOS_GDS := build/nmos_buffer/gds/comparator.gds
 NMOS_LEF := build/nmos_buffer/lef/comparator.lef
 
-.PHONY: all views nmos-buffer-views test lef-view size crossings FORCE
+.PHONY: all views nmos-buffer-views test lef-view size search crossings FORCE
 
 all: views
 	signoff run signoff/comparator.toml
@@ -31,10 +31,21 @@ test: | $(INSTALLED)
 lef-view: $(LEF)
 	cp $(LEF) views/comparator.lef
 
-# fresh tables, then the design, which is committed and so left out of all
+# fresh tables, then the loop from the committed design, which is committed and so left out of all
 size: | $(INSTALLED)
 	python -m indecomp.cli gmid
 	python -m indecomp.cli size
+
+# fresh tables, the global search over every size and both buffer forms, and its refinement, outside CI. The global
+# run's second start is the design of commit 9962539, which the recorded run named as designs/comparator.json
+SEARCH_WORKERS ?= 7
+search: | $(INSTALLED)
+	python -m indecomp.cli gmid
+	python -m indecomp.cli size --start designs/comparator_nmos_buffer.json --start tests/cases/comparator_before_search.json \
+		--span 0 --evaluations 504 --population 24 --seed 15 --pooled 0 --workers $(SEARCH_WORKERS) --work build/search
+	python -m indecomp.cli size --start designs/comparator_nmos_buffer.json --refine build/search/points.jsonl \
+		--span 0.15 --evaluations 144 --population 12 --seed 16 --model-limit 8.3 --pooled 6 --workers $(SEARCH_WORKERS) \
+		--work build/search
 
 # python environment
 # the venv sees the machine's site packages, so klayout, numpy and pandas are reused where present

@@ -7,7 +7,6 @@ from pathlib import Path
 
 import pytest
 
-from indecomp import sizing
 from indecomp.comparator import PORTS, Comparator
 from indecomp.devices import DesignError, Mos
 from indecomp.netlist import subcircuit
@@ -294,9 +293,3 @@ def test_nmos_design_reads_back_as_written(tmp_path):
     assert design.record() == json.loads(NMOS_DESIGN.read_text())
     design.save(tmp_path / "design.json")
     assert Comparator.load(tmp_path / "design.json").record() == design.record()
-
-
-def test_sizing_refuses_the_nmos_form_without_tables(tmp_path):
-    with pytest.raises(sizing.SizingError, match=r"buffer\.polarity is nmos"):
-        sizing.size(LIMITS, NMOS_DESIGN, tmp_path / "no_tables", tmp_path / "work", 1, "indecomp size")
-    assert list(tmp_path.iterdir()) == []

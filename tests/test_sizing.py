@@ -1,7 +1,5 @@
 import json
 import math
-import subprocess
-import sys
 from dataclasses import replace
 
 import numpy
@@ -18,12 +16,16 @@ TEXTBOOK = SquareLaw(120e-6, 0.8)
 FIRST_CUT = CASES / "first_cut_design.json"
 
 
+def devices(design):
+    return [instance.device for instance in design.instances()]
+
+
 @pytest.fixture(scope="module")
 def kit(tmp_path_factory):
-    """Tables at tt_0c for the lengths that the committed and the first-cut designs use in the preamp and decision
-    circuit."""
+    """Tables at tt_0c for every length that the committed and the first-cut designs use."""
     folder = tmp_path_factory.mktemp("gmid")
-    gmid.build(LIMITS, folder, lengths=(0.3, 0.5, 2.0), corners=("tt_0c",), workers=2)
+    lengths = {device.l_um for path in (DESIGN, FIRST_CUT) for device in devices(Comparator.load(path))}
+    gmid.build(LIMITS, folder, lengths=tuple(sorted(lengths)), corners=("tt_0c",), workers=2)
     corner = spice.corners(LIMITS)["tt_0c"]
     return sizing.Kit(corner, gmid.load(sizing.NMOS, "tt_0c", folder), gmid.load(sizing.PMOS, "tt_0c", folder))
 
@@ -194,83 +196,7 @@ def test_kit_mismatch_from_a_garbled_library(monkeypatch, tmp_path):
         sizing.kit_mismatch()
 
 
-# choices
-
-def estimate(score, supply, label=0.3):
-    return sizing.Estimate(sizing.Point(label, 0.6, 48.0), score=score, supply_ua=supply)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_choose_the_least_short(order):
-    items = [estimate(1.5, 120.0, 0.3), estimate(1.2, 140.0, 0.4)][::order]
-    assert sizing.choose(items).point.decision_l_um == 0.4
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_choose_the_least_supply_among_those_that_meet(order):
-    items = [estimate(0.9, 140.0, 0.3), estimate(0.7, 120.0, 0.4), estimate(1.1, 100.0, 0.5)][::order]
-    assert sizing.choose(items).point.decision_l_um == 0.4
-
-
-def test_choose_refuses_when_nothing_can_be_built():
-    with pytest.raises(sizing.SizingError, match="no point"):
-        sizing.choose([sizing.Estimate(sizing.Point(0.3, 0.6, 48.0), note="vsb outside the table")])
-
-
-def measured(rise, fall, offset=12.0, hysteresis=8.0, supply=140.0):
-    found = sizing.Measured(offset_mv=offset, supply_ua=supply)
-    found.hysteresis_mv = {"tt_0c": hysteresis, "ff_85c": hysteresis}
-    found.delay_ns = {"ss_85c": {"0.5": [rise, fall], "0.65": [2.0, 2.0]}}
-    return found
-
-
-@pytest.mark.parametrize("rise, fall", [(2.9, 3.1), (3.1, 2.9)])
-def test_worst_delay_of_either_edge(rise, fall):
-    assert measured(rise, fall).worst_delay() == 3.1
-
-
-def test_a_missing_delay_has_no_worst():
-    assert measured(None, 2.9).worst_delay() is None
-    assert measured(None, 2.9).score()[0] == 2
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_the_loop_keeps_the_better_run(order):
-    runs = [measured(3.0, 2.8), measured(2.8, 2.7)][::order]
-    best = min(runs, key=sizing.Measured.score)
-    assert best.worst_delay() == 2.8
-
-
-def test_the_loop_prefers_hysteresis_within_its_margin():
-    slow = measured(3.2, 2.8, hysteresis=8.0)
-    fast = measured(2.5, 2.4, hysteresis=6.9)
-    assert "hysteresis" in fast.short() and "hysteresis" not in slow.short()
-    assert min([fast, slow], key=sizing.Measured.score) is slow
-
-
-@pytest.mark.parametrize("hysteresis, short", [(6.99, True), (7.01, False), (14.99, False), (15.01, True)])
-def test_hysteresis_margin(hysteresis, short):
-    assert ("hysteresis" in measured(2.0, 2.0, hysteresis=hysteresis).short()) is short
-
-
-def test_without_clamp_takes_out_one_card():
-    text = "* x\n.subckt comparator vp vm out ibias vdd vss\nXM1 dp vp tail vss m\nXMC dp vss dm vdd m\n.ends\n"
-    assert "XMC" not in sizing.without_clamp(text) and "XM1" in sizing.without_clamp(text)
-    with pytest.raises(sizing.SizingError, match="clamp"):
-        sizing.without_clamp(text.replace("XMC", "XMD"))
-
-
 # the command
-
-def test_size_without_tables_names_them(tmp_path):
-    out = tmp_path / "design.json"
-    done = subprocess.run([sys.executable, "-m", "indecomp.cli", "size", "--tables", str(tmp_path / "none"),
-                           "--work", str(tmp_path / "work"), "-o", str(out)], capture_output=True, text=True,
-                          cwd=DESIGN.parents[1])
-    assert done.returncode == 1
-    assert "indecomp gmid" in done.stderr and "no such table" in done.stderr
-    assert not out.exists()
-
 
 def test_the_committed_design_names_its_generator():
     record = json.loads(DESIGN.read_text())

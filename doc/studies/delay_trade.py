@@ -16,10 +16,18 @@ import study
 from indecomp import spice
 from indecomp.comparator import Comparator
 from indecomp.devices import DesignError
-from indecomp.sizing import simulate
 
 WORK = study.work("delay_trade")
 SAMPLES = 40
+
+
+def simulate(job):
+    """One run of the table; a run that fails gives its error in place of its figures."""
+    deck, folder, corner, cells, seed, mismatch = job
+    try:
+        return spice.run(deck, folder, corner, cells, seed=seed, mismatch=mismatch).values
+    except spice.SpiceError as error:
+        return {"error": str(error)}
 
 
 def device(record, path):

@@ -68,11 +68,25 @@ def workers() -> int:
 def size(arguments) -> None:
     import json
 
-    from .sizing import size as run_sizing
-    command = (f"indecomp size --limits {arguments.limits.as_posix()} --start {arguments.start.as_posix()} "
-               f"--tables {arguments.tables.as_posix()}")
-    record = run_sizing(arguments.limits, arguments.start, arguments.tables, arguments.work, arguments.workers, command,
-                        say=lambda text: print(text, file=sys.stderr, flush=True))
+    if arguments.span is not None and arguments.span <= 0:
+        arguments.span = None
+    from .search import size as run_sizing
+    starts = arguments.start or [Path("designs/comparator.json")]
+    command = (f"indecomp size --limits {arguments.limits.as_posix()} --crossings {arguments.crossings.as_posix()} "
+               + " ".join(f"--start {path.as_posix()}" for path in starts)
+               + f" --evaluations {arguments.evaluations} --population {arguments.population} --seed {arguments.seed}"
+               + f" --pooled {arguments.pooled} --span {0 if arguments.span is None else arguments.span:g}"
+               + f" --model-limit {arguments.model_limit:g}"
+               + ("" if arguments.refine is None else f" --refine {arguments.refine.as_posix()}")
+               + ("" if arguments.from_log is None else f" --from-log {arguments.from_log.as_posix()}"))
+    record = run_sizing(arguments.limits, arguments.crossings, arguments.tables, starts, arguments.work,
+                        arguments.evaluations, arguments.population, arguments.seed, arguments.workers, arguments.pooled,
+                        arguments.span, command, say=lambda text: print(text, file=sys.stderr, flush=True),
+                        from_log=arguments.from_log, refine=arguments.refine, model_limit_mv=arguments.model_limit)
+    if record is None:
+        print(f"indecomp size: {arguments.work.as_posix()} holds the log of the search; no point was pooled, so no design is written",
+              file=sys.stderr)
+        return
     Comparator.from_record({key: value for key, value in record.items() if key not in ("derived", "sizing")})
     write_atomic(arguments.out, json.dumps(record, indent=2) + "\n")
 
@@ -86,6 +100,7 @@ def crossings(arguments) -> int:
 
 
 def main(argv: list[str] | None = None) -> int:
+    from .search import MODEL_LIMIT_MV
     parser = argparse.ArgumentParser(prog="indecomp", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("netlist", "layout"):
@@ -96,12 +111,27 @@ def main(argv: list[str] | None = None) -> int:
     command.add_argument("--limits", type=Path, default=Path("signoff/comparator.limits.toml"))
     command.add_argument("-o", "--out", type=Path, default=Path("build/gmid"))
     command.add_argument("--workers", type=int, default=workers())
-    command = commands.add_parser("size", help="size the comparator from the gm/ID tables and a loop of runs")
+    command = commands.add_parser("size", help="size the comparator by a global search, each candidate laid out and extracted")
     command.add_argument("--limits", type=Path, default=Path("signoff/comparator.limits.toml"))
-    command.add_argument("--start", type=Path, default=Path("designs/comparator.json"),
-                         help="design whose stages outside the search are kept")
+    command.add_argument("--crossings", type=Path, default=Path("signoff/crossings.toml"),
+                         help="configuration that holds the sf and fs corners")
+    command.add_argument("--start", type=Path, action="append",
+                         help="design that seeds the search; repeat for more (default designs/comparator.json)")
     command.add_argument("--tables", type=Path, default=Path("build/gmid"))
     command.add_argument("--work", type=Path, default=Path("build/sizing"))
+    command.add_argument("--evaluations", type=int, default=16, help="fixed count of candidates judged")
+    command.add_argument("--population", type=int, default=8)
+    command.add_argument("--seed", type=int, default=1)
+    command.add_argument("--pooled", type=int, default=1,
+                         help="points of the front nearest the offset aim whose offset is pooled over three seeds; 0 writes the log alone")
+    command.add_argument("--span", type=float, default=0.1,
+                         help="search this fraction of each range around the first start; 0 or less searches every range")
+    command.add_argument("--model-limit", type=float, default=MODEL_LIMIT_MV,
+                         help="offset model, mV, over which a candidate is penalised, and 2 mV over which nothing is run")
+    command.add_argument("--refine", type=Path,
+                         help="log of an earlier search whose best designs start this one, the best first, with --span around it")
+    command.add_argument("--from-log", type=Path,
+                         help="take the candidates of an earlier search from its log in the work folder instead of searching")
     command.add_argument("--workers", type=int, default=workers())
     command.add_argument("-o", "--out", type=Path, default=Path("designs/comparator.json"))
     command = commands.add_parser("lef")

@@ -16,7 +16,7 @@ from . import spice
 from .devices import MODELS as KIT_MODELS
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-LENGTHS = (0.13, 0.2, 0.3, 0.4, 0.5, 0.75, 1.0, 2.0)
+LENGTHS = (0.13, 0.2, 0.3, 0.4, 0.45, 0.5, 0.6, 0.75, 1.0, 2.0)
 STEP = 0.025
 TOP = 1.2
 VOLTAGES = tuple(round(STEP * index, 6) for index in range(round(TOP / STEP) + 1))

@@ -10,6 +10,7 @@ These decks measure the first-cut comparator beyond its sign-off benches. Each o
 | wiring study | `.venv/bin/python doc/studies/wiring_removed.py` | delay with the wiring capacitance taken out of the extracted netlist | 44 s |
 | net wiring | `.venv/bin/python doc/studies/net_wiring.py [EXTRACTED]` | wiring capacitance of each net, its NET__* pieces summed, and of the whole cell | 3 s |
 | delay split | `.venv/bin/python doc/studies/delay_marks.py` | time from the input step to the crossing of each internal node | 25 s |
+| search log | `.venv/bin/python doc/studies/search_log.py build/search/points.jsonl` | the cost of each kind of evaluation, the convergence, the best point of each buffer form and the front of a sizing search (Sizing of the comparator) | 1 s |
 | candidates | `.venv/bin/python doc/studies/delay_trade.py [--offset]` | each candidate laid out, extracted and simulated at its binding corners (Delay, offset and supply of the sized comparator) | 2 min, 8 min with --offset |
 
 A study exits non-zero when a run fails or a figure is missing. The wiring study and the net wiring study without an argument call `signoff extract signoff/comparator.toml` themselves, which rewrites build/extracted/comparator.spice. The net wiring study counts a capacitor between two nets on both, and its figures for the committed layout, before and after the preamp nets were drawn short, are in Layout of the comparator, section Measurements.
