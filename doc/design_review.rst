@@ -23,7 +23,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - Mismatch moves V_SPH as much as it moves the offset. The first cut's decision devices (0.18 and 0.26 um2) give an offset of 13.7 mV (\|mean\| + 3 sigma of 40 samples, tt_85c) and a V_SPH whose mean - 3 sigma is 2.5 mV at tt_0c, under the 6 mV floor (``signoff run signoff/comparator.toml``). The decision devices alone give an offset sigma of 3.95 mV at tt_0c, against 1.39 mV from the input pair (offset study).
      - high
      - The decision devices are sized by area from the kit's mismatch parameters, V_SPH is centred in its window, and a 40-sample trip run at tt_0c is part of the sizing loop. hysteresis_mismatch is kept as a stretch row that the sizing aims at. The sizing tool reads the mismatch parameters from the kit, searches decision lengths of 0.3 to 0.75 um, and runs 40 samples at tt_0c in each iteration of its loop. It kept L 0.3 um, because the delay row is shorter than the offset row (DR12).
-     - The offset row (binding) and the hysteresis_mismatch row (stretch) run 40 samples at tt_0c and tt_85c in every sign-off. The sized design misses both, and they are pending, with their figures, as ``comparator:spec:offset`` and ``own:stretch_hysteresis_mismatch``. The tool's offset model gives 13.0 mV at tt_0c and 15.2 mV at tt_85c for the sized design, and on the first cut it agrees with the offset split study within 20 % for each group of devices (tests/test_sizing.py, ``test_offset_model_against_the_study``).
+     - The offset row (binding) and the hysteresis_mismatch row (stretch) run 40 samples at tt_0c and tt_85c in every sign-off. The committed design meets the offset row at 7.73 mV and misses the stretch row at 4.97 mV, pending as ``own:stretch_hysteresis_mismatch`` (Sizing of the comparator, section Result). The tool's offset model lies within -9.2 to +4.6 % of the offset pooled over three seeds on six points, and on the first cut it agrees with the offset split study within 20 % for each group of devices (tests/test_sizing.py, ``test_offset_model_against_the_study``).
    * - DR3
      - The period formula of the capacitance-to-time interface used the step delay. In a sketch at 1 pF and a 100 ns period the sense node ramped at 0.4 to 0.67 mV/ns, the delay past the trip point was 9.6 to 12.5 ns against 2.8 ns for a 20 mV step, and the period predicted with the step delay was 71 ns against about 92 ns (23 %).
      - high
@@ -38,7 +38,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - Removing the clamp barely moves the delay. In a sketch, removing a 0.3/1 um PMOS clamp changed both delays by less than 1.5 % at tt, ss and ff, and removing a 1/0.13 um clamp made the comparator faster (1.33 to 1.22 ns rising) because the gain rose and V_SPH fell.
      - medium
      - The clamp is sized for the recovery of the cut-off side, never so that the fault fires. The sizing loop records the delays with and without the clamp at every corner, for both edges and all three values of vref, and a fault that is not caught stays pending with those delays.
-     - The sizing loop ran the delay bench on the schematic of the sized design with and without the clamp at every corner and vref, and designs/comparator.json records both (Sizing of the comparator, section Result). On this design the clamp speeds the rising edge and slows the falling one, unlike the sketch. The fault no_clamp runs in every sign-off (tests/faults/no_clamp.patch), but the row delay_rise already fails at ss_85c and tt_85c, so signoff counts no catch, and the fault is pending as ``comparator:faults:no_clamp`` with the extracted delays of its run.
+     - The fault no_clamp runs in every sign-off (tests/faults/no_clamp.patch). On the committed design the clamp shortens the rising delay by 13 to 19 % and lengthens the falling one by 2 to 6 % at vref 0.65 V (the fault's run, Sizing of the comparator, section Result), unlike the sketch. The row delay_rise already fails at every corner, so signoff counts no catch, and the fault is pending as ``comparator:faults:no_clamp`` with the extracted delays of its run. The search does not run the delay without the clamp.
    * - DR6
      - A delay measure that never sees its edge voids the run or takes a later edge. In a sketch with the overdrive under V_SPH the comparator did not switch at the rising step, ngspice printed a failed measure that voids a run once another line uses it, and in another sketch the rising measure took the later step to vdd and printed 20.5 ns from the wrong phase.
      - high
@@ -68,22 +68,22 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - A copy ratio above 1 makes the comparator slower at equal supply. Halving the preamp tail to 25 uA and tripling the copies (k = 3) kept the supply at 140 uA at tt_0c, but slowed the schematic delays from 1.86/2.11 to 2.75/3.13 ns at tt_0c and drew 150.6 uA at ff_85c. With the decision current held, the delays grew by 83 % (sketch on the first cut).
      - high
      - k is a variable of the sizing loop, and the delay model contains the pole of dp and dm, which carry the drains of the input pair and the gates of the load and of k copies.
-     - The delay model of indecomp.sizing contains the dp and dm pole with the gates of the load and of the copies. Its search keeps k at 1, so k as a variable is pending as ``own:sizing_tool``. On the extracted netlist of the compact layout, k = 1.5 with I_SS cut to 40 uA to hold the supply made the worst delay 4.32 ns against 4.05 ns (candidate copies_1.5_tail_40 in Delay, offset and supply of the sized comparator).
+     - The copy ratio k is a size of the search, from 1 to 1.6, and the search judges each candidate by its extracted delay, so the pole of dp and dm is in every figure. The committed design has k = 1.14. On the extracted netlist of the compact layout, k = 1.5 with I_SS cut to 40 uA to hold the supply made the worst delay 4.32 ns against 4.05 ns (candidate copies_1.5_tail_40 in Delay, offset and supply of the sized comparator).
    * - DR12
      - Offset, delay and current pull against each other. The decision devices scaled by 6.6 in area at the same W/L gave an offset of 8.1 mV on the schematic at tt_0c, but delays of 3.32/4.00 ns at tt_0c and 7.99/7.05 ns at ss_85c with vref 0.85 V before extraction, and buying that delay back with current was estimated at about 230 uA of supply (sketch on the first cut).
      - high
      - The sizing tool closes a first-order budget of offset, decision-node capacitance and current before its loop, works first the levers that do not load vop and vom (the layout of the decision group, a lower gm/ID of the decision devices, a narrower spread of V_SPH), and reports the best figure of each row when no point meets them all.
-     - indecomp size estimates offset, the decision-node capacitance in its delay model, and supply for each point of its search before the loop, and writes the rows that the loop's runs miss into designs/comparator.json (Sizing of the comparator, section Result). The compact decision group and the halved buffer are the first two records of the delay rows (doc/attempts). The candidates and their trade are in Delay, offset and supply of the sized comparator. The V_SPH spread as a lever of the tool is pending as ``own:sizing_tool``. The rows that it must close are pending as ``comparator:spec:offset``, ``comparator:spec:delay_rise``, ``comparator:spec:delay_fall``, ``comparator:spec:icmr_rise`` and ``comparator:spec:icmr_fall``.
+     - ``indecomp size`` takes offset from its model and pooled runs, delay from each candidate's extraction and supply from the supply bench, and writes the front, the convergence and the chosen point's figures into designs/comparator.json (Sizing of the comparator). The spread of V_SPH is held by the constraint of 7 to 15 mV at every corner and vref, and the committed design spans 7.90 to 10.55 mV. The compact decision group and the halved buffer are the first two records of the delay rows (doc/attempts). The trade is in Delay, offset and supply of the sized comparator. The delay rows are pending as ``comparator:spec:delay_rise``, ``comparator:spec:delay_fall``, ``comparator:spec:icmr_rise`` and ``comparator:spec:icmr_fall``.
    * - DR13
      - The crossings missed the worst case, at the top of the input range. With vref 0.85 V the extracted first cut draws 153.1 uA at ff_85c and 151.2 uA at ff_0c with out high (``signoff sim signoff/comparator.toml supply --at vref=0.5,0.85``), while the supply rows ran at vref 0.65 V only. At fs_85c with vref 0.85 V the input pair has 27 mV across M1, and the extracted delays are 7.26/5.74 ns, 34 % worse than the worst sign-off corner (sketch).
      - high
      - The supply rows are also held at vref 0.5 and 0.85 V (supply_icmr_out_high and supply_icmr_out_low, added to the locked limits). The crossings run the delay bench at vref 0.5 and 0.85 V and the supply bench at vref 0.85 V at the sf and fs processes, and the headroom of the input pair at fs_85c with vref 0.85 V is a constraint of the sizing tool.
-     - The two rows run in every sign-off. On the sized design both are met at every corner (Sizing of the comparator, section Result). The crossings ran once with ``make crossings`` (Crossings of the sized comparator). Supply is within 150 uA at every crossing, and two delay cases are worse than every sign-off corner, which ``own:crossings`` lists. The input pair's headroom is measured by the headroom testbench and pending as ``own:input_pair_headroom``, and as a constraint of the search as ``own:sizing_tool``.
+     - The two rows run in every sign-off. On the committed design both are met at every corner (Sizing of the comparator, section Result). The crossings ran with ``make crossings`` (Crossings of the sized comparator). Supply is within 150 uA at every crossing, no delay case is worse than the worst sign-off corner, and the input pair keeps 7.1 mV of headroom at fs_85c with vref 0.85 V, which the search holds as a constraint (tests/test_search.py ``test_each_headroom_constraint_at_its_margin``). The delays at the crossings are listed as ``own:crossings``.
    * - DR14
      - An out-of-reach row could not be set in the project's configuration. A project row named offset with out_of_reach gives SIGNOFF ERROR because the locked row holds the name, a row under a new name leaves the locked row open, and ``signoff validate`` accepts an out_of_reach list of 2 records where 3 are needed (sketch).
      - high
      - The three attempts and the analysis of a row out of reach are written up in doc/ and named on its pending row, and the out_of_reach entry with its three records is added to the locked limits at review.
-     - The four delay rows carry out_of_reach in the locked limits since the second review, with four records under doc/attempts, which ``signoff run`` requires to exist. Each record says what was changed, the run that measured it and what it shows, and the pending rows ``comparator:spec:delay_rise``, ``comparator:spec:delay_fall``, ``comparator:spec:icmr_rise`` and ``comparator:spec:icmr_fall`` name them. The three attempts at the offset row are in Delay, offset and supply of the sized comparator and named on ``comparator:spec:offset``.
+     - The four delay rows carry out_of_reach in the locked limits since the second review, with four records under doc/attempts, which ``signoff run`` requires to exist. Each record says what was changed, the run that measured it and what it shows, and the pending rows ``comparator:spec:delay_rise``, ``comparator:spec:delay_fall``, ``comparator:spec:icmr_rise`` and ``comparator:spec:icmr_fall`` name them. The three attempts at the offset row are in Delay, offset and supply of the sized comparator, and the committed design meets the row.
    * - DR15
      - The planned LU.b check found no N+ area on a real cell. The kit's nmos PCell draws no nSD, so Activ with nSD outside NWell selects no shape of the first-cut GDS, against 228.1 um2 in 23 shapes with the kit's derivation (sketch), and a removed tie could never fail the check.
      - high
@@ -98,7 +98,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - The sizing search could neither find nor refute a point that meets the delay rows. ``indecomp size`` varies three quantities, runs on the schematic and scales its delays by 1.82, and kept a design at 4.05 ns and 14.9 mV, while the global search over 19 sizes found points on both sides of it (3.74 ns at 14 mV, 4.41 ns at 9.66 mV).
      - high
      - The plan's sizing searches every size with a global method, judges each candidate on its own extraction and draws the front of delay against offset.
-     - Not built. Pending as ``own:sizing_tool`` and ``own:sizing_budget``.
+     - Built. ``indecomp size`` (indecomp.search) searches 20 sizes and the buffer form with a differential evolution of fixed seed and count, lays out and extracts each candidate that meets its schematic constraints, and draws the front (Sizing of the comparator, Delay, offset and supply of the sized comparator, section Front of the search). tests/test_search.py: ``test_the_evaluator_against_the_full_extraction`` (lumped netlist within 3 % of the full extraction), ``test_the_same_seed_gives_the_same_search``, ``test_the_search_converges_on_a_cheap_objective``, the choice and front cases in both orders, and the missing or garbled tables, limits file and log. Its cost is over the plan's budget, pending as ``own:sizing_budget``.
    * - DR18
      - The preamp nets carry more wiring than the decision nodes. On the committed layout the tail carries 32.4 fF, dp 16.9 fF and dm 18.3 fF, against 5.0 fF on each of vop and vom (doc/studies/net_wiring.py).
      - high
@@ -108,17 +108,17 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - The input pair and the buffer's PMOS tail are out of saturation at sign-off corners. By the model's V_DSAT the pair is 32.1 mV short at ss_85c with vref 0.85 V, and the buffer tail 112.1 mV short there (headroom testbench).
      - medium
      - The saturation margins of the input pair, the copies and the buffer tail become constraints of the sizing search.
-     - The headroom testbench prints V_DS - V_DSAT of M1, M2, MB1 and MBT (tests/test_crossings.py), and Crossings of the sized comparator gives them at every corner and vref. Pending as ``own:input_pair_headroom`` and ``own:buffer_tail_headroom``.
+     - The search holds V_DS - V_DSAT of at least 2 mV on the input pair at vref 0.85 V (tt, ss, ff, sf and fs at 0 and 85 C) and on the copies and the buffer tail at every corner and vref (benches/headroom_vrefs.sp). tests/test_search.py ``test_each_headroom_constraint_at_its_margin`` puts each group 0.01 mV either side of the margin. On the committed design the pair keeps 7.1 mV at fs_85c and the buffer tail 10.6 mV at ss_0c (Crossings of the sized comparator, section Headroom).
    * - DR20
      - Offset and delay cannot be met together at 150 uA. The global search reaches 2.82 ns only at 22.6 mV of offset, its fastest point with the offset row met on its own extracted netlist takes 4.41 ns at 9.66 mV, and the NMOS-input buffer finds nothing faster than 3.93 ns.
      - high
      - The design keeps the offset row, because a die whose offset and V_SPH exceed the 20 mV overdrive does not switch at all. The delay rows carry out_of_reach in the locked limits with four records, and the buffer's polarity becomes a field of the design.
-     - The records Delay attempt 1 to Delay attempt 4 under doc/attempts, which ``signoff run`` requires. The delay rows are pending with their best figures and the offset row as ``comparator:spec:offset``. The buffer's polarity is the field buffer.polarity, with both forms built (DR24).
+     - The records Delay attempt 1 to Delay attempt 4 under doc/attempts, which ``signoff run`` requires. The committed design meets the offset row at 7.73 mV and every other binding row, and the delay rows are pending with its figures (5.06 to 6.13 ns, Sizing of the comparator, section Result). The buffer's polarity is the field buffer.polarity, with both forms built and searched (DR24).
    * - DR21
      - One 40-sample draw decides the offset row within about 15 %. The same design read 14.30 and 14.89 mV after two layouts, because the extracted device order decides which device draws which sample, and the sizing's offset model is off by -17 to +30 % against 40 samples on seven points.
      - medium
      - The search holds an offset pooled over at least three seeds, and the model is only a filter before it.
-     - Not built. Pending as ``own:sizing_tool``.
+     - Built. The offset model penalises the search and stops a candidate more than 2 mV over its limit, and the offset of the front's points nearest the aim is pooled over three seeds of 40 samples on each point's extracted netlist (``indecomp.search.pooled_offset``). tests/test_search.py ``test_pooled_offset_by_hand``, ``test_pooled_offset_with_a_sample_missing_fails`` and ``test_the_pooled_runs_go_to_the_points_nearest_the_aim``. The model lies within -9.2 to +4.6 % of the pooled figure on six points (Sizing of the comparator, section Limits of the models). The NMOS-buffer point's sign-off draw read 9.16 mV against 11.11 mV pooled, which is the scatter this finding describes.
    * - DR22
      - The kickback figure measured the input step, not the switching. kick_mv was the largest excursion of vm over the whole run, 59 to 65 mV, which is the 0.5 V common-mode step of vp coupling through the input pair, while the row reads "vp and vm ... while out switches".
      - low
@@ -128,22 +128,22 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - A pooled offset aim of 8.5 mV lets the sign-off draw fail one time in nine. With a true \|mean\| + 3 sigma of 8.5 mV, one 40-sample draw reads over 10 mV with probability 0.116, and three NMOS-buffer points that meet 8.5 mV pooled fail at seed 1 (n10k 8.43 mV pooled, 10.83 mV at seed 1).
      - high
      - The pooled aim is 8.1 mV on the netlist in its signed-off device order, and the exact sign-off draw must pass before a design is committed.
-     - Not built. Pending as ``own:sizing_tool``.
+     - Built. ``indecomp.search.choose`` takes the fastest pooled point within 8.1 mV (tests/test_search.py ``test_choose_by_the_pooled_offset`` and ``test_choose_the_least_delay_within_the_offset``, each in both orders). The committed point pools to 7.82 mV on its extracted netlist, and its sign-off draw reads 7.73 mV at tt_85c and 7.19 mV at tt_0c in ``signoff run signoff/comparator.toml`` (Sizing of the comparator, section Result). Its upper trip point at 3 sigma is 17.5 mV by the model.
    * - DR24
      - The NMOS buffer's evidence was wider than its runs. Its 4.1 ns point n06p reads 13.10 mV on its own netlist at seed 1, so it does not meet the row, and at equal delay the own-netlist offset falls by about 15 %, not 20 to 26 %. No NMOS candidate was laid out.
      - high
      - The buffer's polarity is a variable of the search with both forms laid out and extracted, and the out_of_reach record quotes the study as measured.
-     - Delay attempt 4: NMOS-input buffer quotes the own-netlist figures. Both forms are built, laid out and extracted, and the NMOS form's point n06p is checked in DRC, LVS and LEF in every CI run (The NMOS-buffer point). The search over both forms is pending as ``own:sizing_tool``.
+     - Delay attempt 4: NMOS-input buffer quotes the own-netlist figures. Both forms are built, laid out and extracted, and the NMOS form's point n06p is checked in DRC, LVS and LEF in every CI run (The NMOS-buffer point). The buffer form is a size of the search (tests/test_search.py ``test_decode_draws_either_buffer_form``), and the global run found the best NMOS point at 5.93 ns and 9.70 mV of offset model against 6.18 ns and 9.39 mV for the best PMOS point. Every point of the final front is PMOS (Sizing of the comparator, section Result).
    * - DR25
      - The budget of the global search did not hold. The constrained search took 279 core-minutes for 703 evaluations, and a pooled offset of three seeds at two corners costs about 4.6 core-minutes against 0.4 to 0.5 for an evaluation.
      - medium
      - The offset model filters inside the search and the pooled runs go to the final front alone, within 300 core-minutes, and the loop from the committed design is budgeted at 15 core-minutes.
-     - Not built. Pending as ``own:sizing_tool`` and ``own:sizing_budget``.
+     - The search's cost is counted from the CPU time of each evaluation and of each pooled run, and printed after every generation. The committed design took 499.6 core-minutes (Sizing of the comparator, section Cost), and the loop from the committed design about 40, both over the plan's budget, pending as ``own:sizing_budget``.
    * - DR26
      - The preamp tail is out of saturation at the bottom of the input range. MB1 is 5.3 mV short of saturation at ss_0c with vref 0.5 V on the schematic, on the edge where the worst delay falls, while the plan held the tail only at vref 0.85 V.
      - medium
      - The tail device's margin is held at vref 0.5 V at every corner and crossing.
-     - The headroom testbench prints it (tests/test_crossings.py), and Crossings of the sized comparator gives it at every corner and vref. Pending as ``own:preamp_tail_headroom``.
+     - The search holds the margin of MB1 at vref 0.5 V at tt, ss, ff, sf and fs at 0 and 85 C. tests/test_search.py ``test_the_tail_constraint_fires_on_the_design_before_the_search`` runs the three-vref deck on the design before the search at ss_0c, gets the one-vref bench's -5.3 mV and finds the constraint short, and ``test_each_headroom_constraint_at_its_margin`` straddles the margin. On the committed design MB1 keeps 19.9 mV at ss_0c (Crossings of the sized comparator, section Headroom).
    * - DR27
      - Dummies tied to vss would short dp or dm to vss if a row of the pair shared its diffusion from unit to unit, because each row would then end in a drain, and the dummy of one 5 um finger abutting it would put that drain on vss.
      - low
@@ -173,7 +173,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - vdd enters on the left and vss on the right, so source drops differ between the two halves (the review's estimate was 80 uA through 3 Ohm, 0.24 mV at the decision sources), and MB1's source sits above MB0's by the drop of vss across the cell.
      - medium
      - The bar that joins the rings of a supply is 0.76 um wide. On the extracted netlist at ss_85c with vref 0.85 V, MB1's sources sit 0.45 mV above MB0's (0.97 mV with a 0.2 um bar), the gates of the copies see dp and dm 0.24 and 0.47 mV below the loads, and the V_SG of the two copies differ by 86 uV. The midpoint of the trip points there is 0.35 mV, against 0.25 mV before the change.
-     - Layout of the comparator, sections Measurements and Variants. MB1's margin at ss_0c with vref 0.5 V is pending as ``own:preamp_tail_headroom`` and is about 0.5 mV tighter on the extracted netlist than on the schematic.
+     - Layout of the comparator, sections Measurements and Variants. MB1's margin at ss_0c with vref 0.5 V is about 0.5 mV tighter on the extracted netlist than on the schematic, and the search holds 2 mV of margin on the schematic. The committed design keeps 19.9 mV there.
    * - DR33
      - Rings joined in metal carry the inverter's supply current, as it charges the 50 fF load, past the pair's ring, and a ring-closure check that works by connectivity can't see a 1 um gap in the pair's ring once every ptap ring is one net.
      - medium
@@ -203,7 +203,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - A new layout reorders the extracted devices and so moves the 40-sample offset draw by about 15 % (DR21, DR23).
      - medium
      - Measured. The sign-off draw at tt_85c moved from 14.89 to 13.54 mV on the new layout. The pooled estimate belongs to the sizing search.
-     - The offset row in every sign-off. The pooled estimate is pending as ``own:sizing_tool``.
+     - The offset row in every sign-off, and the offset pooled over three seeds on the extracted netlist of each point of the front nearest the aim (Sizing of the comparator, section Limits of the models).
    * - DR39
      - The preamp drains carry unequal wiring (16.9 against 18.3 fF before the change), and a clamp off the axis would add to it, which skews the rising delay against the falling one.
      - low

@@ -110,5 +110,5 @@ def test_a_wrong_row_fails(tmp_path, old, new, message):
 
 
 def test_a_pending_row_dropped_from_the_list_fails():
-    with pytest.raises(ReviewError, match="own:sizing_tool, which is not a row"):
-        review_rows(REVIEW, pending_keys() - {"own:sizing_tool"})
+    with pytest.raises(ReviewError, match="own:sizing_budget, which is not a row"):
+        review_rows(REVIEW, pending_keys() - {"own:sizing_budget"})

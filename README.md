@@ -30,7 +30,7 @@ Both commands do their own set-up. They need these tools on PATH: python3 (3.11)
 
 | view | file | written by |
 | --- | --- | --- |
-| design | designs/comparator.json, and the NMOS-buffer point designs/comparator_nmos_buffer.json | `indecomp size`, which also records its predictions and its runs there. The NMOS-buffer point was written by hand from the study that chose it |
+| design | designs/comparator.json, and the NMOS-buffer point designs/comparator_nmos_buffer.json | `indecomp size`, which also records its predictions, its front and its cost there. The NMOS-buffer point was written by hand from the study that chose it |
 | SPICE subcircuit | build/spice/comparator.spice | `indecomp netlist` |
 | GDS | build/gds/comparator.gds | `indecomp layout`, which runs KLayout with the kit's SG13_dev PCells |
 | LEF | build/lef/comparator.lef, committed as views/comparator.lef | `indecomp lef`, from the GDS |
@@ -39,7 +39,7 @@ Build a single view with, for example, `.venv/bin/python -m indecomp.cli netlist
 
 ## Sizing
 
-`make size` sweeps fresh gm/ID tables of both devices at every corner of the limits file into build/gmid (`indecomp gmid`) and then sizes the comparator (`indecomp size`). The tool predicts V_SPH with equation (27.6) from the table currents of the decision devices and the copies at the trip point, searches the decision devices and the preamp tail, and checks its choice with a fixed count of 140 ngspice runs on the schematic. It writes designs/comparator.json with every size, the predicted V_SPH at every corner and vref, the loop's figures and delays with and without the clamp, and the rows that the runs miss. The method and the figures of the committed design are in doc/sizing.md. `indecomp size` sizes the pmos form only and refuses a start design whose buffer.polarity is nmos, and the search over both forms stands on the pending list. Neither command is part of `make`, because the design file is committed. The cost of both commands is given in Sizing of the comparator, section Commands.
+`make size` sweeps fresh gm/ID tables of both devices at every corner of the limits file into build/gmid (`indecomp gmid`) and then runs the sizing loop from the committed design (`indecomp size`). `make search` runs the global search of the same command over every size and both buffer forms, outside CI. Each candidate has its cross-coupled width fitted to the least V_SPH on trip runs, its V_SPH, supply and headroom run on the schematic, and its delay run on its own layout's extraction (`signoff extract`). A differential evolution with a fixed seed and a fixed count of evaluations moves the candidates, and the offset of the points of the front nearest the aim is pooled over three seeds of 40 samples on their extracted netlists. The command writes designs/comparator.json with every size, the predicted V_SPH at every corner and vref, the search's front, its convergence and its cost. The method, the front and the cost are in Sizing of the comparator and in Delay, offset and supply of the sized comparator. Neither command is part of `make`, because the design file is committed.
 
 ## Testbenches
 
@@ -76,7 +76,7 @@ The faults of the sign-off configuration are planted by `signoff run` in a copy 
 
 | path | contents |
 | --- | --- |
-| src/indecomp/ | units, devices, the comparator design, gm/ID tables, hysteresis model, sizing, netlist, layout, LEF, ngspice runner, command line |
+| src/indecomp/ | units, devices, the comparator design, gm/ID tables, hysteresis model, sizing models, the sizing search, netlist, layout, LEF, ngspice runner, command line |
 | designs/ | sized designs |
 | benches/ | ngspice testbenches and the post script of the trip bench |
 | signoff/ | sign-off configurations (the committed design, the NMOS-buffer point and the crossings), locked limits and the pending list |

@@ -21,34 +21,33 @@ signoff sim signoff/crossings.toml headroom --schematic --corner tt_0c,tt_85c,ss
 
 ## Results
 
-The delay and supply figures below were made by `make -j4 crossings CORES=0-3` on the views of commit 5104a82, the sized design with the short preamp nets of Layout of the comparator (signoff 1.6c, ngspice-45, one thread a run, 27 s wall). The sign-off corners beside them are from `signoff run signoff/comparator.toml` on the same views. All are on the extracted netlist.
+The delay and supply figures below were made by `make -j6 crossings CORES=2-7` on the views of the design sized by the global search (Sizing of the comparator), with signoff 1.6c and ngspice-45, one thread a run. The sign-off corners beside them are from the sign-off run of Sizing of the comparator, section Result, on the same views. All are on the extracted netlist.
 
 ### Delay
 
 | corner | vref (V) | tpd_rise_ns | tpd_fall_ns |
 | --- | --- | --- | --- |
-| sf_0c | 0.5 | 2.864 | 3.585 |
-| sf_0c | 0.85 | 2.779 | 3.094 |
-| sf_85c | 0.5 | 3.415 | 4.151 |
-| sf_85c | 0.85 | 3.423 | 3.815 |
-| fs_0c | 0.5 | 2.430 | 2.790 |
-| fs_0c | 0.85 | 2.542 | 2.589 |
-| fs_85c | 0.5 | 2.777 | 3.172 |
-| fs_85c | 0.85 | 4.399 | 4.308 |
-| ss_85c, worst sign-off corner | 0.85 | 4.005 | |
-| ss_85c, worst sign-off corner | 0.5 | | 3.955 |
+| sf_0c | 0.5 | 3.948 | 5.331 |
+| sf_0c | 0.85 | 3.909 | 4.636 |
+| sf_85c | 0.5 | 4.655 | 6.122 |
+| sf_85c | 0.85 | 4.650 | 5.631 |
+| fs_0c | 0.5 | 3.620 | 4.523 |
+| fs_0c | 0.85 | 3.628 | 3.957 |
+| fs_85c | 0.5 | 4.175 | 5.201 |
+| fs_85c | 0.85 | 4.248 | 4.762 |
+| ss_85c, worst sign-off corner | 0.5 | | 6.128 |
 
-Nine of the sixteen crossing delays miss 3 ns, and fs_0c meets it on both edges at both values of vref. Two cases are worse than every sign-off corner. At fs_85c with vref 0.85 V the rising delay is 4.399 ns, 10 % over the worst sign-off figure (4.005 ns, ss_85c with vref 0.85 V), and the falling delay is 4.308 ns against 3.955 ns. At sf_85c with vref 0.5 V the falling delay is 4.151 ns, 5 % over 3.955 ns. On the views of commit dc083fa, before the preamp nets were drawn short, the same two cases were the worst, at 4.505 and 4.249 ns (the report as committed in 03a5a05), and before the compact decision group at 5.746 and 5.717 ns (the report as committed in 0d5b3a2).
+Every crossing delay misses 3 ns, as every sign-off delay does. None is worse than the worst sign-off case: the longest, 6.122 ns at sf_85c with vref 0.5 V, is 0.1 % under 6.128 ns at ss_85c with vref 0.5 V. The two cases that were worse than every sign-off corner before the search, fs_85c with vref 0.85 V and sf_85c with vref 0.5 V, are delay cases of the search's objective. On the design before the search they took 4.399 and 4.151 ns (the report as committed in 9962539).
 
 ### Supply current
 
 | corner | idd_out_high_ua | idd_out_low_ua |
 | --- | --- | --- |
-| sf_0c | 132.36 | 119.02 |
-| sf_85c | 136.28 | 125.85 |
-| fs_0c | 136.00 | 122.96 |
-| fs_85c | 139.09 | 129.49 |
-| ff_85c, worst sign-off corner | 143.13 | 139.05 |
+| sf_0c | 131.33 | 128.58 |
+| sf_85c | 135.67 | 133.74 |
+| fs_0c | 135.68 | 132.85 |
+| fs_85c | 139.35 | 137.19 |
+| ff_85c, worst sign-off corner | 143.13 | 144.55 |
 
 All at vref 0.85 V. Every crossing is within the 150 uA limit and below ff_85c.
 
@@ -56,25 +55,24 @@ The comparator switches at every crossing, and no figure is missing.
 
 ### Headroom
 
-From the headroom command above on the views of commit dc083fa. It runs on the schematic, which the layout does not change. The table gives V_DS - V_DSAT in mV (V_SD - |V_DSAT| for MBT) at the vref where each device is tightest: vref 0.85 V for the input pair, 0.5 V for the preamp tail and 0.85 V for the buffer tail.
+From the headroom command above, run on the schematic of the same design with `-j 6`. The table gives V_DS - V_DSAT in mV (V_SD - |V_DSAT| for MBT) at the vref where each device is tightest: vref 0.85 V for the input pair, 0.5 V for the preamp tail, and the least over the three vrefs for the buffer tail.
 
-| corner | M1 and M2, vref 0.85 V | MB1, vref 0.5 V | MBT, vref 0.85 V |
+| corner | M1 and M2, vref 0.85 V | MB1, vref 0.5 V | MBT, least |
 | --- | --- | --- | --- |
-| tt_0c | 21.8 | 40.5 | -59.1 |
-| tt_85c | -36.3 | 59.6 | -52.4 |
-| ss_0c | 27.9 | -5.3 | -105.1 |
-| ss_85c | -32.1 | 12.8 | -112.1 |
-| ff_0c | 22.6 | 84.5 | 18.3 |
-| ff_85c | -33.3 | 104.0 | 33.3 |
-| sf_0c | 71.2 | 19.4 | -58.7 |
-| sf_85c | 13.1 | 38.8 | -51.2 |
-| fs_0c | -23.7 | 60.4 | -58.5 |
-| fs_85c | -79.1 | 79.0 | -52.8 |
+| tt_0c | 99.3 | 64.9 | 108.2 |
+| tt_85c | 52.5 | 88.2 | 141.2 |
+| ss_0c | 103.9 | 19.9 | 10.6 |
+| ss_85c | 55.6 | 42.5 | 39.6 |
+| ff_0c | 100.6 | 108.1 | 200.8 |
+| ff_85c | 55.7 | 131.4 | 236.5 |
+| sf_0c | 147.5 | 44.0 | 115.0 |
+| sf_85c | 101.2 | 67.4 | 148.9 |
+| fs_0c | 54.1 | 84.8 | 98.7 |
+| fs_85c | 7.1 | 107.6 | 130.2 |
 
-M1 and M2 give the same figures because the pair is balanced. At vref 0.5 and 0.65 V the pair keeps at least 88.5 mV, and MB1 keeps at least 120.6 mV at vref 0.65 and 0.85 V. The buffer tail MBT is in saturation only at ff_0c and ff_85c at every vref, because vop and vom sit at 0.42 to 0.57 V and the PMOS pair needs about 0.6 V between its source and its gates. The rising delay at fs_85c with vref 0.85 V, where the pair is furthest from saturation, is the longest of all the runs.
+Every device is in saturation at every corner and crossing. The tightest cases are the ones that the search held to 2 mV: the input pair at fs_85c with vref 0.85 V (7.1 mV), the buffer tail at ss_0c (10.6 mV) and the preamp tail at ss_0c with vref 0.5 V (19.9 mV). At vref 0.5 and 0.65 V the pair keeps at least 179.3 mV, and MB1 keeps at least 146.6 mV at vref 0.65 and 0.85 V. These figures equal those of the search's own headroom decks for this design (designs/comparator.json, sizing.search.figures) to 0.01 mV.
 
 ## Open items
 
-- The delays miss 3 ns at every crossing but fs_0c, as they do at the sign-off corners. fs_85c at vref 0.85 V and sf_85c at vref 0.5 V are worse than every sign-off corner, so they must be kept as cases when the delay is mended (``own:crossings``).
-- The input pair, the preamp tail and the buffer tail are out of saturation where the table above gives a negative figure, and the sizing does not hold their headroom yet (``own:input_pair_headroom``, ``own:preamp_tail_headroom``, ``own:buffer_tail_headroom``).
+- The delays miss 3 ns at every crossing, as they do at the sign-off corners (``own:crossings``).
 - The crossings of the capacitance-to-time interface are not run, because the interface is not built.

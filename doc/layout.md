@@ -30,7 +30,7 @@ The PMOS buffer's tail and MB3 have an NWell of their own below the NMOS region,
 
 ## Measurements
 
-The before figures are from the views of commit 03a5a05 and the after figures from the views of commit 5104a82, both of the committed design (designs/comparator.json), with signoff 1.6c and ngspice-45. The wiring is from `signoff extract signoff/comparator.toml comparator` and `.venv/bin/python doc/studies/net_wiring.py build/extracted/comparator.spice`, which sums the pieces of each net and counts a capacitor between two nets on both.
+The before figures are from the views of commit 03a5a05 and the after figures from the views of commit 5104a82, both of the design before the global search (tests/cases/comparator_before_search.json), with signoff 1.6c and ngspice-45. The wiring is from `signoff extract signoff/comparator.toml comparator` and `.venv/bin/python doc/studies/net_wiring.py build/extracted/comparator.spice`, which sums the pieces of each net and counts a capacitor between two nets on both.
 
 | net | before, fF | after, fF |
 | --- | --- | --- |
@@ -51,7 +51,7 @@ The before figures are from the views of commit 03a5a05 and the after figures fr
 | vss | 67.27 | 68.49 |
 | all wiring | 131.71 | 136.52 |
 
-The delays at ss_85c, the corner of every worst delay, are from `signoff sim signoff/comparator.toml delay --corner ss_85c --at vref=0.5,0.65,0.85 --at od=0.02 --samples 0` before, and from the sign-off run of Sizing of the comparator, section Result, after. Both are on the extracted netlist.
+The delays at ss_85c, the corner of every worst delay, are from `signoff sim signoff/comparator.toml delay --corner ss_85c --at vref=0.5,0.65,0.85 --at od=0.02 --samples 0` before, and from the sign-off run of Sizing of the comparator, section Design before the global search, after. Both are on the extracted netlist.
 
 | vref | rise before, ns | rise after, ns | fall before, ns | fall after, ns |
 | --- | --- | --- | --- | --- |

@@ -1,8 +1,8 @@
 # The NMOS-buffer point
 
-designs/comparator_nmos_buffer.json is the point n06p of the study NMOS-input buffer with strong-inversion decision devices, written by hand as a second design file with buffer.polarity nmos. Its buffer pair MN1 and MN2 is NMOS with the gates on vop and vom, its mirror load MP1 and MP2 is PMOS, and its tail MBT is an NMOS mirror of the bias diode MB0, so the pbias branch of MB2 and MB3 is gone. It is built, laid out, extracted and run through the delay, trip and supply testbenches, but it is not signed off. The committed design stays the signed-off one until the sizing search weighs both forms (``own:sizing_tool``).
+designs/comparator_nmos_buffer.json is the point n06p of the study NMOS-input buffer with strong-inversion decision devices, written by hand as a second design file with buffer.polarity nmos. Its buffer pair MN1 and MN2 is NMOS with the gates on vop and vom, its mirror load MP1 and MP2 is PMOS, and its tail MBT is an NMOS mirror of the bias diode MB0, so the pbias branch of MB2 and MB3 is gone. It is built, laid out, extracted and run through the delay, trip and supply testbenches, but it is not signed off. It is compared here with the design before the global search (tests/cases/comparator_before_search.json, Sizing of the comparator, section Design before the global search), from which it was derived. The global search weighed both forms and chose the PMOS buffer (Sizing of the comparator, section Result).
 
-| devices | committed design | NMOS-buffer point |
+| devices | design before the search | NMOS-buffer point |
 | --- | --- | --- |
 | M5, M8 | 0.72/0.3 um, 2 fingers | 0.25/0.6 um, 1 finger |
 | M6, M7 | 1.02/0.3 um, 2 fingers (r 1.417) | 0.39/0.6 um, 1 finger (r 1.56) |
@@ -12,7 +12,7 @@ designs/comparator_nmos_buffer.json is the point n06p of the study NMOS-input bu
 | buffer tail | MBT, PMOS 32/1 um, 8 fingers, from pbias | MBT, NMOS 12/2 um, 3 fingers, from ibias (15 uA) |
 | pbias branch | MB2 2/2 um, MB3 4/1 um | none |
 
-Every other device is that of the committed design. The floorplan of the NMOS form is in Layout of the comparator.
+Every other device is that of the design before the search. The floorplan of the NMOS form is in Layout of the comparator.
 
 ## Running
 
@@ -44,7 +44,7 @@ The figures below were made by the commands above on the views of commit 5104a82
 | offset, tt_0c | 8.12 mV | 40 samples | 10 mV | met |
 | hysteresis_mismatch, tt_85c / tt_0c | 5.10 / 6.67 mV (mean - 3 sigma) | 40 samples | at least 6 mV | missed at tt_85c |
 
-V_SPH at each corner with vref 0.65 V is 10.15 mV at tt_0c, 8.20 mV at tt_85c, 10.20 mV at ss_0c, 8.00 mV at ss_85c, 9.40 mV at ff_0c and 7.30 mV at ff_85c. The worst delay, 4.10 ns, is 0.10 ns longer than the committed design's (Sizing of the comparator, section Result), and the offset is 4.4 mV lower at tt_85c. Both offset figures meet the row, which the committed design misses. The study gave 4.11 ns, 141.4 uA and 7.35 to 10.3 mV for this point on its schematic with the committed wiring, and 13.10 mV of offset on its own netlist at seed 1. The extracted figure of 9.16 mV comes from another device order, and DR21 gives the spread of one draw.
+V_SPH at each corner with vref 0.65 V is 10.15 mV at tt_0c, 8.20 mV at tt_85c, 10.20 mV at ss_0c, 8.00 mV at ss_85c, 9.40 mV at ff_0c and 7.30 mV at ff_85c. The worst delay, 4.10 ns, is 0.10 ns longer than that of the design before the search (Sizing of the comparator, section Design before the global search), and the offset is 4.4 mV lower at tt_85c. Both offset figures of this draw meet the row, which the design before the search misses, but pooled over three seeds the offset is 11.11 mV at tt_85c (Sizing of the comparator, section Limits of the models). The study gave 4.11 ns, 141.4 uA and 7.35 to 10.3 mV for this point on its schematic with the wiring of the design before the search, and 13.10 mV of offset on its own netlist at seed 1. The extracted figure of 9.16 mV comes from another device order, and DR21 gives the spread of one draw.
 
 The wiring of the decision nodes is as short as in the PMOS form, from `signoff extract signoff/comparator_nmos_buffer.toml comparator` and doc/studies/net_wiring.py: vop 4.80, vom 4.56, bo 4.59 and bd 4.09 fF, with tail 23.06, dp 15.39 and dm 16.67 fF.
 
@@ -61,7 +61,7 @@ V_DS - V_DSAT of MBT in mV. The least margin is 25.0 mV at ss_0c with vref 0.5 V
 | ff_0c | 37.3 | 46.9 | 57.7 |
 | ff_85c | 69.0 | 78.2 | 88.6 |
 
-The input pair and MB1 are the committed design's, and their margins are in Crossings of the sized comparator, section Headroom.
+The input pair and MB1 are those of the design before the search, whose margins are in Crossings of the sized comparator as committed in 9962539.
 
 ## Output sense
 

@@ -1,18 +1,18 @@
 # Sizing of the comparator
 
-The comparator in designs/comparator.json is sized by `indecomp size` (module `indecomp.sizing`) from gm/ID tables of the kit's devices and a loop of ngspice runs on the schematic. The tool predicts V_SPH of equation (27.6) of Nonlinear Analog Circuits, section 27.1, at every corner, searches the decision devices and the preamp tail for the least supply that meets the binding rows with the plan's margins, and checks its choice with a fixed count of runs. Every figure below comes from the sizing run recorded in designs/comparator.json, or from the runs named beside it.
+The comparator in designs/comparator.json is sized by `indecomp size` (module `indecomp.search`, with the models of `indecomp.sizing`). The command searches every size of the design file and both buffer forms with a differential evolution, lays each candidate out, extracts it with `signoff extract` and runs its delay cases on the extracted netlist, and pools the offset of the points of the front nearest the aim. The committed design is point 384ae4b22a51 of the refinement below, with the PMOS buffer of Figure 27.9.
 
 ## Commands
 
-| command | does | cost |
-| --- | --- | --- |
-| `indecomp gmid` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of signoff/comparator.limits.toml into build/gmid | 12 ngspice runs, 47 s on 4 workers, 2.7 CPU-minutes |
-| `indecomp size` | sizes the comparator and writes designs/comparator.json | 140 ngspice runs, 99 s on 5 workers, 6.9 CPU-minutes |
-| `make size` | both, in that order | |
+| command | does |
+| --- | --- |
+| `indecomp gmid` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of signoff/comparator.limits.toml into build/gmid |
+| `indecomp size` | the loop from the committed design: 16 evaluations within 10 % of each range around it, and the pooled offset of one point |
+| `indecomp size --span 0 --evaluations N ...` | the global search over every range |
+| `make size` | fresh tables, then the loop |
+| `make search` | fresh tables, then the global search and the refinement of section Runs |
 
-The costs were measured with `/usr/bin/time -v` on the two commands with `--workers 4` and `--workers 5`, fresh tables and output into a scratch folder, at commit dc083fa. The design file that this run wrote equals the committed one in every field but the tables folder named in its command. Earlier runs of `indecomp size` took 5.6 to 7.9 CPU-minutes on the same inputs, so the CPU time varies with the load of the machine.
-
-The tables hold ID/W, gm, gds, gmb, cgg and cdd per um of width, over gate lengths of 0.13 to 2 um, finger widths of 0.15 to 5 um, |VGS| and |VDS| from 0 to 1.2 V in 25 mV steps and |VSB| from 0 to 0.8 V. The finger width is an axis of its own, because at 0.3 um the current per width of a finger differs from that of a 1 um finger by up to 6 %, and by corner, which moved the predicted V_SPH of the first cut by up to 20 %. The tables are built, never committed.
+The tables hold ID/W, gm, gds, gmb, cgg and cdd per um of width, over gate lengths of 0.13, 0.2, 0.3, 0.4, 0.45, 0.5, 0.6, 0.75, 1 and 2 um, finger widths of 0.15 to 5 um, |VGS| and |VDS| from 0 to 1.2 V in 25 mV steps and |VSB| from 0 to 0.8 V. The finger width is an axis of its own, because at 0.3 um the current per width of a finger differs from that of a 1 um finger by up to 6 %, and by corner. The tables are built, never committed. `indecomp gmid --workers 6` took 49.8 s and 4.1 CPU-minutes (3 min 53.6 s user and 12.7 s system, `time`) for the ten lengths.
 
 ## Prediction of V_SPH
 
@@ -28,51 +28,158 @@ V_SPH = (I_SS / g_m) (r_eff - 1) / (r_eff + 1) is evaluated at each corner and v
 
 The fold is found by walking the state with vop high as vom rises, holding i_op + i_om = I_SS. At each vom the high node is solved so that the copies deliver what M5 and M6 draw from vop and M8 and M7 draw from vom, each device and copy at its own drain voltage. r_eff is the largest ratio i_om / i_op of the preamp currents along the walk. A ratio that never passes 1 before the two nodes meet gives no hysteresis. With square-law devices, no output conductance and ideal copies the fold is exactly beta_B / beta_A, and the worked case of section 27.1 (I_SS 40 uA, g_m 150 uA/V, r 1.2) gives 24.2 mV. The preamp currents themselves follow equation (27.1), or the large-signal relation of the differential pair in OTA-Based High Frequency CMOS Multiplier and Squaring Circuit, section II, where the supply bench's 50 mV input is modelled.
 
-The share of the difference current matters at the top of the input range, where the input pair leaves saturation. On the first cut at ss_85c with vref 0.85 V the share is 0.661 against 0.763 at vref 0.65 V, and it raises the predicted V_SPH from 9.73 to 14.71 mV, against 14.15 mV from the trip bench on the schematic (`indecomp.sizing.predict` on tests/cases/first_cut_design.json with fresh tables, and benches/trip.sp on its netlist).
+The share of the difference current matters at the top of the input range, where an input pair out of saturation loses it. On the first cut at ss_85c with vref 0.85 V the share is 0.661 against 0.763 at vref 0.65 V, and it raises the predicted V_SPH from 9.73 to 14.71 mV, against 14.15 mV from the trip bench on the schematic (`indecomp.sizing.predict` on tests/cases/first_cut_design.json with fresh tables, and benches/trip.sp on its netlist).
 
 | corner | predicted, mV | schematic, mV | error | extracted, mV | error |
 | --- | --- | --- | --- | --- | --- |
-| tt_0c | 9.62 | 9.75 | -1.3 % | 9.80 | -1.8 % |
-| tt_85c | 10.00 | 10.15 | -1.5 % | 10.25 | -2.5 % |
-| ss_0c | 10.35 | 10.45 | -0.9 % | 10.55 | -1.9 % |
-| ss_85c | 11.50 | 11.65 | -1.3 % | 11.70 | -1.7 % |
-| ff_0c | 8.42 | 8.55 | -1.5 % | 8.65 | -2.7 % |
-| ff_85c | 7.95 | 8.15 | -2.4 % | 8.20 | -3.0 % |
+| tt_0c | 8.98 | 9.05 | -0.7 % | 9.15 | -1.8 % |
+| tt_85c | 9.29 | 9.35 | -0.6 % | 9.45 | -1.7 % |
+| ss_0c | 9.46 | 9.55 | -0.9 % | 9.65 | -1.9 % |
+| ss_85c | 10.40 | 10.45 | -0.5 % | 10.55 | -1.5 % |
+| ff_0c | 8.23 | 8.35 | -1.4 % | 8.40 | -2.0 % |
+| ff_85c | 7.75 | 7.85 | -1.3 % | 7.90 | -1.9 % |
 
-The table is at vref 0.65 V. The schematic column is the trip bench in the sizing loop, and the extracted column is the row hysteresis_prediction of the sign-off run, which the post script benches/trip_post.py computes against the prediction that the design file holds for the corner and vref.
+The table is at vref 0.65 V for the committed design. The predicted column is sizing.vsph_mv of designs/comparator.json, the schematic column the search's trip runs of the same point (sizing.search.figures), and the extracted column the trip bench of the sign-off run of section Result, against which benches/trip_post.py computes the row hysteresis_prediction.
 
 ## Search
 
-Each point of the search fixes three quantities, and the tool sizes the rest of the decision circuit from them.
+Each candidate is a vector of 21 sizes, and `indecomp.search.decode` turns it into a design. The cross-coupled width is not searched, because it follows from the least V_SPH.
 
-| quantity | values |
-| --- | --- |
-| decision length | 0.3, 0.4, 0.5 and 0.75 um |
-| diode voltage of M5 and M8 at I_SS/2, tt_0c | 0.5 and 0.6 V |
-| I_SS | 40, 44 and 48 uA (MB1 of 32 to 38.4 um) |
+| size | range | drawn as |
+| --- | --- | --- |
+| buffer form | pmos or nmos | the buffer pair, its mirror load and its tail of that form |
+| MB0 width | 8, 12, 16 or 24 um at L 2 um | fingers of at most 4 um. It sets the saturation voltage of every mirror from ibias |
+| I_SS | 34 to 52 uA | MB1 at the length of MB0, scaled from MB0 by I_SS over ibias |
+| input pair | 20 to 64 um, L 0.2 to 0.6 um, fingers of 2 to 5 um | a multiple of 4 fingers, for the common centroid |
+| loads M3, M4 | 2 to 16 um, L 0.13 to 0.5 um | fingers of at most 2.5 um |
+| copy ratio k | 1.0 to 1.6 | M3C and M4C at k times the load width, at the load length |
+| clamp MC | 0.3 to 2 um, L 0.3 to 1 um | one finger |
+| decision diodes M5, M8 | fingers of 0.15 to 0.8 um, L 0.2 to 1 um, 1 or 2 fingers | M6 and M7 at the same length and fingers |
+| buffer tail | 8 to 24 uA | the PMOS form's MBT from pbias at L 1 um (MB2 2/2 um, MB3 4/1 um), the NMOS form's from MB0 at L 2 um |
+| buffer pair and load | 0.5 to 3 um each, pair L 0.13 to 0.3 um, load L 0.3 to 1 um | two fingers from 1 um (pair) and over 2 um (load) |
+| inverter | NMOS 0.5 to 3 um, PMOS 1 to 4 um, L 0.13 um | two fingers over 2 um |
 
-The cross-coupled pair is then the narrowest, on the 10 nm finger grid, whose least predicted V_SPH over the six corners reaches 7 mV, 1 mV inside the lower limit. The stages outside the search are fixed: the branch of MB2 and MB3 carries 2.5 uA, so that MBT gives the buffer 20 uA, the clamp is 1.0/0.5 um, the buffer's mirror is 2/0.5 um and the inverter 1 and 2 um at L 0.13 um, and the input pair, loads, copies (k = 1) and the rest of the buffer keep the sizes of the first cut.
+The lengths are those of the gm/ID tables, which gained 0.45 and 0.6 um for this search. Every length the search can choose is held against the tables by tests/test_search.py.
 
-For each point the tool estimates the offset, the delay and the supply.
+### Evaluation
 
-- Offset: the input-referred sigma of the input pair, of the loads and copies, and of the decision devices, from the kit's mismatch parameters (3.9 mV um and 0.5 % um for NMOS, 2.2 mV um and 0.33 % um for PMOS). A current error of the fraction e in the pair moves a trip point by e over the gm/ID of the pair, and one in the copies by that over the share of the clamp. Each decision device is shifted by 1 mV in threshold and by 0.1 % in current factor, and the ratio of each state is solved again at its fold, where the ratio is flat, so the change is the derivative of r_eff. The offset takes the mean of the two trip points, and the spread of V_SPH their half difference.
-- Delay: a fixed part for the buffer and inverter, the pole of dp and dm with the gates of the loads and copies, the slew of the tail node from one VGS below vdd on I_SS, and the climb of the losing decision node on (1 + r)/2 k g_m times the drive left past the worst trip point.
-- Supply: ibias, the MB2 branch, I_SS, the copies at the decision-node voltages with vp 50 mV above vm, and the buffer tail, at ff_0c and ff_85c with vref 0.85 V.
+A candidate goes through these steps in a worker process of its own, each ngspice run on one thread in a folder of its own.
 
-The loop runs on the schematic, so its delays are scaled by 1.82, the first cut's ratio of extracted to schematic delay at its worst case (5.43 against 2.98 ns, First-cut comparator). Among the points that meet every row with margin (15 % on delay, 30 % on offset, 1 mV inside each hysteresis limit, the supply limit) the least supply is chosen. When no point meets them all, the point whose delay or offset is the least fraction past its aim is chosen, and the least supply among those within 1 % of it.
+1. The offset model (3 sigma, the larger of tt_0c and tt_85c) is taken with the cross-coupled width that the model fits to 7.4 mV. A candidate more than 2 mV over the model limit runs nothing more.
+2. The cross-coupled finger is fitted on the trip bench at ff_85c with vref 0.5, 0.65 and 0.85 V, where V_SPH is least. The model gives the first width, and up to two more widths correct the model's scale by the ratio of the aim to the least figure. The narrowest finger whose least figure reaches 7 mV is kept.
+3. The schematic runs the trip bench at the six corners and the three vrefs, the supply bench at ff_85c with vref 0.5 and 0.85 V, and the headroom decks (benches/headroom_vrefs.sp and benches/headroom_vrefs_nmos_buffer.sp, which give V_DS - V_DSAT of each device at the three vrefs in one run) at the six corners and at sf and fs at 0 and 85 C.
+4. When the penalties of step 3 stay under 4 ns, the candidate is laid out by the project's generator and extracted with `signoff extract`. The extracted netlist is lumped (resistors shorted, the pieces NET__* of each net merged, each device finger and capacitor kept), and the delay runs on it at ss_85c with vref 0.5, 0.65 and 0.85 V, at fs_85c with vref 0.85 V and at sf_85c with vref 0.5 V. The deck benches/delay_search.sp is benches/delay.sp with shorter windows before the rising step and after each edge.
 
-## Loop
+Trip points and supply run on the schematic, because their DC figures equal the extracted ones (Global sizing search of the comparator, section Evaluator).
 
-Each iteration chooses a point and runs 52 times on its schematic: the trip bench at every corner and at ss_85c with vref 0.85 V, the trip bench on 40 mismatch samples at tt_0c with seeds 1 to 40, the delay bench at ss_85c at vref 0.5, 0.65 and 0.85 V, and the supply bench at ff_0c and ff_85c with vref 0.85 V. The runs then calibrate the model for the next iteration: the aim for V_SPH rises when the prediction reads high, the offset and supply models take the measured ratio, and the fixed part of the delay takes the measured difference. After two iterations the better run of the two is kept, and the delay bench runs on it at every corner and vref with and without the clamp (36 runs). The loop is therefore always 140 runs.
+### Constraints and objective
 
-| iteration | point | r | V_SPH, mV | offset, mV | worst delay, ns | supply, uA |
-| --- | --- | --- | --- | --- | --- | --- |
-| 1, kept | L 0.3 um, 0.6 V, I_SS 48 uA | 1.417 | 8.15 to 11.65 | 12.9 | 2.87 | 143.6 |
-| 2 | L 0.3 um, 0.5 V, I_SS 48 uA | 1.315 | 6.80 to 8.45 | 12.1 | 2.93 | 144.2 |
+| constraint | limit | penalty |
+| --- | --- | --- |
+| V_SPH at six corners and three vrefs | 7 to 15 mV | 1 ns/mV |
+| supply at ff_85c with vref 0.5 and 0.85 V, out high and low | under 147 uA | 0.5 ns/uA |
+| V_DS - V_DSAT of M1 and M2 at vref 0.85 V, of MB1 at vref 0.5 V (tt, ss, ff, sf and fs at 0 and 85 C), of M3C, M4C and MBT at the six corners and three vrefs | at least 2 mV | 0.1 ns/mV, summed over the four groups |
+| upper trip point at 3 sigma: V_SPH at tt_0c and tt_85c plus the offset model | under 20 mV | 1 ns/mV |
+| area, bounding box of the GDS | 4000 um2 | 0.002 ns/um2 |
+| offset model | the model limit, 9.5 mV | 2 ns/mV |
+| a figure that was not measured | | 5 ns |
 
-Every figure in the table is measured on the schematic. The offset is |mean| + 3 sigma of the 40 samples, and the delay and supply are the worst of the runs above. The second point narrowed the spread of V_SPH, but its least value (6.80 mV at ff_85c) fell under the 7 mV aim, because its prediction read 3.8 % high, and its wider decision devices made it slower. The first was kept.
+The objective is the worst of the ten extracted delays plus the penalties. A candidate without delays scores 10 ns plus its penalties, and one that fails (a table read out of range, a layout or a run that fails) scores 50 ns. The 2 mV of headroom margin covers the tail node of the extracted netlist, which sits about 0.45 mV below the schematic's (Layout of the comparator).
+
+### Method
+
+The search is scipy's differential evolution (strategy current-to-best/1/bin, mutation 0.5 to 1, crossover 0.8, integer sizes as integers, deferred updating, no polishing, no tolerance) over a fixed count of evaluations. The first population is a Latin hypercube from the seed, with the start designs in its first rows. A refinement (`--refine LOG --span F`) starts from the best designs of an earlier log, the best first, with each range narrowed to F of its width around it and one choice either side, and the buffer form kept. Every candidate is appended to the log with its index, sizes, figures and CPU seconds, and the command prints its progress after each generation.
+
+After the search, the feasible candidates that no other beats on worst delay and offset model form the front. The offset of the points of the front whose model lies nearest the aim of 8.1 mV, none over 9 mV, is pooled over three seeds of 40 samples at tt_0c and tt_85c on each point's full extracted netlist (sample j of seed s draws with seed 1000 s + j). The chosen design is the fastest of them whose pooled offset meets 8.1 mV. Before it is committed, the exact sign-off draw must pass in `signoff run`.
+## Runs
+
+The committed design comes from two runs in one work folder, build/search, with ngspice 45 and signoff as installed, on cores 1 to 7 (`taskset -c 1-7`, 7 workers).
+
+| run | command | evaluations | laid out | feasible | core-minutes |
+| --- | --- | --- | --- | --- | --- |
+| global | `indecomp size --start designs/comparator_nmos_buffer.json --start designs/comparator.json --evaluations 504 --population 24 --seed 15 --workers 7 --pooled 6 --span 0 --work build/search` | 504 | 107 | 11 | 250.7 |
+| refinement | `indecomp size --start designs/comparator_nmos_buffer.json --refine build/search/points.jsonl --span 0.15 --evaluations 144 --population 12 --seed 16 --model-limit 8.3 --pooled 6 --workers 7 --work build/search` | 144 | 144 | 35 | 139.4 |
+| pooled offset | the same command's last step, on five points | 1200 trip runs | | | 105.4 |
+
+The second start of the global run, designs/comparator.json at the time, was the design of commit 9962539, which is kept as tests/cases/comparator_before_search.json and named by `make search`. The global run was stopped after its 504 evaluations, before its own pooled step, and the refinement took its log. `make search` runs both, the global one with `--pooled 0`, which writes the same log and stops there. The refinement stopped at its choice, where `indecomp.search.feasible` read the pooled figure as a size (fixed, and `test_choose_by_the_pooled_offset` covers it), and the committed file was written by the same command with `--from-log build/search/refine.jsonl`, which reads the evaluations and the pooled figures back from the work folder. The core-minutes are the CPU time of each evaluation and of its child processes, summed from the log.
+
+Two earlier global runs are not part of the result. With 0.02 ns/mV on the headroom and 0.2 ns/uA on the supply, 72 evaluations found no feasible point, because the best candidates gave up 40 to 90 mV of headroom for 1 to 2 ns of delay. With the weights of the table above and loads of at most 8 um and MB0 of at most 16 um, 400 evaluations found the first feasible point at evaluation 306 and a best of 6.23 ns at an offset model of 9.54 mV. A scan of the headroom alone on the NMOS-buffer point showed that the input pair at vref 0.85 V and the tail at vref 0.5 V hold 2 mV together only with loads near 8 um at L 0.13 um, which the offset model penalises, so the load range was widened to 16 um and MB0 given 24 um.
+
+### Convergence
+
+| evaluations | best objective, ns | feasible so far |
+| --- | --- | --- |
+| 24 | 7.960 | 0 |
+| 96 | 7.960 | 0 |
+| 168 | 6.750 | 0 |
+| 264 | 6.259 | 2 |
+| 384 | 6.183 | 8 |
+| 504 | 6.183 | 11 |
+| 504 + 24 | 7.677 | 4 |
+| 504 + 48 | 7.403 | 5 |
+| 504 + 72 | 5.976 | 14 |
+| 504 + 144 | 5.976 | 35 |
+
+The global rows are from `.venv/bin/python doc/studies/search_log.py build/search/points.jsonl`, which also gives every 24 evaluations. The refinement's objective holds the offset model to 8.3 mV, so its figures are not comparable with the global ones before it finds points under that limit. The front, its pooled offsets and the plot are in Delay, offset and supply of the sized comparator, section Front of the search.
+
+### Cost
+
+| part | core-minutes | for |
+| --- | --- | --- |
+| tables | 4.1 | 12 sweeps |
+| global search | 250.7 | 504 evaluations, 29.8 s each (6.3 s for the 102 stopped by the offset model, 28.5 s for the 289 stopped after the schematic runs, 57.4 s for the 107 laid out) |
+| refinement | 139.4 | 144 evaluations, all laid out |
+| pooled offset | 105.4 | five points, 19.5 to 22.5 core-minutes each |
+| all | 499.6 | |
+
+The loop from the committed design, `indecomp size --work build/loop -o build/loop/design.json --workers 7` on cores 1 to 7, took 5 min 55 s and 36.6 CPU-minutes (`time`): 15.9 core-minutes for its 16 evaluations, all laid out, and 20.5 for the pooled offset of one point. It wrote the committed design back, size for size, with the same worst delay (6.056 ns) and pooled offset (7.82 mV), because the point that it starts from is the best of its neighbourhood.
+
+The plan's budget is 300 core-minutes for about 700 evaluations. The evaluations alone took 390.1 core-minutes for 648, and the pooled offset costs about 40 evaluations a point, against the ten of the plan, because each of the 240 trip runs on the extracted netlist takes 5 s. The plan gives the loop from the committed design, with fresh tables and the pooled offset, 15 core-minutes, and it takes 40.7. Neither budget is met (``own:sizing_budget``).
 
 ## Result
+
+`signoff run signoff/comparator.toml` (signoff 1.6c, ngspice-45) on the views of the committed design gives these worst figures on the extracted netlist. Other documents point to this table.
+
+| row | worst | where | limit | state |
+| --- | --- | --- | --- | --- |
+| delay_rise | 5.06 ns | ss_85c | 3 ns | out of reach |
+| delay_fall | 5.87 ns | ss_85c | 3 ns | out of reach |
+| icmr_rise | 5.08 ns | ss_85c, vref 0.85 V | 3 ns | out of reach |
+| icmr_fall | 6.13 ns | ss_85c, vref 0.5 V | 3 ns | out of reach |
+| hysteresis | 7.90 to 10.55 mV | ff_85c, ss_85c | 6 to 16 mV | met |
+| hysteresis_prediction | -1.96 % | ff_0c | 30 % | met |
+| supply_out_high / supply_out_low | 136.4 / 138.1 uA | ff_85c | 150 uA | met |
+| supply_icmr_out_high / supply_icmr_out_low | 143.1 / 144.5 uA | ff_85c, vref 0.85 V | 150 uA | met |
+| offset | 7.73 mV (7.19 mV at tt_0c) | tt_85c | 10 mV | met |
+| area | 1894.7 um2 | | 4000 um2 | met |
+| kickback (stretch) | 1.24 mV | ss_0c | 5 mV | met |
+| hysteresis_mismatch (stretch) | 4.97 mV | tt_0c | at least 6 mV | missed |
+| delay_mismatch (stretch) | 5.38 ns | tt_0c, sample 19 | 3 ns | missed |
+
+The offset row is met by the exact sign-off draw, 7.73 mV at tt_85c against 7.82 mV pooled over three seeds, and the upper trip point at 3 sigma (V_SPH plus offset) is 17.5 mV by the model. The search's evaluator read the worst delay 1.2 % under the sign-off run (6.056 against 6.128 ns, ss_85c with vref 0.5 V falling). Every device is in saturation at every corner and crossing (Crossings of the sized comparator, section Headroom). DRC, LVS, LEF and PEX pass.
+
+| device | before the search | committed |
+| --- | --- | --- |
+| MB0 | 8/2 um, 2 fingers | 12/2 um, 3 fingers |
+| MB1 | 38.4/2 um, 10 fingers (48 uA by the mirror ratio) | 57.15/2 um, 15 fingers (47.6 uA) |
+| M1, M2 | 40/0.3 um, 8 fingers | 51.8/0.4 um, 20 fingers |
+| M3, M4 | 4/0.3 um, 2 fingers | 11.1/0.3 um, 5 fingers |
+| clamp MC | 1/0.5 um | 0.65/0.75 um |
+| M3C, M4C | 4/0.3 um, 2 fingers (k 1.0) | 12.65/0.3 um, 5 fingers (k 1.14) |
+| M5, M8 | 0.72/0.3 um, 2 fingers | 1.44/0.6 um, 2 fingers |
+| M6, M7 | 1.02/0.3 um, 2 fingers (r 1.417) | 2.02/0.6 um, 2 fingers (r 1.403) |
+| MBT | 32/1 um, 8 fingers (20 uA) | 22.14/1 um, 6 fingers (13.8 uA) |
+| MP1, MP2 | 1/0.2 um, 2 fingers | 2.52/0.13 um, 2 fingers |
+| MN1, MN2 | 2/0.5 um | 1.98/0.5 um |
+| MIN, MIP | 1 and 2 um at 0.13 um | 1.54 and 3.32 um at 0.13 um |
+
+The buffer is PMOS, and so is every point of the front. The global run's best NMOS point took 5.93 ns at an offset model of 9.70 mV, against 6.18 ns at 9.39 mV for its best PMOS point, so neither form led by much, and the refinement kept the form of the best objective, which was PMOS. A likely reason is that the offset aim asks for wide, long decision devices (1.44 um at L 0.6 um here), which hold vop and vom low enough for the PMOS pair and its tail, while the NMOS pair wants the nodes near 0.8 V and so narrow decision devices of more mismatch. The offset falls from 13.5 to 7.7 mV because the decision devices, the loads and the copies grew in area, and each group now gives 1.2 to 1.5 mV sigma (sizing.offset_sigma_mv of the design file). The delay grows from 3.95 to 6.13 ns at the worst case for the same reason, and because the input pair must stay in saturation at vref 0.85 V at fs_85c, which takes the wide loads of low V_SG that load dp and dm.
+
+Without the clamp (the fault no_clamp of the same run) the rising delay grows by 14.7 to 23.4 % at vref 0.65 V, and the falling delay shrinks by 1.8 to 5.4 %.
+
+## Design before the global search
+
+The design of commit 9962539, sized by the earlier `indecomp size` loop over the decision length, the diode voltage and I_SS, is kept as tests/cases/comparator_before_search.json. Other documents point to its sign-off figures here.
 
 | device | first cut | sized |
 | --- | --- | --- |
@@ -82,7 +189,7 @@ Every figure in the table is measured on the schematic. The offset is |mean| + 3
 | MB2, MB3 | 4/2 and 8/1 um (5 uA) | 2/2 and 4/1 um (2.5 uA) |
 | clamp | 0.5/0.5 um | 1.0/0.5 um |
 
-`signoff run signoff/comparator.toml` (signoff 1.6c, ngspice-45) on the views of commit 5104a82, the sized design with the short preamp nets of Layout of the comparator, gives these worst figures on the extracted netlist. Other documents point to this table.
+`signoff run signoff/comparator.toml` (signoff 1.6c, ngspice-45) on the views of commit 5104a82, with the short preamp nets of Layout of the comparator, gave these worst figures on the extracted netlist.
 
 | row | worst | where | limit | state |
 | --- | --- | --- | --- | --- |
@@ -97,15 +204,24 @@ Every figure in the table is measured on the schematic. The offset is |mean| + 3
 | offset | 13.5 mV | tt_85c | 10 mV | missed |
 | area | 1327.7 um2 | | 4000 um2 | met |
 
-The delay rows are missed by 18 to 34 % and the offset by 35 %. The stretch rows and their figures stand on the pending list, except kickback and chatter, which are met. The tool wrote the shortfall of its own runs into the design file (delay 100 % and offset 68 % past the aims with margin, from the first cut's ratio of extracted to schematic delay). The trade is in Delay, offset and supply of the sized comparator. The delay row is the shorter, so every iteration chose the shortest decision length, and the offset was not bought with area. The supply is spent on delay for the same reason.
-
-Without the clamp the schematic's rising delay grows by 11 to 28 % and the falling delay shrinks by 4 to 15 % over the corners and vrefs, for example 1.83 against 2.23 ns rising and 2.14 against 1.94 ns falling at tt_0c with vref 0.65 V. The loop records both tables in designs/comparator.json.
+The delay rows were missed by 18 to 34 % and the offset by 35 %, because that loop chose the shortest decision length and spent the supply on delay. Its schematic runs without the clamp gave a rising delay 11 to 28 % longer and a falling delay 4 to 15 % shorter over the corners and vrefs.
 
 ## Limits of the models
 
-| model | known error | pending row |
+| model | known error | where |
 | --- | --- | --- |
-| V_SPH | -0.9 to -3.0 % at every corner at vref 0.65 V | |
-| offset | on the first cut at tt_0c, against the offset split study of 40 samples: decision devices 3.20 against 3.95 mV sigma, input pair 1.59 against 1.39 mV, loads and copies 1.78 against 1.49 mV, all 3.99 against 3.83 mV. On the sized design, 13.0 mV (\|mean\| + 3 sigma) against 12.9 mV in the loop at tt_0c | |
-| delay | the fixed part is calibrated by the loop, and the scaling to the extracted netlist is the first cut's | own:sizing_tool |
-| node capacitance | cdd 26 to 32 % and cgg 4 to 6 % high for devices of two fingers, because the tables hold one finger | own:gmid_finger_capacitance |
+| delay of the search | the lumped netlist with benches/delay_search.sp against the full extraction with benches/delay.sp, NMOS-buffer point at ss_85c with vref 0.5 V: 3.826 against 3.844 ns rising and 4.125 against 4.104 ns falling (-0.5 and +0.5 %). The shorter windows alone move the falling delay at vref 0.85 V by +0.6 %. On the committed design the search read the worst case 1.2 % under the sign-off run | tests/test_search.py ``test_the_evaluator_against_the_full_extraction`` holds it to 3 % |
+| offset model | against the offset pooled over three seeds of 40 samples on the extracted netlists, -9.2 to +4.6 % on the six points below (it was -17 to +30 % on the seven points of Global sizing search of the comparator, before the tables held 0.45 and 0.6 um) | table below |
+| V_SPH | the prediction row of the sign-off run, section Result | ``signoff run signoff/comparator.toml`` |
+| node capacitance | cdd 26 to 32 % and cgg 4 to 6 % high for devices of two fingers, because the tables hold one finger. The search takes no delay from the tables | ``own:gmid_finger_capacitance`` |
+
+| point | offset model, mV | pooled, tt_0c / tt_85c, mV | model error |
+| --- | --- | --- | --- |
+| e75e96cdb3ce | 7.75 | 7.04 / 7.41 | +4.6 % |
+| 384ae4b22a51 (committed) | 7.82 | 7.31 / 7.82 | +0.1 % |
+| 6dcaf365b8e8 | 8.16 | 7.51 / 8.17 | -0.1 % |
+| 55d6da13cd56 | 8.34 | 8.49 / 9.19 | -9.2 % |
+| c4ba4a7ae39e | 8.43 | 8.08 / 8.62 | -2.2 % |
+| NMOS-buffer point | 10.76 | 9.80 / 11.11 | -3.2 % |
+
+The pooled figure is the larger of the two corners. The NMOS-buffer point ran with `indecomp.search.pooled_offset` on its extracted netlist from `signoff extract` (343 s on two cores). Its sign-off draw read 8.12 and 9.16 mV (The NMOS-buffer point), 18 % under the pooled figure at tt_85c, which is the scatter of one draw that DR21 describes.

@@ -1,10 +1,29 @@
 # Delay, offset and supply of the sized comparator
 
-The sized comparator meets the hysteresis, prediction, supply and area rows of the specification on the extracted netlist, and misses the four delay rows and the offset row. This report gives the trade between those rows (DR12) as a table of the candidates tried on the committed topology, and says which runs showed what. The runs here show that the delay rows are out of reach with the committed decision devices. That the delay rows and the offset row cannot be met together by any sizing of the topology at 150 uA was shown later, by two studies at the second review (DR20), and the four delay rows carry out_of_reach in the locked limits with the records under doc/attempts.
+The comparator sized by the global search meets every binding row of the specification on the extracted netlist except the four delay rows, which carry out_of_reach in the locked limits with the records under doc/attempts. This report gives the trade between delay and offset (DR12, DR20) as the front of that search, and keeps the candidates that were tried on the design before the search, which show where its delay went.
+
+## Front of the search
+
+The front is every feasible candidate of the global run and its refinement (Sizing of the comparator, section Runs) that no other candidate beats on both worst delay and offset model. Feasible means V_SPH of 7 to 15 mV at six corners and three vrefs, supply under 147 uA, 2 mV of headroom on the input pair, the preamp tail, the copies and the buffer tail, the upper trip point at 3 sigma under 20 mV and the area under 4000 um2, all measured in the search. The worst delay is the search's figure on the lumped extracted netlist, the worst of the ten delays at ss_85c with vref 0.5, 0.65 and 0.85 V, at fs_85c with vref 0.85 V and at sf_85c with vref 0.5 V. The supply is at ff_85c, the worst of vref 0.5 and 0.85 V and of both output states. The pooled offset is the larger of tt_0c and tt_85c over three seeds of 40 samples on each point's full extracted netlist. The table is sizing.search.front of designs/comparator.json, and the plot is doc/trade-front.svg (`python3 doc/front_plot.py`).
+
+| point | run, evaluation | worst delay, ns | offset model, mV | pooled offset, mV | supply, uA | area, um2 |
+| --- | --- | --- | --- | --- | --- | --- |
+| e75e96cdb3ce | refinement, 640 | 6.207 | 7.75 | 7.41 | 145.2 | 1745.9 |
+| 384ae4b22a51, committed | refinement, 624 | 6.056 | 7.82 | 7.82 | 145.1 | 1894.7 |
+| 6dcaf365b8e8 | refinement, 573 | 5.976 | 8.16 | 8.17 | 146.2 | 1883.3 |
+| 55d6da13cd56 | refinement, 617 | 5.974 | 8.34 | 9.19 | 145.0 | 1889.7 |
+| c4ba4a7ae39e | refinement, 594 | 5.884 | 8.43 | 8.62 | 140.8 | 1737.8 |
+| d776dbfe5702 | refinement, 565 | 5.716 | 9.58 | | 146.2 | 1698.1 |
+
+![worst delay against offset](trade-front.svg)
+
+Every point of the front has the PMOS buffer and draws within 7 uA of the 147 uA constraint, so the front is at the supply limit. The committed point is the fastest whose pooled offset meets the aim of 8.1 mV. 6dcaf365b8e8 is 80 ps faster and misses the aim by 0.07 mV. Along the front, 1 mV less pooled offset costs about 0.3 ns. The global run alone reached 6.26 ns at a model of 9.15 mV and 7.53 ns at 8.41 mV, so the refinement moved the front by about 1.5 ns near the aim.
+
+The front lies 1.5 to 2 ns behind the points of the earlier studies at the same offset (4.41 ns at 9.66 mV for r441 of Global sizing search of the comparator, 4.11 ns at 10.18 mV for n06p of NMOS-input buffer with strong-inversion decision devices). Those points did not hold the headroom constraints, which the earlier design missed by up to 112 mV (Crossings of the sized comparator, as committed in 9962539), and did not include the delay cases at the crossings. The delay rows stay out of reach, and their pending rows give the committed point's figures.
 
 ## Where the delay goes
 
-The delay bench on the extracted netlist of the committed design, split at the crossings of its internal nodes (`doc/studies/delay_marks.py ss_85c 0.5 ss_85c 0.85 tt_0c 0.65`, times from the crossing of vref by vp).
+The delay bench on the extracted netlist of the design before the search (tests/cases/comparator_before_search.json), split at the crossings of its internal nodes (`doc/studies/delay_marks.py ss_85c 0.5 ss_85c 0.85 tt_0c 0.65`, times from the crossing of vref by vp).
 
 | corner | vref, V | edge | dp = dm, ns | vop = vom, ns | bo at vdd/2, ns | out at vdd/2, ns |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -49,7 +68,7 @@ The devices on the node add their own capacitance, so the climb is longer than 0
 
 ## Candidates
 
-Each candidate is the committed design with the changes given, laid out by the project's generator, extracted with `signoff extract` and simulated on the extracted netlist (`doc/studies/delay_trade.py --cores 4`, offsets with `--offset`, signoff 1.6c, ngspice-45). Delays are rise / fall at ss_85c, the worst corner. V_SPH is given at its least (ff_85c, vref 0.65 V) and greatest (ss_85c, vref 0.85 V) corners. The supply is with out high and low at ff_85c with vref 0.85 V. Offset is |mean| + 3 sigma of 40 mismatch samples at tt_85c, which was the worse of the two offset corners in every sign-off run.
+Each candidate is the design before the search with the changes given, laid out by the project's generator, extracted with `signoff extract` and simulated on the extracted netlist (`doc/studies/delay_trade.py --cores 4`, offsets with `--offset`, signoff 1.6c, ngspice-45). Delays are rise / fall at ss_85c, the worst corner. V_SPH is given at its least (ff_85c, vref 0.65 V) and greatest (ss_85c, vref 0.85 V) corners. The supply is with out high and low at ff_85c with vref 0.85 V. Offset is |mean| + 3 sigma of 40 mismatch samples at tt_85c, which was the worse of the two offset corners in every sign-off run.
 
 | candidate | changes | r | vref 0.5 V, ns | vref 0.65 V, ns | vref 0.85 V, ns | V_SPH, mV | supply, uA | offset, mV |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -66,7 +85,7 @@ Each candidate is the committed design with the changes given, laid out by the p
 | decision_l_0.6 | M5 to M8 at L 0.6 um | 1.417 | 4.29 / 4.93 | 4.31 / 4.76 | 4.92 / 4.99 | 8.45 to 12.90 | 142.8 / 134.9 | 10.61 |
 | decision_and_mirrors_l_0.6 | M5 to M8, loads and copies at L 0.6 um | 1.417 | 5.76 / 6.61 | 5.80 / 6.42 | 6.23 / 6.41 | 9.60 to 13.85 | 142.4 / 134.3 | 9.12 |
 
-The committed design is the one that `indecomp size` wrote, with the buffer's mirror and the inverter halved after first_cut_buffer was measured. cross_0.98 and copies_1.5 are faster but miss the hysteresis and supply rows. The 40-sample offset of the committed design varies by about 0.6 mV between layouts (14.30 and 14.89 mV), because the order of the devices in the extracted netlist decides which device draws which sample.
+The design before the search (the row committed) is the one that the earlier `indecomp size` loop wrote, with the buffer's mirror and the inverter halved after first_cut_buffer was measured. cross_0.98 and copies_1.5 are faster but miss the hysteresis and supply rows. The 40-sample offset of the committed design varies by about 0.6 mV between layouts (14.30 and 14.89 mV), because the order of the devices in the extracted netlist decides which device draws which sample.
 
 ## Delay rows: the records
 
@@ -79,7 +98,7 @@ The rows delay_rise, delay_fall, icmr_rise and icmr_fall carry out_of_reach in t
 | Delay attempt 3 | 19 sizes searched, each candidate extracted | Global sizing search of the comparator | 2.82 at 22.6 mV of offset, 4.41 with the offset row met |
 | Delay attempt 4 | NMOS-input buffer, long decision devices, k = 1.3 | NMOS-input buffer with strong-inversion decision devices | 3.94 or more, 4.1 to 4.8 near 10 mV |
 
-The runs of this report show what the committed decision devices can reach. The committed design gives 4.05 ns, and the best candidate that keeps the hysteresis, supply and area rows gives 3.87 ns (cross_1.00), with the offset of the committed design. The sizing tool keeps r = 1.417, because it holds 7 mV of predicted V_SPH at every corner and its prediction reads 2 to 3 % under the trip bench. What every sizing of the topology can reach, and that the offset row then costs about 1.4 ns, is shown by the global search alone.
+The runs of this report show what the decision devices of the design before the search can reach. That design gives 4.05 ns, and the best candidate that keeps the hysteresis, supply and area rows gives 3.87 ns (cross_1.00), with the offset of that design. Its loop kept r = 1.417, because it held 7 mV of predicted V_SPH at every corner and its prediction read 2 to 3 % under the trip bench. What every sizing of the topology can reach is shown by the global searches alone: the study's, without the headroom constraints, and the project's, whose committed point takes 6.13 ns at ss_85c with vref 0.5 V in the sign-off run, with every other binding row met (Sizing of the comparator, section Result).
 
 ## Offset row: three attempts
 
@@ -89,4 +108,4 @@ The runs of this report show what the committed decision devices can reach. The 
 | 2 | M5 to M8 at L 0.6 um | 10.61 | 4.99 |
 | 3 | M5 to M8, loads and copies at L 0.6 um | 9.12 | 6.61 |
 
-In strong inversion the input-referred mismatch of a device falls as 1/L at a fixed current, whatever its width, so each halving of a group's share of the offset doubles its gate capacitance on its node. Attempt 3 meets the 10 mV limit but not the 7.69 mV aim that the sizing tool holds (the limit less 30 %), and its delay is 2.2 times the limit. With the committed topology and its other sizes held, the offset row is therefore reachable only by giving up delay, and the committed design was sized for the delay side (DR12). The global search later met the offset row at 4.41 ns by changing every size together (Delay attempt 3), and since the second review the design keeps the offset row and lets the delay rows stand out of reach (DR20). The offset row stays on the pending list until the design is sized again.
+In strong inversion the input-referred mismatch of a device falls as 1/L at a fixed current, whatever its width, so each halving of a group's share of the offset doubles its gate capacitance on its node. Attempt 3 meets the 10 mV limit but not the 7.69 mV aim that the sizing tool holds (the limit less 30 %), and its delay is 2.2 times the limit. With the other sizes of that design held, the offset row is therefore reachable only by giving up delay, and that design was sized for the delay side (DR12). The global search of the study met the offset row at 4.41 ns by changing every size together (Delay attempt 3). Since the second review the design keeps the offset row and lets the delay rows stand out of reach (DR20), and the committed design meets it at 7.73 mV (section Front of the search).
