@@ -195,9 +195,9 @@ def cheap(x):
 
 def test_the_same_seed_gives_the_same_search(tmp_path):
     start = [search.encode(Comparator.load(DESIGN))]
-    first = search.search(cheap, tmp_path / "a.jsonl", 40, 8, 3, start, 1, say=lambda text: None)
-    again = search.search(cheap, tmp_path / "b.jsonl", 40, 8, 3, start, 1, say=lambda text: None)
-    other = search.search(cheap, tmp_path / "c.jsonl", 40, 8, 4, start, 1, say=lambda text: None)
+    first = search.search(cheap, tmp_path / "a.jsonl", 40, 8, 3, start, say=lambda text: None)
+    again = search.search(cheap, tmp_path / "b.jsonl", 40, 8, 3, start, say=lambda text: None)
+    other = search.search(cheap, tmp_path / "c.jsonl", 40, 8, 4, start, say=lambda text: None)
     assert [item["x"] for item in first] == [item["x"] for item in again]
     assert [item["x"] for item in first] != [item["x"] for item in other]
     assert len(first) == 40 and first[0]["x"] == pytest.approx(list(start[0]), abs=1e-9)
@@ -205,7 +205,7 @@ def test_the_same_seed_gives_the_same_search(tmp_path):
 
 
 def test_the_search_converges_on_a_cheap_objective(tmp_path):
-    records = search.search(cheap, tmp_path / "log.jsonl", 240, 24, 5, [], 1, say=lambda text: None)
+    records = search.search(cheap, tmp_path / "log.jsonl", 240, 24, 5, [], say=lambda text: None)
     rows = search.convergence(records, 24)
     assert [best for _, best in rows] == sorted((best for _, best in rows), reverse=True)
     assert rows[-1][1] < rows[0][1]
@@ -213,7 +213,7 @@ def test_the_search_converges_on_a_cheap_objective(tmp_path):
 
 def test_the_search_refuses_too_few_evaluations(tmp_path):
     with pytest.raises(search.SearchError, match="fewer than two generations"):
-        search.search(cheap, tmp_path / "log.jsonl", 10, 8, 1, [], 1)
+        search.search(cheap, tmp_path / "log.jsonl", 10, 8, 1, [])
 
 
 @pytest.mark.parametrize("text, said", [("", "no record"), ("{not json\n", "not a record"),

@@ -94,17 +94,13 @@ class Variable:
         return float(min(max(value, self.low), self.high))
 
 
-def choices(*values) -> tuple:
-    return tuple(values)
-
-
-LENGTHS_PAIR = choices(0.2, 0.3, 0.4, 0.45, 0.5, 0.6)
-LENGTHS_LOAD = choices(0.13, 0.2, 0.3, 0.4, 0.5)
-LENGTHS_DECISION = choices(0.2, 0.3, 0.4, 0.45, 0.5, 0.6, 0.75, 1.0)
+LENGTHS_PAIR = (0.2, 0.3, 0.4, 0.45, 0.5, 0.6)
+LENGTHS_LOAD = (0.13, 0.2, 0.3, 0.4, 0.5)
+LENGTHS_DECISION = (0.2, 0.3, 0.4, 0.45, 0.5, 0.6, 0.75, 1.0)
 
 SPACE = (
-    Variable("polarity", 0, 0, choices("pmos", "nmos")),
-    Variable("bias_w", 0, 0, choices(8.0, 12.0, 16.0, 24.0)),
+    Variable("polarity", 0, 0, ("pmos", "nmos")),
+    Variable("bias_w", 0, 0, (8.0, 12.0, 16.0, 24.0)),
     Variable("i_ss_ua", 34.0, 52.0),
     Variable("pair_w", 20.0, 64.0),
     Variable("pair_l", 0, 0, LENGTHS_PAIR),
@@ -113,15 +109,15 @@ SPACE = (
     Variable("load_l", 0, 0, LENGTHS_LOAD),
     Variable("k", 1.0, 1.6),
     Variable("clamp_w", 0.3, 2.0),
-    Variable("clamp_l", 0, 0, choices(0.3, 0.5, 0.75, 1.0)),
+    Variable("clamp_l", 0, 0, (0.3, 0.5, 0.75, 1.0)),
     Variable("diode_finger", 0.15, 0.8),
     Variable("diode_l", 0, 0, LENGTHS_DECISION),
-    Variable("diode_ng", 0, 0, choices(1, 2)),
+    Variable("diode_ng", 0, 0, (1, 2)),
     Variable("buffer_tail_ua", 8.0, 24.0),
     Variable("buffer_pair_w", 0.5, 3.0),
-    Variable("buffer_pair_l", 0, 0, choices(0.13, 0.2, 0.3)),
+    Variable("buffer_pair_l", 0, 0, (0.13, 0.2, 0.3)),
     Variable("buffer_load_w", 0.5, 3.0),
-    Variable("buffer_load_l", 0, 0, choices(0.3, 0.5, 1.0)),
+    Variable("buffer_load_l", 0, 0, (0.3, 0.5, 1.0)),
     Variable("inverter_n_w", 0.5, 3.0),
     Variable("inverter_p_w", 1.0, 4.0),
 )
@@ -554,8 +550,8 @@ class Batches:
     """The map that the differential evolution hands its vectors to. It judges them with the evaluator in worker
     processes, appends each record to the log with its index, and says how far the search has come."""
 
-    def __init__(self, evaluate, workers: int, log: Path, total: int, say=print, pool=None, first_index: int = 0):
-        self.evaluate, self.workers, self.log, self.total, self.say = evaluate, workers, Path(log), total, say
+    def __init__(self, evaluate, log: Path, total: int, say=print, pool=None, first_index: int = 0):
+        self.evaluate, self.log, self.total, self.say = evaluate, Path(log), total, say
         self.first_index = first_index
         self.records: list[dict] = []
         self.pool = pool
@@ -594,8 +590,8 @@ def _judged_by_batches(x):
     raise SearchError("the differential evolution called its objective itself; every vector must go through Batches")
 
 
-def search(evaluate, log: Path, evaluations: int, population: int, seed: int, starts: list[np.ndarray], workers: int,
-           say=print, pool=None, space=SPACE, first_index: int = 0) -> list[dict]:
+def search(evaluate, log: Path, evaluations: int, population: int, seed: int, starts: list[np.ndarray], say=print,
+           pool=None, space=SPACE, first_index: int = 0) -> list[dict]:
     """The differential evolution: a start population of `population` vectors, then generations of the same size
     until `evaluations` are spent. The count is fixed, never a time."""
     from scipy.optimize import differential_evolution
@@ -605,7 +601,7 @@ def search(evaluate, log: Path, evaluations: int, population: int, seed: int, st
     integral = np.array([bool(variable.choices) for variable in space])
     init = start_population(population, seed, starts, bounds, integral)
     generations = evaluations // population - 1
-    batches = Batches(evaluate, workers, log, population * (generations + 1), say, pool, first_index)
+    batches = Batches(evaluate, log, population * (generations + 1), say, pool, first_index)
     differential_evolution(_judged_by_batches, bounds, init=init, maxiter=generations, rng=np.random.default_rng(seed),
                            integrality=integral, workers=batches, updating="deferred", polish=False, tol=0, atol=0,
                            strategy="currenttobest1bin", mutation=(0.5, 1.0), recombination=0.8)
@@ -716,7 +712,7 @@ def size(limits: Path, crossings: Path, tables: Path, starts: list[Path], work: 
     space = SPACE if span is None else NarrowSpace(SPACE, narrowed(vectors[0], span))
     with ProcessPoolExecutor(max_workers=workers, initializer=_start, initargs=(evaluator,)) as pool:
         if from_log is None:
-            records = search(_evaluate, log, evaluations, population, seed, vectors, workers, say, pool, space=space,
+            records = search(_evaluate, log, evaluations, population, seed, vectors, say, pool, space=space,
                              first_index=len(earlier))
         else:
             records = read_log(from_log)
