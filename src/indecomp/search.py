@@ -129,8 +129,8 @@ def fingers(total_um: float, finger_um: float) -> int:
 
 
 def decode(x, template: Comparator) -> Comparator:
-    """The design of a vector, with the cross-coupled pair drawn as the diodes until it is fitted. The bias diode
-    MB0, ibias and the pbias branch of the PMOS buffer are the template's."""
+    """The design of a vector, with the cross-coupled pair drawn as the diodes until it is fitted. ibias, the length
+    of MB0 and the pbias branch of the PMOS buffer are the template's."""
     if len(x) != len(SPACE):
         raise SearchError(f"a vector of {len(x)} sizes, where the search has {len(SPACE)}")
     v = {variable.name: variable.value(value) for variable, value in zip(SPACE, x)}
@@ -157,7 +157,7 @@ def decode(x, template: Comparator) -> Comparator:
     pair_ng = 2 if v["buffer_pair_w"] >= 1.0 else 1
     load_ng = 1 if v["buffer_load_w"] <= 2.0 else 2
     if polarity == "pmos":
-        # MBT mirrors the pbias branch: 32/1 um carries 20 uA in the committed design
+        # MBT mirrors the pbias branch of MB2 2/2 um and MB3 4/1 um, on which 32/1 um carries 20 uA
         tail_w = 1.6 * v["buffer_tail_ua"]
         buffer_tail = mos(PMOS, on_grid(tail_w, fingers(tail_w, TAIL_FINGER_UM)), 1.0, fingers(tail_w, TAIL_FINGER_UM), "buffer.tail")
         buffer_pair = mos(PMOS, on_grid(v["buffer_pair_w"], pair_ng), v["buffer_pair_l"], pair_ng, "buffer.pair")
@@ -515,13 +515,9 @@ def headroom_groups(runs: dict[str, dict]) -> dict[str, float | None]:
 
 
 def gds_area(gds: Path) -> float:
-    import klayout.db as db
-    layout = db.Layout()
-    layout.read(str(gds))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise SearchError(f"{gds.name} has {len(tops)} top cells, not one")
-    box = tops[0].dbbox()
+    from .lef import read_cell
+    _, cell = read_cell(gds, "comparator")
+    box = cell.dbbox()
     return box.width() * box.height()
 
 
