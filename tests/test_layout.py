@@ -3,18 +3,21 @@ import os
 import shutil
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from indecomp.comparator import PORTS
-from indecomp.layout import RING, WIDE_SPACE, WIRE
+from indecomp.comparator import PORTS, Comparator
+from indecomp.layout import RING, RING_MARGIN, TILE_GAP, WIDE_SPACE, WIRE
 from indecomp.units import length
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "comparator.json"
 NMOS_BUFFER = ROOT / "designs" / "comparator_nmos_buffer.json"
+# the committed design of 166495f, with a single inverter on bo
+SINGLE = ROOT / "tests" / "cases" / "comparator_before_supply.json"
 TEXT_LAYERS = {(8, 25), (8, 2), (10, 25), (10, 2), (30, 25), (30, 2)}
 
 
@@ -24,7 +27,7 @@ def build(design, out, **extra):
                           cwd=ROOT, env=env, capture_output=True, text=True)
 
 
-@pytest.fixture(scope="module", params=[DESIGN, NMOS_BUFFER], ids=["pmos_buffer", "nmos_buffer"])
+@pytest.fixture(scope="module", params=[DESIGN, NMOS_BUFFER, SINGLE], ids=["pmos_buffer", "nmos_buffer", "single_inverter"])
 def builds(request, tmp_path_factory):
     # a machine without KLayout or the kit must fail here, never skip
     assert shutil.which("klayout"), "klayout is not on PATH"
@@ -99,6 +102,7 @@ from indecomp.layout import Generator
 
 generator = Generator(Comparator.load(design))
 generator.draw()
+generator.write(gds)
 zone, _ = generator.group()
 
 
@@ -107,7 +111,9 @@ def corners(box):
 
 
 tiles = [{"name": p.tile.device.name, "role": generator.roles.get(p.tile.device.name, ""), "region": region.name,
-          "box": corners(p.bbox), "trans": str(p.trans), "pins": [[pin.net, corners(pin.bar)] for pin in p.pins]}
+          "model": p.tile.device.model, "nets": [p.tile.device.gate, p.tile.device.drain, p.tile.device.source],
+          "box": corners(p.bbox), "trans": str(p.trans),
+          "pins": [[pin.net, corners(pin.bar)] for pin in p.pins]}
          for region in generator.regions for p in region.placed]
 wires = [[net, corners(box)] for box, net in generator.router.wires]
 rings = [{"name": region.name, "net": region.net, "outer": corners(region.outer), "inner": corners(region.inner)} for region in generator.regions]
@@ -118,35 +124,48 @@ with open(record, "w") as out:
 
 def placement(design, folder):
     """The generator's own record of what it placed, for the tests of its floorplan."""
-    script, record = folder / "record.py", folder / "record.json"
+    script, record, gds = folder / "record.py", folder / "record.json", folder / "record.gds"
     script.write_text(RECORD)
     env = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")))
     result = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"src={ROOT / 'src'}", "-rd", f"design={design}",
-                             "-rd", f"record={record}"], env=env, capture_output=True, text=True)
+                             "-rd", f"record={record}", "-rd", f"gds={gds}"], env=env, capture_output=True, text=True)
     assert result.returncode == 0 and record.exists(), result.stdout + result.stderr
-    return json.loads(record.read_text())
+    return dict(json.loads(record.read_text()), design=str(design), gds=str(gds))
 
 
 def nmos_clamp(folder):
-    record = json.loads(DESIGN.read_text())
+    record = json.loads(SINGLE.read_text())
     record["clamp"]["model"] = "sg13_lv_nmos"
     design = folder / "nmos_clamp.json"
     design.write_text(json.dumps(record))
     return design
 
 
-# (clamp polarity, buffer polarity)
-FLOORPLANS = [("pmos", "pmos"), ("nmos", "pmos"), ("pmos", "nmos")]
+def with_predriver(design, folder):
+    """The design with the predriver of the committed design added."""
+    record = json.loads(design.read_text())
+    record["predriver"] = json.loads(DESIGN.read_text())["predriver"]
+    path = folder / f"{design.stem}_predriver.json"
+    path.write_text(json.dumps(record))
+    return path
 
 
-@pytest.fixture(scope="module", params=FLOORPLANS, ids=["committed", "nmos_clamp", "nmos_buffer"])
+# (clamp polarity, buffer polarity, predriver)
+FLOORPLANS = [("pmos", "pmos", False), ("nmos", "pmos", False), ("pmos", "nmos", False), ("pmos", "pmos", True), ("pmos", "nmos", True)]
+
+
+@pytest.fixture(scope="module", params=FLOORPLANS, ids=["single_inverter", "nmos_clamp", "nmos_buffer", "committed", "nmos_buffer_predriver"])
 def placed(request, tmp_path_factory):
     assert shutil.which("klayout"), "klayout is not on PATH"
     folder = tmp_path_factory.mktemp("placement")
-    clamp, buffer = request.param
-    design = NMOS_BUFFER if buffer == "nmos" else nmos_clamp(folder) if clamp == "nmos" else DESIGN
+    clamp, buffer, predriver = request.param
+    if predriver:
+        design = with_predriver(NMOS_BUFFER, folder) if buffer == "nmos" else DESIGN
+    else:
+        design = NMOS_BUFFER if buffer == "nmos" else nmos_clamp(folder) if clamp == "nmos" else SINGLE
+    assert (Comparator.load(design).predriver is not None) == predriver
     record = placement(design, folder)
-    record["clamp"], record["buffer"] = clamp, buffer
+    record["clamp"], record["buffer"], record["predriver"] = clamp, buffer, predriver
     return record
 
 
@@ -207,7 +226,7 @@ def test_nmos_buffer_pair_sits_beside_the_decision_devices(placed):
     if placed["buffer"] == "nmos":
         # in the decision row, next to M5 and M8, and as far from the axis on either side
         axis = (placed["cell"][0] + placed["cell"][2]) / 2
-        (west,), (east,) = tiles(placed, "MN1"), tiles(placed, "MN2")
+        west, east = sorted((tile for name in pair for tile in tiles(placed, name)), key=lambda tile: tile["box"][0])
         assert mirrored(west["box"], axis) == east["box"]
         assert all(tile["box"][1] <= decision[0]["box"][3] and decision[0]["box"][1] <= tile["box"][3] for tile in (west, east))
         gap = min(abs(west["box"][2] - decision[0]["box"][0]), abs(decision[1]["box"][2] - east["box"][0]))
@@ -252,3 +271,60 @@ def test_each_form_has_its_own_bias(placed):
     else:
         assert not {"MB2", "MB3"} & names and "bias" not in regions
         assert {tile["region"] for tile in placed["tiles"] if tile["name"] == "MBT"} == {"nmos"}
+
+
+def netlist(record):
+    return {instance.name: instance for instance in Comparator.load(Path(record["design"])).instances()}
+
+
+def center(tile):
+    return (tile["box"][0] + tile["box"][2]) / 2
+
+
+def test_every_tile_carries_the_nets_of_its_instance(placed):
+    instances = netlist(placed)
+    assert {tile["name"] for tile in placed["tiles"]} == set(instances) | {"dummy"}
+    for tile in placed["tiles"]:
+        nets = ["vss"] * 3 if tile["name"] == "dummy" else [getattr(instances[tile["name"]], end) for end in ("gate", "drain", "source")]
+        assert tile["nets"] == nets, tile["name"]
+        assert {net for net, _ in tile["pins"]} == set(nets), tile["name"]
+
+
+def test_every_tile_is_drawn_in_the_gds(placed):
+    layout = db.Layout()
+    layout.read(placed["gds"])
+    drawn = Counter((layout.cell(instance.cell_index).name.split("$")[0], str(instance.trans)) for instance in layout.top_cell().each_inst())
+    assert drawn == Counter((tile["model"].removeprefix("sg13_lv_"), tile["trans"]) for tile in placed["tiles"])
+
+
+def test_output_stage_stands_at_the_edge_on_the_side_of_bo(placed):
+    # the west end without a predriver, and the east end with one, where the pair device on vom drives bo
+    east = placed["predriver"]
+    axis = (placed["cell"][0] + placed["cell"][2]) / 2
+    instances = netlist(placed)
+    assert {"MDN", "MDP"} & {tile["name"] for tile in placed["tiles"]} == ({"MDN", "MDP"} if east else set())
+    inner = {ring["name"]: ring["inner"] for ring in placed["rings"]}
+    for region, inverter, name in (("nmos", "MIN", "MDN"), ("pmos", "MIP", "MDP")):
+        (stage,) = tiles(placed, inverter)
+        assert stage["region"] == region
+        assert (inner[region][2] - stage["box"][2] if east else stage["box"][0] - inner[region][0]) == RING_MARGIN
+        (driving,) = [tile for tile in placed["tiles"] if tile["region"] == region and tile["role"] == "buffer"
+                      and instances[tile["name"]].drain == "bo"]
+        assert (center(driving) > axis) == east
+        if not east:
+            continue
+
+        # the predriver in the inverter's row, just inside it, and the device on bo further in
+        (driver,) = tiles(placed, name)
+        assert driver["region"] == region
+        assert driver["box"][1] < stage["box"][3] and stage["box"][1] < driver["box"][3]
+        assert stage["box"][0] - driver["box"][2] == TILE_GAP
+        assert center(driving) < driver["box"][2]
+
+
+def test_bo_bi_and_out_keep_to_the_side_of_the_output_stage(placed):
+    axis = (placed["cell"][0] + placed["cell"][2]) / 2
+    wires = [(net, box) for net, box in placed["wires"] if net in ("bo", "bi", "out")]
+    assert {net for net, _ in wires} == ({"bo", "bi", "out"} if placed["predriver"] else {"bo", "out"})
+    for net, box in wires:
+        assert (box[0] > axis) == placed["predriver"] and (box[2] > axis) == placed["predriver"], (net, box)

@@ -93,12 +93,16 @@ class Inverter:
     polarities = {"n": "n", "p": "p"}
 
 
+# the predriver is optional; a design without one drives out from bo through the inverter alone
+OPTIONAL_STAGES = ("predriver",)
+
+
 def stage_devices(stage) -> dict[str, Mos]:
     """The devices that a stage has, by name."""
     return {name: getattr(stage, name) for name in stage.polarities if getattr(stage, name) is not None}
 
 
-STAGES = {"bias": Bias, "preamp": Preamp, "decision": Decision, "buffer": Buffer, "inverter": Inverter}
+STAGES = {"bias": Bias, "preamp": Preamp, "decision": Decision, "buffer": Buffer, "inverter": Inverter, "predriver": Inverter}
 
 
 @dataclass(frozen=True)
@@ -113,6 +117,7 @@ class Comparator:
     decision: Decision
     buffer: Buffer
     inverter: Inverter
+    predriver: Inverter | None = None
 
     def __post_init__(self):
         if not re.fullmatch(r"[a-z][a-z0-9_]*", self.cell):
@@ -133,27 +138,34 @@ class Comparator:
     def instances(self) -> list[Instance]:
         """Every transistor with its nets, in netlist order. The clamp's gate sits on the rail that turns it on."""
         b, p, d, o, i = self.bias, self.preamp, self.decision, self.buffer, self.inverter
+        # with a predriver, out follows bo through two inversions, so the pair's gates change places
+        on_bo, on_bd = ("vom", "vop") if self.predriver else ("vop", "vom")
         clamp_gate = "vss" if self.clamp.polarity == "p" else "vdd"
         clamp_body = "vdd" if self.clamp.polarity == "p" else "vss"
         bias = [Instance("MB0", b.diode, "ibias", "ibias", "vss", "vss", "bias"),
                 Instance("MB1", b.tail, "tail", "ibias", "vss", "vss", "bias")]
 
-        # either form: the pair device on vop drives bo, and the one on vom drives the mirror's diode bd,
-        # so that bo falls and out rises when vp exceeds vm
+        # either form: without a predriver the pair device on vop drives bo, and the one on vom drives the
+        # mirror's diode bd, so that bo falls and out rises when vp exceeds vm
         if o.polarity == "pmos":
             bias += [Instance("MB2", b.sink, "pbias", "ibias", "vss", "vss", "bias"),
                      Instance("MB3", b.mirror, "pbias", "pbias", "vdd", "vdd", "bias")]
             buffer = [Instance("MBT", o.tail, "bt", "pbias", "vdd", "vdd", "buffer"),
-                      Instance("MP1", o.pair, "bo", "vop", "bt", "vdd", "buffer"),
-                      Instance("MP2", o.pair, "bd", "vom", "bt", "vdd", "buffer"),
+                      Instance("MP1", o.pair, "bo", on_bo, "bt", "vdd", "buffer"),
+                      Instance("MP2", o.pair, "bd", on_bd, "bt", "vdd", "buffer"),
                       Instance("MN1", o.load, "bo", "bd", "vss", "vss", "buffer"),
                       Instance("MN2", o.load, "bd", "bd", "vss", "vss", "buffer")]
         else:
             buffer = [Instance("MBT", o.tail, "bt", "ibias", "vss", "vss", "buffer"),
-                      Instance("MN1", o.pair, "bo", "vop", "bt", "vss", "buffer"),
-                      Instance("MN2", o.pair, "bd", "vom", "bt", "vss", "buffer"),
+                      Instance("MN1", o.pair, "bo", on_bo, "bt", "vss", "buffer"),
+                      Instance("MN2", o.pair, "bd", on_bd, "bt", "vss", "buffer"),
                       Instance("MP1", o.load, "bo", "bd", "vdd", "vdd", "buffer"),
                       Instance("MP2", o.load, "bd", "bd", "vdd", "vdd", "buffer")]
+        driven = "bo"
+        if self.predriver:
+            buffer += [Instance("MDN", self.predriver.n, "bi", "bo", "vss", "vss", "predriver"),
+                       Instance("MDP", self.predriver.p, "bi", "bo", "vdd", "vdd", "predriver")]
+            driven = "bi"
         return [
             *bias,
             Instance("M1", p.pair, "dp", "vp", "tail", "vss", "preamp"),
@@ -168,8 +180,8 @@ class Comparator:
             Instance("M7", d.cross, "vom", "vop", "vss", "vss", "decision"),
             Instance("M8", d.diode, "vom", "vom", "vss", "vss", "decision"),
             *buffer,
-            Instance("MIN", i.n, "out", "bo", "vss", "vss", "inverter"),
-            Instance("MIP", i.p, "out", "bo", "vdd", "vdd", "inverter"),
+            Instance("MIN", i.n, "out", driven, "vss", "vss", "inverter"),
+            Instance("MIP", i.p, "out", driven, "vdd", "vdd", "inverter"),
         ]
 
     def with_ratio_one(self) -> "Comparator":
@@ -184,10 +196,10 @@ class Comparator:
         unknown = set(record) - known
         if unknown:
             raise DesignError(f"{sorted(unknown)[0]}: unknown key")
-        for key in sorted(known):
+        for key in sorted(known - set(OPTIONAL_STAGES)):
             if key not in record:
                 raise DesignError(f"{key}: missing")
-        for key in STAGES:
+        for key in [key for key in STAGES if key in record]:
             if not isinstance(record[key], dict):
                 raise DesignError(f"{key}: expected an object of devices")
         form = record["buffer"].get("polarity")
@@ -197,6 +209,8 @@ class Comparator:
             raise DesignError(f"buffer.polarity: {form!r} is neither nmos nor pmos")
         values = {}
         for key, kind in STAGES.items():
+            if key not in record:
+                continue
             stage = dict(record[key])
             polarities = BUFFER_FORMS[stage.pop("polarity")] if key == "buffer" else kind.polarities
             optional = ("sink", "mirror") if key == "bias" and form == "nmos" else ()
@@ -221,8 +235,10 @@ class Comparator:
 
     def record(self) -> dict:
         out = {"cell": self.cell, "generator": self.generator, "ibias": self.ibias.text("u")}
-        for key in ("bias", "preamp", "clamp", "copies", "decision", "buffer", "inverter"):
+        for key in ("bias", "preamp", "clamp", "copies", "decision", "buffer", "inverter", *OPTIONAL_STAGES):
             part = getattr(self, key)
+            if part is None:
+                continue
             out[key] = part.record() if isinstance(part, Mos) else {name: device.record() for name, device in stage_devices(part).items()}
             if key == "buffer":
                 out[key] = {"polarity": part.polarity, **out[key]}

@@ -6,7 +6,7 @@ KLayout runs this file: klayout -zz -r layout.py -rd design=DESIGN.json -rd gds=
 import os
 import sys
 from collections import Counter
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -212,8 +212,8 @@ class Row:
     """Tiles placed outward from the cell's vertical axis, mirrored on its right.
 
     A center tile and the pairs come first, so that each pair lies mirrored about the axis. The
-    extras follow on whichever side is shorter, and the ends go to the edges of the cell. A row of
-    extras alone is centered as a whole.
+    extras follow on whichever side is shorter, and the ends go to the edges of the cell, the first of
+    each side at the edge and the next inside it. A row of extras alone is centered as a whole.
     """
 
     center: object = None
@@ -237,20 +237,28 @@ class Row:
             if west is not None:
                 placed.append(Placed(west, oriented(west, True, left)))
                 left -= west.bbox.width() + TILE_GAP
+
+        # a tie goes east, or west when only the east has ends, to keep the first extra clear of them
+        east_first = any(west is not None for west, _ in self.ends) or all(east is None for _, east in self.ends)
         for tile in self.extras:
-            if right <= -left:
+            if right < -left or right == -left and east_first:
                 placed.append(Placed(tile, oriented(tile, False, right)))
                 right += tile.bbox.width() + TILE_GAP
             else:
                 placed.append(Placed(tile, oriented(tile, True, left)))
                 left -= tile.bbox.width() + TILE_GAP
-        for west, east in self.ends:
+
+        # ends stand in list order from the cell's edge inward, and outward from the rest when the row is measured alone
+        ends, step = self.ends[::-1], 1
+        if half is not None:
+            ends, step, left, right = self.ends, -1, -half, half
+        for west, east in ends:
             if east is not None:
-                placed.append(Placed(east, oriented(east, False, half, outer=True) if half is not None else oriented(east, False, right)))
-                right += east.bbox.width() + TILE_GAP
+                placed.append(Placed(east, oriented(east, False, right, outer=half is not None)))
+                right += step * (east.bbox.width() + TILE_GAP)
             if west is not None:
-                placed.append(Placed(west, oriented(west, True, -half, outer=True) if half is not None else oriented(west, True, left)))
-                left -= west.bbox.width() + TILE_GAP
+                placed.append(Placed(west, oriented(west, True, left, outer=half is not None)))
+                left -= step * (west.bbox.width() + TILE_GAP)
         shift = 0
         if self.center is None and not self.pairs and not self.ends:
             shift = -snap((min(p.bbox.left for p in placed) + max(p.bbox.right for p in placed)) / 2)
@@ -264,6 +272,9 @@ class Row:
 
     def half_width(self):
         return max(max(-p.bbox.left, p.bbox.right) for p in self.arrange())
+
+    def height(self):
+        return max(p.bbox.top for p in self.arrange())
 
     def tiles(self):
         ends = [t for pair in self.ends for t in pair]
@@ -463,17 +474,52 @@ class Generator:
         # of the NWell, next to the pair's ring, so that dp and dm drop one row to the gates of the copies.
         pmos_clamp = self.design.clamp.polarity == "p"
         nmos_buffer = self.design.buffer.polarity == "nmos"
-        beside = (tile("MN1").flip().turn(), tile("MN2").flip().turn()) if nmos_buffer else (tile("MN1"), tile("MN2"))
+
+        # with a predriver the pair device on vom drives bo, so the buffer and the output stage change sides to
+        # keep each pair gate beside the copy on its net
+        predriver = self.design.predriver is not None
+
+        def sides(west, east):
+            return (east, west) if predriver else (west, east)
+
+        beside = sides(tile("MN1").flip().turn(), tile("MN2").flip().turn()) if nmos_buffer else sides(tile("MN1"), tile("MN2"))
         decision = [(tile("M6").flip().turn(), tile("M7").flip().turn()), (tile("M5").flip(), tile("M8").flip()), beside]
-        nmos_rows = [Row(ends=[(tile("MIN").turn(), None)]), Row(pairs=decision, open=False)]
-        pmos_rows = [Row(pairs=[(tile("M3C"), tile("M4C")), (tile("MP1").turn(), tile("MP2").turn())], ends=[(tile("MIP").turn(), None)], open=False),
+
+        # the output inverter stands at the cell's edge with its gate inward, and a predriver just inside it with its
+        # drain toward that gate, so that bi stays between the two. MIN and MDN hang from the top of their row, which
+        # puts bo, bi and out in the channel under the decision row, one row nearer MIP and MDP.
+        def output(inverter, driver, hanging=False):
+            if not predriver:
+                return [(tile(inverter).turn(), None)]
+            stage = [tile(inverter).turn(), tile(driver).turn()]
+            return [sides(part.flip() if hanging else part, None) for part in stage]
+
+        nmos_rows = [Row(ends=output("MIN", "MDN", hanging=True)), Row(pairs=decision, open=False)]
+        pmos_rows = [Row(pairs=[(tile("M3C"), tile("M4C")), sides(tile("MP1").turn(), tile("MP2").turn())], ends=output("MIP", "MDP"), open=False),
                      Row(tile("MC") if pmos_clamp else None, [(tile("M3"), tile("M4"))], open=False)]
         half = max(row.half_width() for row in pair_rows + nmos_rows + pmos_rows)
 
         # the preamp tail sits above the pair inside its ring, so that the tail node stays short
         self.pack(pair_rows, [instances["MB1"]], half, at=len(pair_rows))
-        bias = ["MB0", "MBT"] if nmos_buffer else ["MB0", "MB2"]
-        self.pack(nmos_rows, [instances[name] for name in bias + ([] if pmos_clamp else ["MC"])], half)
+
+        # ibias comes up the west edge once the output stage has moved east, so MB1 turns its gate to the west
+        if predriver:
+            for row in pair_rows:
+                for part in row.extras:
+                    part.turn()
+
+        # with a predriver the bias devices stand beside the output stage or in rows of their own, whichever stacks
+        # lower, because the output stage is much shorter than they are
+        bias = [instances[name] for name in (["MB0", "MBT"] if nmos_buffer else ["MB0", "MB2"]) + ([] if pmos_clamp else ["MC"])]
+        if predriver:
+            tiles, trials = self.fold(bias, half), []
+            for apart in (False, True):
+                rows = [replace(row, extras=list(row.extras)) for row in nmos_rows]
+                self.fill(rows, tiles, half, apart=apart)
+                trials.append(rows)
+            nmos_rows = min(trials, key=lambda rows: sum(row.height() for row in rows))
+        else:
+            self.pack(nmos_rows, bias, half)
         regions = [Region("nmos", "ptap", "vss", nmos_rows), Region("pmos", "ntap", "vdd", pmos_rows), Region("pair", "ptap", "vss", pair_rows)]
 
         # the PMOS buffer's tail and the pbias diode go in an NWell of their own under the NMOS region, because
@@ -486,6 +532,10 @@ class Generator:
 
     def pack(self, rows, instances, half, at=0):
         """Fold each device into tiles no wider than the cell, then fill the open rows first fit, adding rows at index at."""
+        self.fill(rows, self.fold(instances, half), half, at)
+
+    def fold(self, instances, half):
+        """Each device as one tile, or as parts no wider than the cell, the widest first."""
         tiles = []
         for instance in instances:
             device, nets = instance.device, (instance.gate, instance.drain, instance.source)
@@ -498,9 +548,13 @@ class Generator:
                 ng = device.ng // parts + (part < device.ng % parts)
                 tiles.append(self.tile(instance.name, device, nets, device.w_um / device.ng * ng, ng))
         tiles.sort(key=lambda tile: -tile.bbox.width())
+        return tiles
+
+    def fill(self, rows, tiles, half, at=0, apart=False):
+        """Put the tiles first fit in the open rows, or only in rows of their own when apart, adding rows at index at."""
         added = []
         for tile in tiles:
-            for row in [row for row in rows if row.open] + added:
+            for row in ([] if apart else [row for row in rows if row.open]) + added:
                 row.extras.append(tile)
                 if row.half_width() <= half:
                     break
