@@ -7,7 +7,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from indecomp import search, sizing, spice
+from indecomp import gmid, search, sizing, spice
 from indecomp.cli import build_layout
 from indecomp.comparator import Comparator
 from spice_cases import CASES, DESIGN, LIMITS, ROOT, bench, corner, netlist, workdir  # noqa: F401
@@ -16,7 +16,21 @@ NMOS_DESIGN = ROOT / "designs" / "comparator_nmos_buffer.json"
 CROSSINGS = ROOT / "signoff" / "crossings.toml"
 # the committed design before the global search, with the PMOS buffer of Figure 27.9
 BEFORE = CASES / "comparator_before_search.json"
+# the committed design of 166495f with a predriver, the start of the loop that mended the supply
+PREDRIVER = CASES / "comparator_predriver_start.json"
 MARGIN = search.HEADROOM_MARGIN_MV
+STARTS = [DESIGN, NMOS_DESIGN, BEFORE, PREDRIVER]
+
+
+@pytest.fixture(scope="module")
+def kits(tmp_path_factory):
+    """Tables at the typical corners for every length of the designs here and of the buffer's bias."""
+    folder = tmp_path_factory.mktemp("gmid")
+    lengths = {instance.device.l_um for path in STARTS for instance in Comparator.load(path).instances()}
+    gmid.build(LIMITS, folder, lengths=tuple(sorted(lengths | {1.0, 2.0})), corners=sizing.TYPICAL, workers=2)
+    corners = spice.corners(LIMITS)
+    return {name: sizing.Kit(corners[name], gmid.load(sizing.NMOS, name, folder), gmid.load(sizing.PMOS, name, folder))
+            for name in sizing.TYPICAL}
 
 
 def figures(**changes) -> search.Figures:
@@ -37,37 +51,93 @@ def record(index, delay, offset, **changes) -> dict:
 
 # the vector of sizes
 
-@pytest.mark.parametrize("path", [DESIGN, NMOS_DESIGN, BEFORE])
-def test_encode_then_decode_gives_the_design_back(path):
+@pytest.mark.parametrize("path", STARTS)
+def test_encode_then_decode_gives_the_design_back(path, kits):
     design = Comparator.load(path)
-    again = search.decode(search.encode(design), design)
-    assert again.record()["buffer"] == design.record()["buffer"]
+    again = search.decode(search.encode(design, kits), design, kits)
+    assert {key: value for key, value in again.record()["buffer"].items() if key != "tail"} == \
+        {key: value for key, value in design.record()["buffer"].items() if key != "tail"}
+    # the tail comes back from its current, which decode draws within 1 %
+    assert again.buffer.tail.ng == design.buffer.tail.ng
+    assert again.buffer.tail.w_um == pytest.approx(design.buffer.tail.w_um, rel=0.011)
     for key in ("bias", "preamp", "clamp", "copies", "inverter"):
         assert again.record()[key] == design.record()[key], key
+    # a design without a predriver starts from the least one of the space
+    least = {name: search.SPACE[search.NAMES.index(f"predriver_{name}_w")].low for name in ("n", "p")}
+    expected = design.record().get("predriver") or {name: {"w": f"{least[name]:g} um"} for name in ("n", "p")}
+    for name in ("n", "p"):
+        assert again.record()["predriver"][name]["w"] == expected[name]["w"], name
     # the cross-coupled pair is drawn as the diodes until it is fitted
     assert again.decision.diode == design.decision.diode and again.decision.ratio == 1.0
 
 
-def test_decode_keeps_the_pair_fingers_inside_the_tables():
-    x = search.encode(Comparator.load(DESIGN))
+def test_decode_keeps_the_pair_fingers_inside_the_tables(kits):
+    x = search.encode(Comparator.load(DESIGN), kits)
     x[search.NAMES.index("pair_w")], x[search.NAMES.index("pair_finger")] = 63.0, 5.0
-    pair = search.decode(x, Comparator.load(DESIGN)).preamp.pair
+    pair = search.decode(x, Comparator.load(DESIGN), kits).preamp.pair
     assert pair.ng % 4 == 0 and pair.w_um / pair.ng <= search.PAIR_FINGER_MAX_UM
 
 
-def test_decode_refuses_a_short_vector():
+def test_decode_refuses_a_short_vector(kits):
     with pytest.raises(search.SearchError, match="a vector of 3 sizes"):
-        search.decode([0.0, 1.0, 2.0], Comparator.load(DESIGN))
+        search.decode([0.0, 1.0, 2.0], Comparator.load(DESIGN), kits)
 
 
-def test_decode_draws_either_buffer_form():
-    x = search.encode(Comparator.load(DESIGN))
+def test_decode_draws_either_buffer_form(kits):
+    x = search.encode(Comparator.load(NMOS_DESIGN), kits)
     x[search.NAMES.index("polarity")] = 1.0
-    nmos = search.decode(x, Comparator.load(DESIGN))
+    nmos = search.decode(x, Comparator.load(DESIGN), kits)
     assert nmos.buffer.polarity == "nmos" and nmos.bias.sink is None and nmos.buffer.tail.polarity == "n"
+    x = search.encode(Comparator.load(DESIGN), kits)
     x[search.NAMES.index("polarity")] = 0.0
-    pmos = search.decode(x, Comparator.load(NMOS_DESIGN))
+    pmos = search.decode(x, Comparator.load(NMOS_DESIGN), kits)
     assert pmos.buffer.polarity == "pmos" and pmos.bias.sink is not None and pmos.buffer.tail.polarity == "p"
+
+
+def test_decode_refuses_an_nmos_tail_without_headroom(kits):
+    """The PMOS point's decision devices hold vop near 0.45 V, where an NMOS pair leaves its tail no drain voltage."""
+    x = search.encode(Comparator.load(DESIGN), kits)
+    x[search.NAMES.index("polarity")] = 1.0
+    with pytest.raises(sizing.SizingError, match="buffer.tail: .* does not follow its width"):
+        search.decode(x, Comparator.load(DESIGN), kits)
+
+
+def test_decode_refuses_missing_typical_tables(kits):
+    with pytest.raises(sizing.SizingError, match="needs the tables of tt_85c"):
+        search.decode(search.encode(Comparator.load(DESIGN), kits), Comparator.load(DESIGN), {"tt_0c": kits["tt_0c"]})
+
+
+# second simulation of the tail current: the decoded design's MBT at balance in an operating point at tt and
+# 27 C, where the model takes the mean of tt_0c and tt_85c. The old decode, 1.6 um a microampere for any MB0,
+# drew 8 uA at MB0 12 um as 5.4 uA
+TAIL_DECK = """buffer tail current at balance
+vsupply vdd 0 {vdd}
+ibias vdd ibias {ibias}
+vvm vm 0 {vref}
+vvp vp 0 {vref}
+xdut vp vm out ibias vdd 0 comparator
+.control
+op
+let mbt_ua = abs(@n.xdut.xmbt.nsg13_lv_MODEL[ids])*1e6
+print mbt_ua
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("form, path", [("pmos", DESIGN), ("nmos", NMOS_DESIGN)])
+@pytest.mark.parametrize("choice", range(len(search.SPACE[search.NAMES.index("bias_w")].choices)))
+def test_the_decoded_tail_carries_its_current(workdir, kits, form, path, choice):
+    design = Comparator.load(path)
+    x = search.encode(design, kits)
+    x[search.NAMES.index("bias_w")] = choice
+    x[search.NAMES.index("buffer_tail_ua")] = 16.0
+    decoded = search.decode(x, design, kits)
+    assert decoded.buffer.polarity == form
+    cell = netlist(decoded, workdir / "comparator.spice")
+    deck = TAIL_DECK.replace("MODEL", decoded.buffer.tail.model[-4:])
+    run = spice.run(deck, workdir / "op", corner("tt_0c").changed(temp=27), [cell])
+    assert run.figure("mbt_ua") == pytest.approx(16.0, rel=0.05)
 
 
 # constraints, each with a case just past its limit and one just inside
@@ -193,8 +263,8 @@ def cheap(x):
     return {"name": search.point_name(x), "x": list(x), "figures": {}, "objective": value, "cpu_s": 0.0, "note": ""}
 
 
-def test_the_same_seed_gives_the_same_search(tmp_path):
-    start = [search.encode(Comparator.load(DESIGN))]
+def test_the_same_seed_gives_the_same_search(tmp_path, kits):
+    start = [search.encode(Comparator.load(DESIGN), kits)]
     first = search.search(cheap, tmp_path / "a.jsonl", 40, 8, 3, start, say=lambda text: None)
     again = search.search(cheap, tmp_path / "b.jsonl", 40, 8, 3, start, say=lambda text: None)
     other = search.search(cheap, tmp_path / "c.jsonl", 40, 8, 4, start, say=lambda text: None)

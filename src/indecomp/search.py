@@ -16,11 +16,12 @@ from pathlib import Path
 import numpy as np
 
 from . import gmid, spice
-from .comparator import Buffer, Comparator
-from .devices import DesignError
+from .comparator import Buffer, Comparator, Inverter
+from .devices import DesignError, Mos
 from .hysteresis import ModelError
 from .netlist import subcircuit, write_atomic
-from .sizing import NMOS, PMOS, SizingError, fit_ratio, kit_mismatch, load_kits, mos, offset_sigma, on_grid, with_cross
+from .sizing import (NMOS, PMOS, SizingError, buffer_tail_current, fit_ratio, kit_mismatch, load_kits, mos, offset_sigma, on_grid,
+                     with_cross)
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -59,6 +60,8 @@ PROBES = (("ff_85c", 0.5), ("ff_85c", 0.65), ("ff_85c", 0.85))
 FIT_STEPS = 3
 
 TAIL_FINGER_UM = 4.0
+BUFFER_TAIL_L_UM = 1.0
+TAIL_PASSES = 4
 # the widest finger of the gm/ID tables
 PAIR_FINGER_MAX_UM = 5.0
 OFFSET_SAMPLES = 40
@@ -120,6 +123,8 @@ SPACE = (
     Variable("buffer_load_l", 0, 0, (0.3, 0.5, 1.0)),
     Variable("inverter_n_w", 0.5, 3.0),
     Variable("inverter_p_w", 1.0, 4.0),
+    Variable("predriver_n_w", 0.15, 1.0),
+    Variable("predriver_p_w", 0.15, 1.5),
 )
 NAMES = tuple(variable.name for variable in SPACE)
 
@@ -128,9 +133,38 @@ def fingers(total_um: float, finger_um: float) -> int:
     return max(1, math.ceil(total_um / finger_um - 1e-9))
 
 
-def decode(x, template: Comparator) -> Comparator:
+def pbias_branch(template: Comparator) -> tuple[Mos, Mos]:
+    """MB2 and MB3 of the template, or the first cut's 2/2 and 4/1 um where the template has no pbias branch."""
+    if template.bias.sink is None:
+        return mos(NMOS, 2.0, 2.0, 1, "bias.sink"), mos(PMOS, 4.0, 1.0, 1, "bias.mirror")
+    return template.bias.sink, template.bias.mirror
+
+
+def tail_device(model: str, w_um: float, l_um: float, ng: int | None = None) -> Mos:
+    ng = ng or fingers(w_um, TAIL_FINGER_UM)
+    return mos(model, on_grid(w_um, ng), l_um, ng, "buffer.tail")
+
+
+def with_tail_current(design: Comparator, current_ua: float, kits: dict) -> Comparator:
+    """The design with the buffer's tail drawn to carry current_ua at the typical corners within 1 %, by the model
+    of sizing.buffer_tail_current, from the width of the ideal mirror ratio. The fingers stay those of the ideal
+    width, so that a design and its vector agree, unless a finger would pass the widest of the tables."""
+    for _ in range(TAIL_PASSES):
+        carried = buffer_tail_current(design, kits) * 1e6
+        if abs(carried / current_ua - 1) <= 0.01:
+            return design
+        tail = design.buffer.tail
+        width = tail.w_um * current_ua / carried
+        wider = tail_device(tail.model, width, tail.l_um, tail.ng if width / tail.ng <= PAIR_FINGER_MAX_UM else None)
+        design = replace(design, buffer=replace(design.buffer, tail=wider))
+    raise SizingError(f"buffer.tail: {design.buffer.tail.w_um:g} um carries {carried:.2f} uA where {current_ua:.2f} uA "
+                      f"is asked, and its current does not follow its width, so its drain is too near its source")
+
+
+def decode(x, template: Comparator, kits: dict) -> Comparator:
     """The design of a vector, with the cross-coupled pair drawn as the diodes until it is fitted. ibias, the length
-    of MB0 and the pbias branch of the PMOS buffer are the template's."""
+    of MB0 and the pbias branch of the PMOS buffer are the template's. buffer_tail_ua is the tail's current at the
+    typical corners, by the model of the tables in kits. The output always has a predriver."""
     if len(x) != len(SPACE):
         raise SearchError(f"a vector of {len(x)} sizes, where the search has {len(SPACE)}")
     v = {variable.name: variable.value(value) for variable, value in zip(SPACE, x)}
@@ -156,21 +190,17 @@ def decode(x, template: Comparator) -> Comparator:
     polarity = v["polarity"]
     pair_ng = 2 if v["buffer_pair_w"] >= 1.0 else 1
     load_ng = 1 if v["buffer_load_w"] <= 2.0 else 2
+    # the tail first at the ideal ratio of its mirror, then at the current of the model
     if polarity == "pmos":
-        # MBT mirrors the pbias branch of MB2 2/2 um and MB3 4/1 um, on which 32/1 um carries 20 uA
-        tail_w = 1.6 * v["buffer_tail_ua"]
-        buffer_tail = mos(PMOS, on_grid(tail_w, fingers(tail_w, TAIL_FINGER_UM)), 1.0, fingers(tail_w, TAIL_FINGER_UM), "buffer.tail")
+        sink, mirror = pbias_branch(template)
+        pbias_ua = ibias_ua * (sink.w_um / sink.l_um) / (reference.w_um / reference.l_um)
+        ideal = BUFFER_TAIL_L_UM * (mirror.w_um / mirror.l_um) * v["buffer_tail_ua"] / pbias_ua
+        buffer_tail = tail_device(PMOS, ideal, BUFFER_TAIL_L_UM)
         buffer_pair = mos(PMOS, on_grid(v["buffer_pair_w"], pair_ng), v["buffer_pair_l"], pair_ng, "buffer.pair")
         buffer_load = mos(NMOS, on_grid(v["buffer_load_w"], load_ng), v["buffer_load_l"], load_ng, "buffer.load")
-        if template.bias.sink is None:
-            bias = replace(template.bias, diode=reference, tail=tail, sink=mos(NMOS, 2.0, 2.0, 1, "bias.sink"),
-                           mirror=mos(PMOS, 4.0, 1.0, 1, "bias.mirror"))
-        else:
-            bias = replace(template.bias, diode=reference, tail=tail)
+        bias = replace(template.bias, diode=reference, tail=tail, sink=sink, mirror=mirror)
     else:
-        # MBT mirrors MB0 at L 2 um, 0.8 um a microampere with ibias at 10 uA
-        tail_w = reference.w_um * v["buffer_tail_ua"] / ibias_ua
-        buffer_tail = mos(NMOS, on_grid(tail_w, fingers(tail_w, TAIL_FINGER_UM)), reference.l_um, fingers(tail_w, TAIL_FINGER_UM), "buffer.tail")
+        buffer_tail = tail_device(NMOS, reference.w_um * v["buffer_tail_ua"] / ibias_ua, reference.l_um)
         buffer_pair = mos(NMOS, on_grid(v["buffer_pair_w"], pair_ng), v["buffer_pair_l"], pair_ng, "buffer.pair")
         buffer_load = mos(PMOS, on_grid(v["buffer_load_w"], load_ng), v["buffer_load_l"], load_ng, "buffer.load")
         bias = replace(template.bias, diode=reference, tail=tail, sink=None, mirror=None)
@@ -179,15 +209,20 @@ def decode(x, template: Comparator) -> Comparator:
     p_ng = 1 if v["inverter_p_w"] <= 2.0 else 2
     inverter = replace(template.inverter, n=mos(NMOS, on_grid(v["inverter_n_w"], n_ng), 0.13, n_ng, "inverter.n"),
                        p=mos(PMOS, on_grid(v["inverter_p_w"], p_ng), 0.13, p_ng, "inverter.p"))
-    return replace(template, bias=bias, preamp=replace(template.preamp, pair=pair, load=load), copies=copies, clamp=clamp,
-                   decision=replace(template.decision, diode=diode, cross=replace(diode, field="decision.cross")),
-                   buffer=buffer, inverter=inverter)
+    predriver = Inverter(mos(NMOS, on_grid(v["predriver_n_w"], 1), 0.13, 1, "predriver.n"),
+                         mos(PMOS, on_grid(v["predriver_p_w"], 1), 0.13, 1, "predriver.p"))
+    design = replace(template, bias=bias, preamp=replace(template.preamp, pair=pair, load=load), copies=copies, clamp=clamp,
+                     decision=replace(template.decision, diode=diode, cross=replace(diode, field="decision.cross")),
+                     buffer=buffer, inverter=inverter, predriver=predriver)
+    return with_tail_current(design, v["buffer_tail_ua"], kits)
 
 
-def encode(design: Comparator) -> np.ndarray:
-    """The vector nearest to a design, for starting the search from designs that exist."""
+def encode(design: Comparator, kits: dict) -> np.ndarray:
+    """The vector nearest to a design, for starting the search from designs that exist. A design without a
+    predriver starts with the least predriver of the space."""
     ibias_ua = design.ibias.si * 1e6
-    tail_per_ua = 1.6 if design.buffer.polarity == "pmos" else design.bias.diode.w_um / ibias_ua
+    predriver = design.predriver
+    least = {variable.name: variable.low for variable in SPACE}
     pair = design.preamp.pair
     values = {
         "polarity": design.buffer.polarity, "bias_w": design.bias.diode.w_um,
@@ -198,10 +233,12 @@ def encode(design: Comparator) -> np.ndarray:
         "clamp_w": design.clamp.w_um, "clamp_l": design.clamp.l_um,
         "diode_finger": design.decision.diode.w_um / design.decision.diode.ng, "diode_l": design.decision.diode.l_um,
         "diode_ng": design.decision.diode.ng,
-        "buffer_tail_ua": design.buffer.tail.w_um / tail_per_ua,
+        "buffer_tail_ua": buffer_tail_current(design, kits) * 1e6,
         "buffer_pair_w": design.buffer.pair.w_um, "buffer_pair_l": design.buffer.pair.l_um,
         "buffer_load_w": design.buffer.load.w_um, "buffer_load_l": design.buffer.load.l_um,
         "inverter_n_w": design.inverter.n.w_um, "inverter_p_w": design.inverter.p.w_um,
+        "predriver_n_w": predriver.n.w_um if predriver else least["predriver_n_w"],
+        "predriver_p_w": predriver.p.w_um if predriver else least["predriver_p_w"],
     }
     return np.array([variable.position(values[variable.name]) for variable in SPACE])
 
@@ -416,12 +453,16 @@ class Evaluator:
         runs = {name: spice.run(deck, folder / f"headroom_{name}", self.corner(name), [cell]).values for name in HEADROOM_CORNERS}
         return headroom_groups(runs)
 
-    def supply(self, cell: Path, folder: Path) -> float | None:
-        values = []
-        for vref in (0.5, 0.85):
-            run = spice.run(BENCHES / "supply.sp", folder / f"supply_{vref:g}", self.corner("ff_85c", vref), [cell])
-            values += [run.values.get("idd_out_high_ua"), run.values.get("idd_out_low_ua")]
-        return None if None in values else max(values)
+    def sweeps(self, cell: Path, folder: Path) -> tuple[dict, float | None]:
+        """V_SPH at every sign-off corner and vref, and the largest static current of the same supply runs with out
+        high or low, which holds the currents inside the hysteresis window and at both rest levels."""
+        vsph, currents = {}, []
+        for name in SIGNOFF_CORNERS:
+            for vref in VREFS:
+                run = spice.run(BENCHES / "supply.sp", folder / f"supply_{name}_{vref:g}", self.corner(name, vref), [cell])
+                vsph[f"{name} {vref:g}"] = run.values.get("hysteresis_mv")
+                currents += [run.values.get("idd_out_high_ua"), run.values.get("idd_out_low_ua")]
+        return vsph, None if None in currents else max(currents)
 
     def extract(self, design: Comparator, folder: Path) -> tuple[Path, float]:
         """Lay the candidate out, extract it, and return the extracted netlist and the area of the cell."""
@@ -462,7 +503,7 @@ class Evaluator:
             self.setup()
             if folder.exists():
                 shutil.rmtree(folder)
-            design = decode(x, self.template)
+            design = decode(x, self.template, self.kits)
             first = fit_ratio(design, self.kits, VSPH_MV[0] + 0.4)
             figures.offset_model_mv = self.offset_model(first)
             if figures.offset_model_mv > self.offset_limit_mv + SKIP_NS / WEIGHTS["offset"]:
@@ -473,9 +514,7 @@ class Evaluator:
                 figures.offset_model_mv = self.offset_model(design)
                 cell = folder / "schematic" / "comparator.spice"
                 write_atomic(cell, subcircuit(design, "indecomp size search"))
-                figures.vsph_mv = {f"{corner} {vref:g}": self.trip(cell, folder, corner, vref)
-                                   for corner in SIGNOFF_CORNERS for vref in VREFS}
-                figures.supply_ua = self.supply(cell, folder)
+                figures.vsph_mv, figures.supply_ua = self.sweeps(cell, folder)
                 figures.headroom_mv = self.headroom(design, cell, folder)
                 tops = [value for key, value in figures.vsph_mv.items() if key.split()[0] in ("tt_0c", "tt_85c")]
                 if None not in tops:
@@ -698,13 +737,13 @@ def size(limits: Path, crossings: Path, tables: Path, starts: list[Path], work: 
     if refine is not None:
         earlier = read_log(refine)
         designs = best_designs(earlier, max(1, population // 2)) + designs
-    load_kits(Path(limits), Path(tables))
+    kits = load_kits(Path(limits), Path(tables))
     work.mkdir(parents=True, exist_ok=True)
     log = work / ("refine.jsonl" if refine is not None else "points.jsonl")
     if from_log is None:
         log.unlink(missing_ok=True)
     evaluator = Evaluator(limits, crossings, tables, starts[0], work, model_limit_mv)
-    vectors = [encode(design) for design in designs]
+    vectors = [encode(design, kits) for design in designs]
     space = SPACE if span is None else NarrowSpace(SPACE, narrowed(vectors[0], span))
     with ProcessPoolExecutor(max_workers=workers, initializer=_start, initargs=(evaluator,)) as pool:
         if from_log is None:

@@ -150,6 +150,47 @@ def solve_preamp(bias, stage, clamp_device: Mos, kit: Kit, vref: float) -> Pream
     return Preamp(i_ss, node, drain, g_m, g_load / (g_load + g_pair + 2 * g_clamp), load_vsg, bias_vgs)
 
 
+# the buffer's tail current
+
+TYPICAL = ("tt_0c", "tt_85c")
+
+
+def buffer_tail_current(design: Comparator, kits: dict[str, Kit]) -> float:
+    """The current of the buffer's tail MBT at balance, the mean of the typical corners, from the tables. The PMOS
+    tail copies MB3, whose current MB2 copies from MB0 at a drain voltage of vdd less MB3's diode voltage, far from
+    MB0's own, which in weak inversion moves the copy by up to 10 %. The NMOS tail copies MB0 at the drain voltage of
+    the pair's common source, taken at balance with the copies' current in the decision devices. Those are taken
+    with the cross-coupled pair drawn as the diodes, as the search decodes them before its fit, so that a design
+    and its vector agree."""
+    missing = [name for name in TYPICAL if name not in kits]
+    if missing:
+        raise SizingError(f"the buffer's tail current needs the tables of {', '.join(missing)}")
+    currents = []
+    for name in TYPICAL:
+        kit = kits[name]
+        ibias, bias, buffer = kit.param("ibias"), design.bias, design.buffer
+        gate = float(kit.part(bias.diode).diode_voltage(ibias, kit.vdd))
+        if buffer.polarity == "pmos":
+            sink, mirror = kit.part(bias.sink), kit.part(bias.mirror)
+            branch = ibias * (sink.w_um / sink.l_um) / (bias.diode.w_um / bias.diode.l_um)
+            for _ in range(6):
+                branch = float(sink.id(gate, kit.vdd - float(mirror.diode_voltage(branch, kit.vdd))))
+            currents.append(branch * (buffer.tail.w_um / buffer.tail.l_um) / (bias.mirror.w_um / bias.mirror.l_um))
+            continue
+        tail, pair, load = kit.part(buffer.tail), kit.part(buffer.pair), kit.part(buffer.load)
+        i_ss = ibias * (bias.tail.w_um / bias.tail.l_um) / (bias.diode.w_um / bias.diode.l_um)
+        copy = i_ss / 2 * design.copies.w_um / design.preamp.load.w_um
+        diode = kit.part(design.decision.diode)
+        high = bisect(lambda v: 2 * diode.id(v, v), copy, 0.0, kit.vdd)
+        current, node = float(tail.id(gate, gate)), 0.2
+        for _ in range(20):
+            drain = kit.vdd - float(load.diode_voltage(current / 2, kit.vdd))
+            node = float(bisect(lambda v: -pair.id(high - v, np.maximum(drain - v, 1e-3), v), -current / 2, 0.0, high))
+            current = float(tail.id(gate, max(node, 1e-3)))
+        currents.append(current)
+    return float(np.mean(currents))
+
+
 def decision_parts(design: Comparator, kit: Kit):
     mirror = Mirror(kit.part(design.preamp.load), kit.part(design.copies), kit.vdd)
     return kit.part(design.decision.diode), kit.part(design.decision.cross), mirror
