@@ -6,6 +6,7 @@ import dataclasses
 import os
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy
@@ -59,6 +60,30 @@ def widened(design: Comparator, factor: float) -> Comparator:
     finger = round(cross.w_um / cross.ng * factor, 2)
     wide = dataclasses.replace(cross, w=length(f"{finger * cross.ng:.2f} um", "decision.cross.w"))
     return dataclasses.replace(design, decision=dataclasses.replace(design.decision, cross=wide))
+
+
+# the cell between the rails, with vp and vm at vref, for decks of a test's own
+DUT = """vsupply vdd 0 {vdd}
+ibias vdd ibias {ibias}
+vvm vm 0 {vref}
+vvp vp 0 {vref}
+xdut vp vm out ibias vdd 0 comparator
+"""
+
+
+def extracted(design: Path, folder: Path) -> Path:
+    """The design laid out by the generator and extracted with parasitics by signoff, into folder."""
+    from indecomp.cli import build_layout
+    gds, config = folder / "comparator.gds", folder / "extract.toml"
+    build_layout(design, gds)
+    cell = netlist(Comparator.load(design), folder / "schematic.spice")
+    config.write_text("\n".join([f'include = "{LIMITS}"', "[[cell]]", 'name = "comparator"', f'layout = "{gds}"',
+                                 f'schematic = "{cell}"', 'ports = "vp vm out ibias vdd vss"', 'parasitics = "rc"', ""]))
+    out = folder / "extracted"
+    done = subprocess.run(["signoff", "extract", str(config), "comparator", "--out", str(out), "--to", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return out / "comparator.spice"
 
 
 def bench(name: str, cell: Path, place: Path, at: spice.Corner, raw: bool = False) -> spice.Run:

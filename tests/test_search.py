@@ -8,9 +8,8 @@ import numpy as np
 import pytest
 
 from indecomp import gmid, search, sizing, spice
-from indecomp.cli import build_layout
 from indecomp.comparator import Comparator
-from spice_cases import CASES, DESIGN, LIMITS, ROOT, bench, corner, netlist, workdir  # noqa: F401
+from spice_cases import CASES, DESIGN, DUT, LIMITS, ROOT, bench, corner, extracted, netlist, workdir  # noqa: F401
 
 NMOS_DESIGN = ROOT / "designs" / "comparator_nmos_buffer.json"
 CROSSINGS = ROOT / "signoff" / "crossings.toml"
@@ -110,13 +109,7 @@ def test_decode_refuses_missing_typical_tables(kits):
 # second simulation of the tail current: the decoded design's MBT at balance in an operating point at tt and
 # 27 C, where the model takes the mean of tt_0c and tt_85c. The old decode, 1.6 um a microampere for any MB0,
 # drew 8 uA at MB0 12 um as 5.4 uA
-TAIL_DECK = """buffer tail current at balance
-vsupply vdd 0 {vdd}
-ibias vdd ibias {ibias}
-vvm vm 0 {vref}
-vvp vp 0 {vref}
-xdut vp vm out ibias vdd 0 comparator
-.control
+TAIL_DECK = "buffer tail current at balance\n" + DUT + """.control
 op
 let mbt_ua = abs(@n.xdut.xmbt.nsg13_lv_MODEL[ids])*1e6
 print mbt_ua
@@ -376,16 +369,7 @@ def test_lumped_refuses_a_netlist_without_devices():
 def test_the_evaluator_against_the_full_extraction(workdir, tmp_path):
     """Second simulation of the search's delay: the lumped netlist with the short windows against the extracted
     netlist with the delay bench, at ss_85c with vref 0.5 V on the NMOS-buffer point, within 3 % on each edge."""
-    gds, config = tmp_path / "comparator.gds", tmp_path / "extract.toml"
-    build_layout(NMOS_DESIGN, gds)
-    cell = netlist(Comparator.load(NMOS_DESIGN), tmp_path / "schematic.spice")
-    config.write_text("\n".join([f'include = "{LIMITS}"', "[[cell]]", 'name = "comparator"', f'layout = "{gds}"',
-                                 f'schematic = "{cell}"', 'ports = "vp vm out ibias vdd vss"', 'parasitics = "rc"', ""]))
-    out = tmp_path / "extracted"
-    done = subprocess.run(["signoff", "extract", str(config), "comparator", "--out", str(out), "--to", str(out)],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    full = out / "comparator.spice"
+    full = extracted(NMOS_DESIGN, tmp_path)
     lumped = tmp_path / "lumped.spice"
     lumped.write_text(search.lumped(full.read_text()))
     at = corner("ss_85c", vref=0.5)

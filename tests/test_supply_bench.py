@@ -7,9 +7,7 @@ import numpy
 import pytest
 
 from indecomp import spice
-from indecomp.cli import build_layout
-from indecomp.comparator import Comparator
-from spice_cases import BENCHES, CASES, LIMITS, ROOT, bench, corner, netlist, schematic, workdir  # noqa: F401
+from spice_cases import BENCHES, CASES, DUT, LIMITS, bench, corner, extracted, schematic, workdir  # noqa: F401
 
 WINDOW = CASES / "comparator_window.spice"
 PEAKS = CASES / "comparator_peaks.spice"
@@ -21,14 +19,7 @@ BASE_UA = 50
 # vp - vm with vp at 0 V and at vdd at tt_0c, where vref is 0.65 V
 BOTTOM_MV, TOP_MV = -650, 550
 
-PLAIN_SWEEP = """plain up sweep of vp
-vsupply vdd 0 {vdd}
-ibias vdd ibias {ibias}
-vvm vm 0 {vref}
-vvp vp 0 {vref}
-xdut vp vm out ibias vdd 0 comparator
-.dc vvp {vref - 0.15} {vref + 0.15} 0.1m
-"""
+PLAIN_SWEEP = "plain up sweep of vp\n" + DUT + ".dc vvp {vref - 0.15} {vref + 0.15} 0.1m\n"
 
 
 def window(idle, extra, level=1.2, edge_a=3e-3, edge_b=1.0):
@@ -162,11 +153,8 @@ def test_out_in_one_state_over_the_sweeps_fails(workdir, edge_a, state):
 
 
 def test_a_cell_with_other_ports_fails(workdir):
-    cell = workdir / "three_ports.spice"
-    cell.parent.mkdir(parents=True, exist_ok=True)
-    cell.write_text(".subckt comparator vp vm out\nrout out 0 1k\n.ends comparator\n")
     with pytest.raises(spice.SpiceError, match="Too many parameters for subcircuit"):
-        bench("supply", cell, workdir / "run", corner())
+        bench("supply", CASES / "comparator_three_ports.spice", workdir / "run", corner())
 
 
 # second simulation on an extracted netlist
@@ -174,16 +162,7 @@ def test_a_cell_with_other_ports_fails(workdir):
 def test_against_a_plain_sweep_of_the_extraction(workdir, tmp_path):
     """The design before this bench, extracted, at ff_85c with vref 0.85 V, where its largest current flows inside
     the loop with out still low."""
-    gds, config = tmp_path / "comparator.gds", tmp_path / "extract.toml"
-    build_layout(BEFORE, gds)
-    cell = netlist(Comparator.load(BEFORE), tmp_path / "schematic.spice")
-    config.write_text("\n".join([f'include = "{LIMITS}"', "[[cell]]", 'name = "comparator"', f'layout = "{gds}"',
-                                 f'schematic = "{cell}"', 'ports = "vp vm out ibias vdd vss"', 'parasitics = "rc"', ""]))
-    out = tmp_path / "extracted"
-    done = subprocess.run(["signoff", "extract", str(config), "comparator", "--out", str(out), "--to", str(out)],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    full = out / "comparator.spice"
+    full = extracted(BEFORE, tmp_path)
 
     at = corner("ff_85c", vref=0.85)
     with ThreadPoolExecutor(3) as pool:

@@ -111,11 +111,8 @@ def test_wide_cross_pair(workdir):
 # failures
 
 def test_a_cell_with_other_ports_fails(workdir):
-    cell = workdir / "three_ports.spice"
-    cell.parent.mkdir(parents=True, exist_ok=True)
-    cell.write_text(".subckt comparator vp vm out\nrout out 0 1k\n.ends comparator\n")
     with pytest.raises(spice.SpiceError, match="ngspice failed"):
-        bench("trip", cell, workdir / "run", corner())
+        bench("trip", CASES / "comparator_three_ports.spice", workdir / "run", corner())
 
 
 def test_committed_schematic_prints_every_figure(workdir):
