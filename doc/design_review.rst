@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every finding of the Design review of the architecture against the comparator and its plan, DR1 to DR10 from its first round, DR11 to DR16 from its second, DR17 to DR26 from its third, and DR27 to DR39 from the review of the changed Layout section of the plan (Layout of the comparator), which was given only the specification and the changed plan, together with SR1, the slow-ramp case that the second round raised on the first cut. Each row gives the failing case with its numbers, the severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its row of the pending list, which stands until the part is built.
+This table holds every finding of the Design review of the architecture against the comparator and its plan, DR1 to DR10 from its first round, DR11 to DR16 from its second, DR17 to DR26 from its third, DR27 to DR39 from the review of the changed Layout section of the plan (Layout of the comparator), DR41 and DR42 from its fourth round, and DR45 to DR50 from the review of the plan as changed for the predriver and the supply bench, which like DR27 to DR39 was given only the specification and the changed plan, together with SR1, the slow-ramp case that the second round raised on the first cut. Each row gives the failing case with its numbers, the severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names its row of the pending list, which stands until the part is built.
 
 Severity is high where a binding row or a gate of the sign-off would be wrong without the fix, medium where a figure, prediction or budget of the project's own would be wrong, and low where only the cost of a run changes. Figures marked as sketches are from the review's own ngspice runs, of rough sizes or of the first cut, and are quoted from the Design review of the architecture. Figures of the third round that come from its two studies are quoted from Global sizing search of the comparator and NMOS-input buffer with strong-inversion decision devices. Every other figure names the project's run that made it, and the studies of the project are in Studies of the first cut. A figure of the sized design that stands on the pending list is given there and not repeated here.
 
@@ -23,7 +23,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - Mismatch moves V_SPH as much as it moves the offset. The first cut's decision devices (0.18 and 0.26 um2) give an offset of 13.7 mV (\|mean\| + 3 sigma of 40 samples, tt_85c) and a V_SPH whose mean - 3 sigma is 2.5 mV at tt_0c, under the 6 mV floor (``signoff run signoff/comparator.toml``). The decision devices alone give an offset sigma of 3.95 mV at tt_0c, against 1.39 mV from the input pair (offset study).
      - high
      - The decision devices are sized by area from the kit's mismatch parameters, V_SPH is centred in its window, and a 40-sample trip run at tt_0c is part of the sizing loop. hysteresis_mismatch is kept as a stretch row that the sizing aims at. The sizing tool reads the mismatch parameters from the kit, searches decision lengths of 0.3 to 0.75 um, and runs 40 samples at tt_0c in each iteration of its loop. It kept L 0.3 um, because the delay row is shorter than the offset row (DR12).
-     - The offset row (binding) and the hysteresis_mismatch row (stretch) run 40 samples at tt_0c and tt_85c in every sign-off. The committed design meets the offset row at 7.73 mV and misses the stretch row at 4.97 mV, pending as ``own:stretch_hysteresis_mismatch`` (Sizing of the comparator, section Result). The tool's offset model lies within -9.2 to +4.6 % of the offset pooled over three seeds on six points, and on the first cut it agrees with the offset split study within 20 % for each group of devices (tests/test_sizing.py, ``test_offset_model_against_the_study``).
+     - The offset row (binding) and the hysteresis_mismatch row (stretch) run 40 samples at tt_0c and tt_85c in every sign-off. The committed design meets the offset row and misses the stretch row, pending as ``own:stretch_hysteresis_mismatch`` (Sizing of the comparator, section Result). The tool's offset model lies within -9.2 to +4.6 % of the offset pooled over three seeds on seven points, and on the first cut it agrees with the offset split study within 20 % for each group of devices (tests/test_sizing.py, ``test_offset_model_against_the_study``).
    * - DR3
      - The period formula of the capacitance-to-time interface used the step delay. In a sketch at 1 pF and a 100 ns period the sense node ramped at 0.4 to 0.67 mV/ns, the delay past the trip point was 9.6 to 12.5 ns against 2.8 ns for a 20 mV step, and the period predicted with the step delay was 71 ns against about 92 ns (23 %).
      - high
@@ -113,7 +113,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - Offset and delay cannot be met together at 150 uA. The global search reaches 2.82 ns only at 22.6 mV of offset, its fastest point with the offset row met on its own extracted netlist takes 4.41 ns at 9.66 mV, and the NMOS-input buffer finds nothing faster than 3.93 ns.
      - high
      - The design keeps the offset row, because a die whose offset and V_SPH exceed the 20 mV overdrive does not switch at all. The delay rows carry out_of_reach in the locked limits with four records, and the buffer's polarity becomes a field of the design.
-     - The records Delay attempt 1 to Delay attempt 4 under doc/attempts, which ``signoff run`` requires. The committed design meets the offset row at 7.73 mV and every other binding row, and the delay rows are pending with its figures (5.06 to 6.13 ns, Sizing of the comparator, section Result). The buffer's polarity is the field buffer.polarity, with both forms built and searched (DR24).
+     - The records Delay attempt 1 to Delay attempt 4 under doc/attempts, which ``signoff run`` requires. The committed design meets the offset row and every other binding row, and the delay rows are pending with its figures (Sizing of the comparator, section Result). The buffer's polarity is the field buffer.polarity, with both forms built and searched (DR24).
    * - DR21
      - One 40-sample draw decides the offset row within about 15 %. The same design read 14.30 and 14.89 mV after two layouts, because the extracted device order decides which device draws which sample, and the sizing's offset model is off by -17 to +30 % against 40 samples on seven points.
      - medium
@@ -128,7 +128,7 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - A pooled offset aim of 8.5 mV lets the sign-off draw fail one time in nine. With a true \|mean\| + 3 sigma of 8.5 mV, one 40-sample draw reads over 10 mV with probability 0.116, and three NMOS-buffer points that meet 8.5 mV pooled fail at seed 1 (n10k 8.43 mV pooled, 10.83 mV at seed 1).
      - high
      - The pooled aim is 8.1 mV on the netlist in its signed-off device order, and the exact sign-off draw must pass before a design is committed.
-     - Built. ``indecomp.search.choose`` takes the fastest pooled point within 8.1 mV (tests/test_search.py ``test_choose_by_the_pooled_offset`` and ``test_choose_the_least_delay_within_the_offset``, each in both orders). The committed point pools to 7.82 mV on its extracted netlist, and its sign-off draw reads 7.73 mV at tt_85c and 7.19 mV at tt_0c in ``signoff run signoff/comparator.toml`` (Sizing of the comparator, section Result). Its upper trip point at 3 sigma is 17.5 mV by the model.
+     - Built. ``indecomp.search.choose`` takes the fastest pooled point within 8.1 mV (tests/test_search.py ``test_choose_by_the_pooled_offset`` and ``test_choose_the_least_delay_within_the_offset``, each in both orders). The committed point's offset pooled over three seeds on its extracted netlist, its sign-off draw and its upper trip point at 3 sigma by the model are in Sizing of the comparator, section Result.
    * - DR24
      - The NMOS buffer's evidence was wider than its runs. Its 4.1 ns point n06p reads 13.10 mV on its own netlist at seed 1, so it does not meet the row, and at equal delay the own-netlist offset falls by about 15 %, not 20 to 26 %. No NMOS candidate was laid out.
      - high
@@ -209,6 +209,46 @@ Severity is high where a binding row or a gate of the sign-off would be wrong wi
      - low
      - The clamp is the centre tile of the loads row, on the axis. dp and dm carry 15.38 and 16.65 fF, because the clamp's drain and source face different channels and the router does not mirror the two nets. vop and vom carry 5.01 and 4.98 fF.
      - Layout of the comparator, section Measurements. No test holds dp and dm within a bound.
+   * - DR41
+     - The supply bench never looked inside the hysteresis window, where the comparator draws most. On the extracted netlist of 166495f at ff_85c with vref 0.85 V a DC sweep of vp in 0.1 mV steps gives 155.3 uA at vp = 0.8581 V going up, with out still low, while the bench of the time, at vp = vref +/- 50 mV, read 144.5 and 143.1 uA, so the row supply_icmr_out_low passed. The PMOS pair's sources sit at bt, a gate-source voltage above vop and vom, so bo reaches only about 0.89 V in its high state and the output inverter's PMOS conducts 4.6 to 13 uA with out low, most just inside the window.
+     - high
+     - The supply bench takes the largest current from vdd over the up and down sweeps of the trip bench and with vp at 0 V and at vdd, in each state of out, and prints where it was drawn. The search takes V_SPH and the supply from one run of the same deck at every corner and vref. The design gained a predriver, a 0.3/0.5 um inverter between bo and the output inverter, with the buffer pair's gates exchanged so that out keeps its polarity. In the out-high state at ff_85c bo sits between 0.85 and 0.97 V, bi within 8 mV of vss and the output inverter draws no crowbar current (schematic sweep at vref 0.85 V).
+     - tests/test_supply_bench.py: ``test_a_peak_inside_the_loop_at_the_limit`` (150.0 and 150.01 uA on either side), ``test_the_larger_of_two_peaks_on_one_branch`` (both orders, on each branch), ``test_each_state_keeps_its_own_peak``, ``test_out_in_one_state_over_the_sweeps_fails`` and the second simulation ``test_against_a_plain_sweep_of_the_extraction``, where the bench and a plain DC sweep of the extracted netlist of 166495f both read 155.27 uA at +8.1 mV. The four supply rows in every sign-off, whose figures by corner and vref are in Supply of the sized comparator.
+   * - DR42
+     - Supply rows held at 50 mV of input do not bound a current that is largest at a rest level. A sketch of the adaptive bias of Figure 27.20 on the sized comparator with K = 0.25 drew at most 149.9 uA at +/- 50 mV and 168.7 uA with vp at vdd (ff_85c, vref 0.5 V), and the plain comparator of 166495f drew 145.4 uA with vp at vdd at ff_85c, more than at +50 mV.
+     - high
+     - The supply bench of DR41 holds both rest levels of the delay bench, vp at 0 V and at vdd, so the same rows bound K when the adaptive variant is built. On the committed design the largest current with out high is drawn with vp at vdd at 16 of the 18 corners and vrefs.
+     - tests/test_supply_bench.py ``test_the_largest_current_only_at_a_rest_level`` (a current only with vp at vdd, and one only with vp at 0 V) and ``test_rest_level_against_the_sweeps`` (both orders at each rail). The adaptive variant is not built, pending as ``own:comparator_adaptive``.
+   * - DR45
+     - With the predriver the buffer pair's gates change places, so the state in which the NMOS form's buffer draws least moves from out high to out low. In the review's sketch of the NMOS form (its own sizes) the current with vp at vdd and vref 0.5 V rose by 9.8 to 10.4 uA at all six corners, and a design spent near 143 uA on the old premise would miss supply_icmr_out_high.
+     - medium
+     - No budget of the search rests on either state. Every candidate of either form is judged by the supply bench in both states at every corner and vref, so the form pays for the state it loads. The NMOS-buffer point keeps its single inverter and is not signed off.
+     - The supply constraint of the search, which tests/test_search.py holds 0.01 uA either side of 147 uA, and the four supply rows in every sign-off.
+   * - DR46
+     - The supply bench was not required to refuse a bad sweep, yet it also gives the search its V_SPH. A sweep of its 1681 points that starts on the wrong branch, aborts or holds out in one state would report a largest current over fewer states (reasoning, no sketch).
+     - medium
+     - The supply deck is written by benches/sweep_decks.py from the same blocks as the trip deck, so its trip figures carry the trip bench's rules (each sweep starts in its own state and jumps once), and its currents are printed only when out is seen in both states, else an Error: line voids the run. A sweep that starts on the wrong branch of a loop wider than the sweep holds out in one state, so it fails the same way. ngspice voids an aborted analysis.
+     - tests/test_supply_bench.py ``test_out_in_one_state_over_the_sweeps_fails``, ``test_a_trip_point_just_inside_the_sweeps`` and ``test_decks_are_the_output_of_their_script``. tests/test_trip_bench.py covers the trip rules of both decks.
+   * - DR47
+     - The supply bench at every corner and vref might not fit the search's budget or the sign-off's. The review timed its sketch of the new deck at 1.2 to 2.6 s a run on the schematic, 29 core-s for 18 runs, against about 26 core-s an evaluation in the plan's budget.
+     - low
+     - The search runs the supply deck in place of the trip deck it ran at the same 18 cases, so an evaluation adds only the deck's two operating points and its current measures. The loop's 16 evaluations took 52 core-s each, against 60 core-s in the loop of 166495f. In the sign-off the supply bench runs 18 times on the extracted netlist at about 4 s each, against 0.5 s for the old deck.
+     - The cost of the loop in Sizing of the comparator, section Supply inside the hysteresis window. The budgets of the search and the loop are pending as ``own:sizing_budget``.
+   * - DR48
+     - The predriver's own crowbar current was argued only at bo = 0.89 V. In the review's sketch a near-minimum predriver (0.15/0.3 um at L 0.13 um) drew 0.54, 0.97 and 1.8 uA at bo = 0.89, 0.85 and 0.80 V at ff_85c, and bo fell to 0.80 V on the down branch.
+     - low
+     - The supply bench takes every point of both branches, so the predriver's current at the fold is in the figure wherever bo sits. On the committed design at ff_85c with vref 0.85 V bo stays between 0.85 and 0.97 V with out high and bi under 8 mV, so the output inverter stays off, and the largest current with out high is drawn with vp at vdd, not at the fold (schematic sweep).
+     - The four supply rows in every sign-off, and Supply of the sized comparator, which names where each largest current was drawn.
+   * - DR49
+     - The buffer tail's current is read from the pbias branch at the typical corners, while a tail out of saturation carries a current set by bt, not by its mirror (reasoning, from the plan's note that MBT was 112 mV short of saturation at ss_85c).
+     - low
+     - The search holds MBT at least 2 mV inside saturation at every corner and vref, so its current follows the mirror; the committed design keeps 10.6 mV at ss_0c. buffer_tail_ua is a size of the search, the tail's current at the typical corners by the tables, and no delay is taken from it.
+     - tests/test_search.py ``test_the_decoded_tail_carries_its_current``: for each MB0 width and both forms an operating point at tt and 27 C gives the tail within 5 % of buffer_tail_ua at 16 uA (within 3.4 % in the runs of this change). The headroom constraint of the search, ``test_each_headroom_constraint_at_its_margin``.
+   * - DR50
+     - Placing the predriver beside the buffer device that drives bo brings bi or out next to vom and loads vom but not vop, against the mirrored decision group of Layout item 3 (reasoning).
+     - low
+     - With a predriver the buffer pair and the output stage change sides together, so each pair gate stays beside the copy on its net, and the predriver stands in the rows of the output inverter at the cell's edge. vop and vom carry 6.97 and 6.98 fF of wiring against 6.93 and 6.97 fF before the change.
+     - tests/test_layout.py ``test_output_stage_stands_at_the_edge_on_the_side_of_bo`` and ``test_bo_bi_and_out_keep_to_the_side_of_the_output_stage``, on both buffer forms, and Layout of the comparator, section Predriver.
    * - SR1
      - A behavioural model that switches one step delay after the trip point is early for slow inputs. On the first-cut schematic at tt_0c, vp ramping at 0.2 mV/ns makes out switch 5.70 ns after it crosses the rising trip point, against a step delay of 1.86 ns, so such a model would be 3.85 ns early at each switch, about 15 ns a period in the capacitance-to-time interface (ramp study).
      - medium

@@ -11,7 +11,7 @@ REVIEW = ROOT / "doc" / "design_review.rst"
 PENDING = ROOT / "signoff" / "pending"
 CASES = ROOT / "tests" / "cases"
 
-FINDINGS = [f"DR{number}" for number in range(1, 40)] + ["SR1"]
+FINDINGS = [f"DR{number}" for number in [*range(1, 40), 41, 42, *range(45, 51)]] + ["SR1"]
 COLUMNS = ["id", "failing case", "severity", "fix, or reason for none", "covered by"]
 SEVERITIES = {"high", "medium", "low"}
 KEY = re.compile(r"^(?:comparator|cap_to_time|clocked_comparator|own):[\w:*]+$")

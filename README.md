@@ -2,7 +2,9 @@
 
 Indecomp sizes and generates fast continuous-time comparators on IHP SG13G2 at 1.2 V, for capacitive and current-sense readout chips that must detect a threshold in under 3 ns. Each block is a typed Python object whose fields carry units, and the same object writes the block's SPICE subcircuit, GDS and LEF.
 
-The first block is the comparator of Nonlinear Analog Circuits, section 27.1. An NMOS preamplifier with PMOS diode loads converts vp - vm into two currents (equation (27.1)). A small PMOS clamp between the preamplifier drains keeps the losing side from cutting off (Figure 27.14). PMOS copies of the load currents drive the decision circuit, whose diodes M5 and M8 and cross-coupled pair M6 and M7 give positive feedback with hysteresis set by r = beta_B / beta_A (equation (27.6)). A differential pair with a mirror load and an inverter turn the low-swing decision outputs into a rail-to-rail `out`. The field buffer.polarity of the design file names the pair's polarity: pmos, as in Figure 27.9, with an NMOS mirror load and a PMOS tail from the pbias branch of MB2 and MB3, or nmos, with a PMOS mirror load and an NMOS tail mirrored from the bias diode MB0 and no pbias branch. In both forms the pair device on vop drives bo, so that out rises when vp exceeds vm. Every device is sg13_lv_nmos or sg13_lv_pmos.
+The first block is the comparator of Nonlinear Analog Circuits, section 27.1. An NMOS preamplifier with PMOS diode loads converts vp - vm into two currents (equation (27.1)). A small PMOS clamp between the preamplifier drains keeps the losing side from cutting off (Figure 27.14). PMOS copies of the load currents drive the decision circuit, whose diodes M5 and M8 and cross-coupled pair M6 and M7 give positive feedback with hysteresis set by r = beta_B / beta_A (equation (27.6)). A differential pair with a mirror load, a small predriver inverter and the output inverter turn the low-swing decision outputs into a rail-to-rail `out`. The field buffer.polarity of the design file names the pair's polarity: pmos, as in Figure 27.9, with an NMOS mirror load and a PMOS tail from the pbias branch of MB2 and MB3, or nmos, with a PMOS mirror load and an NMOS tail mirrored from the bias diode MB0 and no pbias branch.
+
+The pair's output bo does not reach the far rail, because the pair's common source bt sits a gate-source voltage away from vop and vom (about 0.89 V at ff_85c in the PMOS form). An inverter sized for the 50 fF load would conduct several microamperes from vdd at that level, most inside the hysteresis window. The predriver MDN/MDP, an inverter of near-minimum size, therefore takes bo to the full-swing net bi, which drives the output inverter MIN/MIP. With the predriver the pair device on vom drives bo, so that out still rises when vp exceeds vm. The predriver is the optional stage predriver of the design file, and a design without it drives out from bo through the output inverter alone, with the pair device on vop on bo. Every device is sg13_lv_nmos or sg13_lv_pmos.
 
 | port | direction | description |
 | --- | --- | --- |
@@ -39,7 +41,7 @@ Build a single view with, for example, `.venv/bin/python -m indecomp.cli netlist
 
 ## Sizing
 
-`make size` sweeps fresh gm/ID tables of both devices at every corner of the limits file into build/gmid (`indecomp gmid`) and then runs the sizing loop from the committed design (`indecomp size`). `make search` runs the global search of the same command over every size and both buffer forms, outside CI. Each candidate has its cross-coupled width fitted to the least V_SPH on trip runs, its V_SPH, supply and headroom run on the schematic, and its delay run on its own layout's extraction (`signoff extract`). A differential evolution with a fixed seed and a fixed count of evaluations moves the candidates, and the offset of the points of the front nearest the aim is pooled over three seeds of 40 samples on their extracted netlists. The command writes designs/comparator.json with every size, the predicted V_SPH at every corner and vref, the search's front, its convergence and its cost. The method, the front and the cost are in Sizing of the comparator and in Delay, offset and supply of the sized comparator. Neither command is part of `make`, because the design file is committed.
+`make size` sweeps fresh gm/ID tables of both devices at every corner of the limits file into build/gmid (`indecomp gmid`) and then runs the sizing loop from the committed design (`indecomp size`). `make search` runs the global search of the same command over every size and both buffer forms, outside CI. Each candidate has its cross-coupled width fitted to the least V_SPH on trip runs, its V_SPH and supply taken from one run of the supply bench at every corner and vref and its headroom run on the schematic, and its delay run on its own layout's extraction (`signoff extract`). The search's buffer tail current is the tail's own current, which it draws from the current of the tail's mirror read from the gm/ID tables. A differential evolution with a fixed seed and a fixed count of evaluations moves the candidates, and the offset of the points of the front nearest the aim is pooled over three seeds of 40 samples on their extracted netlists. The command writes designs/comparator.json with every size, the predicted V_SPH at every corner and vref, the search's front, its convergence and its cost. The method, the front and the cost are in Sizing of the comparator and in Delay, offset and supply of the sized comparator. Neither command is part of `make`, because the design file is committed.
 
 ## Testbenches
 
@@ -47,11 +49,13 @@ Build a single view with, for example, `.venv/bin/python -m indecomp.cli netlist
 | --- | --- | --- |
 | delay | benches/delay.sp | tpd_rise_ns, tpd_fall_ns |
 | trip | benches/trip.sp, with the post script benches/trip_post.py | trip_rise_mv, trip_fall_mv, hysteresis_mv, offset_mv, and hysteresis_error_pct against the prediction in the design file |
-| supply | benches/supply.sp | idd_out_high_ua, idd_out_low_ua |
+| supply | benches/supply.sp | idd_out_high_ua, idd_out_low_ua, and idd_out_high_at_mv and idd_out_low_at_mv, vp - vm where each was drawn. Also the trip figures of its own sweeps |
 | ramp | benches/ramp.sp | edges_up, edges_down |
 | kickback | benches/kickback.sp | kick_mv, kick_vp_mv, kick_vm_mv, coupling_mv |
 | headroom | benches/headroom.sp, in signoff/crossings.toml only | V_DS, V_DSAT and their difference for M1, M2, the preamp tail MB1 and the buffer tail MBT at balance |
 | headroom of the NMOS form | benches/headroom_nmos_buffer.sp, in signoff/comparator_nmos_buffer.toml only | the same figures with the NMOS tail MBT (mbt_vds_mv, mbt_vdsat_mv, mbt_headroom_mv) |
+
+The supply testbench runs the trip bench's sweeps, up and then down in one DC analysis, and then vp at 0 V and at vdd, the rest levels of the delay bench. idd_out_high_ua is the largest current from vdd, ibias included, at any of those points where out is above vdd/2, and idd_out_low_ua the largest where it is below. A run whose sweeps do not show out in both states prints an `Error:` line and no current. The sizing search takes V_SPH and the supply of a candidate from one run of this deck. benches/sweep_decks.py writes benches/trip.sp and benches/supply.sp from the same sweep, so their trip figures agree to the last digit. The figures of the committed design by corner and vref, with where each was drawn, are in Supply of the sized comparator, which doc/supply_table.py writes from a sign-off run.
 
 The DC gain testbench benches/dc_gain.sp runs on the comparator built with r = 1, as in Figure 27.11. It prints `gain` and `ac_gain`, the small-signal gain of an AC analysis at the same bias, and refuses with an `Error:` line a sweep whose step caps the slope it can show at less than twice the largest slope measured. `indecomp.dc_gain.window` finds a sweep window fine enough. The test suite runs it, and no row of the specification holds it.
 
@@ -69,7 +73,7 @@ The faults of the sign-off configuration are planted by `signoff run` in a copy 
 
 | fault | planted change | must fail |
 | --- | --- | --- |
-| wide_cross_pair | M6 and M7 widened from 0.51 to 0.71 um a finger (39.2 %, the nearest point of the generator's 10 nm grid to 40 %), which takes r from 1.4167 to 1.9722 | spec:hysteresis |
+| wide_cross_pair | M6 and M7 widened from 1.01 to 1.41 um a finger (39.6 %, the nearest point of the generator's 10 nm grid to 40 %), which takes r from 1.4028 to 1.9583 | spec:hysteresis |
 | no_clamp | the clamp MC removed from the netlist and the layout | spec:delay_rise |
 
 ## Repository
@@ -78,8 +82,8 @@ The faults of the sign-off configuration are planted by `signoff run` in a copy 
 | --- | --- |
 | src/indecomp/ | units, devices, the comparator design, gm/ID tables, hysteresis model, sizing models, the sizing search, netlist, layout, LEF, ngspice runner, command line |
 | designs/ | sized designs |
-| benches/ | ngspice testbenches and the post script of the trip bench |
+| benches/ | ngspice testbenches, the post script of the trip bench and the scripts that write the trip, supply and headroom decks |
 | signoff/ | sign-off configurations (the committed design, the NMOS-buffer point and the crossings), locked limits and the pending list |
 | views/ | committed LEF |
-| doc/ | sizing report, first-cut report, trade and crossings reports, the layout report and the report of the NMOS-buffer point, the design-review table (design_review.rst), the records of the rows out of reach (attempts/) and the studies (studies/, each script with the command that runs it) |
+| doc/ | sizing report, first-cut report, trade and crossings reports, the supply report and its writer, the layout report and the report of the NMOS-buffer point, the design-review table (design_review.rst), the records of the rows out of reach (attempts/) and the studies (studies/, each script with the command that runs it) |
 | tests/ | test suite, with cases/ for inputs the project writes, fixtures/ for files from elsewhere and faults/ for the fault patches |

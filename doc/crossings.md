@@ -21,41 +21,41 @@ signoff sim signoff/crossings.toml headroom --schematic --corner tt_0c,tt_85c,ss
 
 ## Results
 
-The delay and supply figures below were made by `make -j6 crossings CORES=2-7` on the views of the design sized by the global search (Sizing of the comparator), with signoff 1.6c and ngspice-45, one thread a run. The sign-off corners beside them are from the sign-off run of Sizing of the comparator, section Result, on the same views. All are on the extracted netlist.
+The delay and supply figures below were made by `make -j6 crossings CORES=1-6` on the views of the committed design, the point of the global search with a predriver (Sizing of the comparator), with signoff 1.6c and ngspice-45, one thread a run. The sign-off corners beside them are from the sign-off run of Sizing of the comparator, section Result, on the same views. All are on the extracted netlist.
 
 ### Delay
 
 | corner | vref (V) | tpd_rise_ns | tpd_fall_ns |
 | --- | --- | --- | --- |
-| sf_0c | 0.5 | 3.948 | 5.331 |
-| sf_0c | 0.85 | 3.909 | 4.636 |
-| sf_85c | 0.5 | 4.655 | 6.122 |
-| sf_85c | 0.85 | 4.650 | 5.631 |
-| fs_0c | 0.5 | 3.620 | 4.523 |
-| fs_0c | 0.85 | 3.628 | 3.957 |
-| fs_85c | 0.5 | 4.175 | 5.201 |
-| fs_85c | 0.85 | 4.248 | 4.762 |
-| ss_85c, worst sign-off corner | 0.5 | | 6.128 |
+| sf_0c | 0.5 | 4.361 | 4.719 |
+| sf_0c | 0.85 | 4.306 | 4.114 |
+| sf_85c | 0.5 | 5.229 | 5.327 |
+| sf_85c | 0.85 | 5.197 | 4.940 |
+| fs_0c | 0.5 | 3.894 | 4.088 |
+| fs_0c | 0.85 | 3.893 | 3.590 |
+| fs_85c | 0.5 | 4.583 | 4.614 |
+| fs_85c | 0.85 | 4.644 | 4.249 |
+| ss_85c, worst sign-off corner | 0.5 | | 5.643 |
 
-Every crossing delay misses 3 ns, as every sign-off delay does. None is worse than the worst sign-off case: the longest, 6.122 ns at sf_85c with vref 0.5 V, is 0.1 % under 6.128 ns at ss_85c with vref 0.5 V. The two cases that were worse than every sign-off corner before the search, fs_85c with vref 0.85 V and sf_85c with vref 0.5 V, are delay cases of the search's objective. On the design before the search they took 4.399 and 4.151 ns (the report as committed in 9962539).
+Every crossing delay misses 3 ns, as every sign-off delay does. None is worse than the worst sign-off case: the longest, 5.327 ns at sf_85c with vref 0.5 V, is 5.6 % under 5.643 ns at ss_85c with vref 0.5 V. The two cases that were worse than every sign-off corner before the search, fs_85c with vref 0.85 V and sf_85c with vref 0.5 V, are delay cases of the search's objective. On the design before the search they took 4.399 and 4.151 ns (the report as committed in 9962539).
 
 ### Supply current
 
 | corner | idd_out_high_ua | idd_out_low_ua |
 | --- | --- | --- |
-| sf_0c | 131.33 | 128.58 |
-| sf_85c | 135.67 | 133.74 |
-| fs_0c | 135.68 | 132.85 |
-| fs_85c | 139.35 | 137.19 |
-| ff_85c, worst sign-off corner | 143.13 | 144.55 |
+| sf_0c | 135.06 | 131.42 |
+| sf_85c | 137.64 | 135.61 |
+| fs_0c | 135.52 | 135.71 |
+| fs_85c | 138.89 | 139.22 |
+| ff_85c, worst sign-off corner | 144.65 | 142.96 |
 
-All at vref 0.85 V. Every crossing is within the 150 uA limit and below ff_85c.
+All at vref 0.85 V, each the largest current over both sweeps of the supply bench and both rest levels. Every crossing is within the 150 uA limit and below ff_85c.
 
 The comparator switches at every crossing, and no figure is missing.
 
 ### Headroom
 
-From the headroom command above, run on the schematic of the same design with `-j 6`. The table gives V_DS - V_DSAT in mV (V_SD - |V_DSAT| for MBT) at the vref where each device is tightest: vref 0.85 V for the input pair, 0.5 V for the preamp tail, and the least over the three vrefs for the buffer tail.
+From the headroom command above, run with `-j 6` on the schematic of the design before the predriver, whose sizes the committed design keeps. Each figure is at balance, where exchanging the buffer pair's gates changes nothing, and the search's headroom decks give the same figures for the committed design. The table gives V_DS - V_DSAT in mV (V_SD - |V_DSAT| for MBT) at the vref where each device is tightest: vref 0.85 V for the input pair, 0.5 V for the preamp tail, and the least over the three vrefs for the buffer tail.
 
 | corner | M1 and M2, vref 0.85 V | MB1, vref 0.5 V | MBT, least |
 | --- | --- | --- | --- |
@@ -70,7 +70,7 @@ From the headroom command above, run on the schematic of the same design with `-
 | fs_0c | 54.1 | 84.8 | 98.7 |
 | fs_85c | 7.1 | 107.6 | 130.2 |
 
-Every device is in saturation at every corner and crossing. The tightest cases are the ones that the search held to 2 mV: the input pair at fs_85c with vref 0.85 V (7.1 mV), the buffer tail at ss_0c (10.6 mV) and the preamp tail at ss_0c with vref 0.5 V (19.9 mV). At vref 0.5 and 0.65 V the pair keeps at least 179.3 mV, and MB1 keeps at least 146.6 mV at vref 0.65 and 0.85 V. These figures equal those of the search's own headroom decks for this design (designs/comparator.json, sizing.search.figures) to 0.01 mV.
+Every device is in saturation at every corner and crossing. The tightest cases are the ones that the search held to 2 mV: the input pair at fs_85c with vref 0.85 V (7.1 mV), the buffer tail at ss_0c (10.6 mV) and the preamp tail at ss_0c with vref 0.5 V (19.9 mV). At vref 0.5 and 0.65 V the pair keeps at least 179.3 mV, and MB1 keeps at least 146.6 mV at vref 0.65 and 0.85 V. These figures equal those of the search's own headroom decks for the committed design (designs/comparator.json, sizing.search.figures) to 0.01 mV.
 
 ## Open items
 

@@ -5,8 +5,8 @@ The comparator is one cell, drawn by `indecomp layout` from its design file with
 | region | ring | rows, from the bottom |
 | --- | --- | --- |
 | buffer tail (PMOS form only) | ntap, vdd | MBT and the pbias diode MB3 |
-| NMOS | ptap, vss | the bias rows (MB0, MB2 in the PMOS form or the NMOS tail MBT in the NMOS form, an NMOS clamp, and MIN at the left end, packed as they fit), and the decision row |
-| PMOS | ntap, vdd | the copies row (M3C and M4C, then the buffer's PMOS devices, and MIP at the left end), and the loads row (M3 and M4 about the clamp MC) |
+| NMOS | ptap, vss | the bias rows (MB0, MB2 in the PMOS form or the NMOS tail MBT in the NMOS form, an NMOS clamp, and MIN at one end with the predriver's MDN inside it, packed as they fit), and the decision row |
+| PMOS | ntap, vdd | the copies row (M3C and M4C, then the buffer's PMOS devices, and MIP at one end with the predriver's MDP inside it), and the loads row (M3 and M4 about the clamp MC) |
 | pair | ptap, vss | the lower pair row (BAAB, upside down), the upper pair row (ABBA), and two rows of the preamp tail MB1 |
 
 The decision devices hang upside down from the top of the decision row and face the copies across the NWell edge, so that vop and vom stay in the gap between the two rows. The buffer's polarity decides which of its devices stand beside them.
@@ -17,6 +17,26 @@ The decision devices hang upside down from the top of the decision row and face 
 | nmos | MN1 and MN2, the NMOS pair, upside down with their gates toward M5 and M8 | MP1 and MP2, the PMOS mirror load | MBT from ibias, in the bias rows |
 
 Rings of one supply are joined by a Metal2 bar 0.76 um wide over a ring side, vdd on the left and vss on the right. Without it the buffer-tail NWell would be a net of its own, and the pair's ring would reach the vss port only through the substrate, which the sign-off's LVS refuses. The bar reaches out under the NWell's overhang, where it costs no area. Vertical wires that pass the decision group run at the cell's edge, away from vop and vom, and every other net keeps its Metal2 off the group.
+
+## Predriver
+
+The output stage stands at one end of the first bias row (MIN) and of the copies row (MIP). Without a predriver it stands at the left end, on the side of the pair device on vop, which drives bo. With a predriver the pair device on vom drives bo, so the buffer's two halves and the output stage change sides together and stand at the right end. Each pair gate then stays beside the copy on its own net, and vop and vom keep their mirrored wiring. MDN and MDP stand 0.3 um inside MIN and MIP with their bi terminals facing the output inverter's gates, so that bi stays between the two. MIN and MDN hang from the top of their row, which puts bo, bi and out in the channel under the decision row, one row nearer the buffer pair; upright, the same placement was 27 to 46 ps slower on every delay case at ss_85c. With the output stage on the right, ibias comes up the left edge, so MB1 turns its gate to the left. The bias devices stand beside the output stage or in rows of their own, whichever stacks lower.
+
+On the committed design the predriver grows the cell from 1894.7 to 1920.3 um2, only in height, because bi adds a trunk to two channels. The wiring below is from `signoff extract` and `.venv/bin/python doc/studies/net_wiring.py` on the views of tests/cases/comparator_before_supply.json (the design of 166495f) and of the committed design.
+
+| net | 166495f, fF | committed, fF |
+| --- | --- | --- |
+| bo | 5.13 | 4.28 |
+| bi | | 3.30 |
+| out | 4.23 | 3.45 |
+| bd | 7.77 | 7.96 |
+| vop | 6.93 | 6.97 |
+| vom | 6.97 | 6.98 |
+| tail | 25.85 | 25.67 |
+| ibias | 44.42 | 46.47 |
+| all wiring | 175.89 | 179.44 |
+
+A design without a predriver is drawn as before, byte for byte. tests/test_layout.py holds the output stage at its edge on the side of the device that drives bo, in both buffer forms, and keeps the Metal2 of bo, bi and out on that side.
 
 ## Preamp nets
 

@@ -1,6 +1,6 @@
 # Sizing of the comparator
 
-The comparator in designs/comparator.json is sized by `indecomp size` (module `indecomp.search`, with the models of `indecomp.sizing`). The command searches every size of the design file and both buffer forms with a differential evolution, lays each candidate out, extracts it with `signoff extract` and runs its delay cases on the extracted netlist, and pools the offset of the points of the front nearest the aim. The committed design is point 384ae4b22a51 of the refinement below, with the PMOS buffer of Figure 27.9.
+The comparator in designs/comparator.json is sized by `indecomp size` (module `indecomp.search`, with the models of `indecomp.sizing`). The command searches every size of the design file and both buffer forms with a differential evolution, lays each candidate out, extracts it with `signoff extract` and runs its delay cases on the extracted netlist, and pools the offset of the points of the front nearest the aim. The committed design is point 3461e7a08871 of the loop of section Supply inside the hysteresis window, which is point 384ae4b22a51 of the refinement below with a predriver, with the PMOS buffer of Figure 27.9.
 
 ## Commands
 
@@ -43,7 +43,7 @@ The table is at vref 0.65 V for the committed design. The predicted column is si
 
 ## Search
 
-Each candidate is a vector of 21 sizes, and `indecomp.search.decode` turns it into a design. The cross-coupled width is not searched, because it follows from the least V_SPH.
+Each candidate is a vector of 23 sizes, and `indecomp.search.decode` turns it into a design. The cross-coupled width is not searched, because it follows from the least V_SPH.
 
 | size | range | drawn as |
 | --- | --- | --- |
@@ -55,11 +55,14 @@ Each candidate is a vector of 21 sizes, and `indecomp.search.decode` turns it in
 | copy ratio k | 1.0 to 1.6 | M3C and M4C at k times the load width, at the load length |
 | clamp MC | 0.3 to 2 um, L 0.3 to 1 um | one finger |
 | decision diodes M5, M8 | fingers of 0.15 to 0.8 um, L 0.2 to 1 um, 1 or 2 fingers | M6 and M7 at the same length and fingers |
-| buffer tail | 8 to 24 uA | the PMOS form's MBT from pbias at L 1 um (MB2 2/2 um, MB3 4/1 um), the NMOS form's from MB0 at L 2 um |
+| buffer tail | 8 to 24 uA, the tail's own current | the PMOS form's MBT at L 1 um copies MB3 of the pbias branch (MB2 2/2 um, MB3 4/1 um), the NMOS form's copies MB0 at L 2 um, each drawn to the current of the model below |
 | buffer pair and load | 0.5 to 3 um each, pair L 0.13 to 0.3 um, load L 0.3 to 1 um | two fingers from 1 um (pair) and over 2 um (load) |
 | inverter | NMOS 0.5 to 3 um, PMOS 1 to 4 um, L 0.13 um | two fingers over 2 um |
+| predriver | NMOS 0.15 to 1 um, PMOS 0.15 to 1.5 um, L 0.13 um | one finger. A start design without a predriver starts from the least |
 
 The lengths are those of the gm/ID tables, which gained 0.45 and 0.6 um for this search. Every length the search can choose is held against the tables by tests/test_search.py.
+
+The buffer tail current is the current of MBT at balance, the mean of tt_0c and tt_85c, which `indecomp.sizing.buffer_tail_current` reads from the tables. In the PMOS form MB2 copies ibias from MB0 into the pbias branch at a drain voltage of vdd less MB3's diode voltage, about 0.77 V, while MB0's own drain sits at its gate, 0.26 to 0.33 V. In weak inversion that difference moves MB2's current away from the ratio of widths by 1.6 to 9.4 % as MB0 grows from 8 to 24 um (operating points at tt and 27 C). The model therefore takes MB2 at MB0's gate voltage and at its own drain voltage, and MBT at the ratio of MB3. The NMOS form's tail copies MB0 with its drain on the pair's common source, which the model solves at balance with the copies' current in the decision devices. `decode` draws the tail at the width of the ideal ratio and scales it until the model gives the asked current within 1 %, keeping the fingers of the ideal width. An earlier decode drew 1.6 um of PMOS tail a microampere, which holds only with MB0 at 8 um, so the design of 166495f, with MB0 at 12 um, was recorded with a 13.8 uA tail that carries 9.43 uA (operating point at tt and 27 C). `test_the_decoded_tail_carries_its_current` holds an operating point at tt and 27 C within 5 % of a 16 uA tail for each MB0 width and both forms, and the runs of this change fell within 3.4 %. Between tt_0c and tt_85c the tail's current moves by 5.9 to 8.9 %, and each end lies up to 6.8 % from the asked current.
 
 ### Evaluation
 
@@ -67,7 +70,7 @@ A candidate goes through these steps in a worker process of its own, each ngspic
 
 1. The offset model (3 sigma, the larger of tt_0c and tt_85c) is taken with the cross-coupled width that the model fits to 7.4 mV. A candidate more than 2 mV over the model limit runs nothing more.
 2. The cross-coupled finger is fitted on the trip bench at ff_85c with vref 0.5, 0.65 and 0.85 V, where V_SPH is least. The model gives the first width, and up to two more widths correct the model's scale by the ratio of the aim to the least figure. The narrowest finger whose least figure reaches 7 mV is kept.
-3. The schematic runs the trip bench at the six corners and the three vrefs, the supply bench at ff_85c with vref 0.5 and 0.85 V, and the headroom decks (benches/headroom_vrefs.sp and benches/headroom_vrefs_nmos_buffer.sp, which give V_DS - V_DSAT of each device at the three vrefs in one run) at the six corners and at sf and fs at 0 and 85 C.
+3. The schematic runs the supply bench at the six corners and the three vrefs, whose sweeps are those of the trip bench and give V_SPH and the largest current in each state of out from one run, and the headroom decks (benches/headroom_vrefs.sp and benches/headroom_vrefs_nmos_buffer.sp, which give V_DS - V_DSAT of each device at the three vrefs in one run) at the six corners and at sf and fs at 0 and 85 C.
 4. When the penalties of step 3 stay under 4 ns, the candidate is laid out by the project's generator and extracted with `signoff extract`. The extracted netlist is lumped (resistors shorted, the pieces NET__* of each net merged, each device finger and capacitor kept), and the delay runs on it at ss_85c with vref 0.5, 0.65 and 0.85 V, at fs_85c with vref 0.85 V and at sf_85c with vref 0.5 V. The deck benches/delay_search.sp is benches/delay.sp with shorter windows before the rising step and after each edge.
 
 Trip points and supply run on the schematic, because their DC figures equal the extracted ones (Global sizing search of the comparator, section Evaluator).
@@ -77,7 +80,7 @@ Trip points and supply run on the schematic, because their DC figures equal the 
 | constraint | limit | penalty |
 | --- | --- | --- |
 | V_SPH at six corners and three vrefs | 7 to 15 mV | 1 ns/mV |
-| supply at ff_85c with vref 0.5 and 0.85 V, out high and low | under 147 uA | 0.5 ns/uA |
+| largest static current of the supply bench at six corners and three vrefs, out high and low | under 147 uA | 0.5 ns/uA |
 | V_DS - V_DSAT of M1 and M2 at vref 0.85 V, of MB1 at vref 0.5 V (tt, ss, ff, sf and fs at 0 and 85 C), of M3C, M4C and MBT at the six corners and three vrefs | at least 2 mV | 0.1 ns/mV, summed over the four groups |
 | upper trip point at 3 sigma: V_SPH at tt_0c and tt_85c plus the offset model | under 20 mV | 1 ns/mV |
 | area, bounding box of the GDS | 4000 um2 | 0.002 ns/um2 |
@@ -136,27 +139,49 @@ The loop from the committed design, `indecomp size --work build/loop -o build/lo
 
 The plan's budget is 300 core-minutes for about 700 evaluations. The evaluations alone took 390.1 core-minutes for 648, and the pooled offset costs about 40 evaluations a point, against the ten of the plan, because each of the 240 trip runs on the extracted netlist takes 5 s. The plan gives the loop from the committed design, with fresh tables and the pooled offset, 15 core-minutes, and it takes 40.7. Neither budget is met (``own:sizing_budget``).
 
+## Supply inside the hysteresis window
+
+The supply bench of the design of 166495f took the current at one input each way, vp = vref +/- 50 mV, and read at most 144.5 uA. Inside the hysteresis window that design drew 155.3 uA with out low, at ff_85c with vref 0.85 V and vp 8.1 mV above vref, on its extracted netlist (DR41). The PMOS pair's common source bt sits a gate-source voltage above vop and vom, so bo reaches only about 0.89 V in its high state, and the output inverter's PMOS, 3.32/0.13 um, conducts there, most near the trip point, where vop and vom are closest. The supply bench now takes the largest current over both sweeps of the trip bench and both rest levels of the delay bench, in each state of out, and the search takes its supply from the same runs.
+
+On the schematic of that design the study Output stage (Studies of the first cut) tried a narrower inverter PMOS and a predriver. A 0.5 um PMOS brings the current with out low to 145.07 uA, but the predriver brings it to 143.49 uA and shortens the worst delay at ss_85c from 5.06 to 4.44 ns, because bo no longer carries the output inverter's gates. The design therefore gained a predriver of 0.3/0.13 um NMOS and 0.5/0.13 um PMOS, with the buffer pair's gates exchanged so that out keeps its polarity, as the start tests/cases/comparator_predriver_start.json. With it bo stays between 0.85 and 0.97 V with out high at ff_85c, and bi within 8 mV of vss, so the output inverter stays off (schematic sweep at vref 0.85 V).
+
+The loop from that start, `indecomp size --start tests/cases/comparator_predriver_start.json --work build/loop -o build/loop/design.json --workers 7` on cores 1 to 7, ran 16 evaluations in 14.0 core-minutes, of which 8 were laid out and 2 feasible. Its fastest feasible point, e243742d1655 (I_SS 46.5 uA, a 48/0.3 um input pair, 5.37 ns), pooled to 9.52 mV and missed the aim of 8.1 mV, so the command wrote no design. The same command with `--pooled 2 --from-log build/loop/points.jsonl` pooled the start point as well, at 8.06 mV, and chose it. The two pooled runs took 16.6 and 20.6 core-minutes, and the loop 51.2 in all (5 min 0 s and 3 min 11 s, `time`). The committed design is therefore the sizes of 166495f with the predriver, and its recorded command names both steps.
+
+| figure | 166495f | committed |
+| --- | --- | --- |
+| largest current with out low, extracted, ff_85c, vref 0.85 V | 155.3 uA at +8.1 mV | 142.96 uA at +4.9 mV |
+| largest current with out high, extracted, ff_85c, vref 0.85 V | 144.8 uA with vp at vdd | 144.65 uA with vp at vdd |
+| worst delay of the search's cases, lumped extraction | 6.056 ns | 5.566 ns |
+| worst delay of the sign-off | 6.13 ns (icmr_fall) | 5.64 ns (icmr_fall) |
+| best delay row of the sign-off | 5.06 ns (delay_rise) | 5.42 ns (delay_rise and delay_fall) |
+| offset pooled over three seeds, tt_85c | 7.82 mV | 8.06 mV |
+| offset of the sign-off draw, tt_85c | 7.73 mV | 6.92 mV |
+| area | 1894.7 um2 | 1920.3 um2 |
+| buffer tail current as the search records it (MBT 22.14/1 um in both) | 13.8 uA, at 1.6 um a microampere | 9.41 uA, from the tables |
+
+The figures of 166495f are from its own sign-off run and from tests/test_supply_bench.py ``test_against_a_plain_sweep_of_the_extraction``. An operating point at tt and 27 C gives 9.43 uA in MBT of either design. The predriver costs the rising edge 0.36 ns at ss_85c and gives the falling edge 0.45 to 0.49 ns back, so the worst delay falls by 0.49 ns. The pooled offset rose by 0.24 mV, because the new layout orders the extracted devices differently (DR21), while the sizes of the input pair and the decision devices are unchanged.
+
 ## Result
 
-`signoff run signoff/comparator.toml` (signoff 1.6c, ngspice-45) on the views of the committed design gives these worst figures on the extracted netlist. Other documents point to this table.
+`signoff run signoff/comparator.toml -j 7` (signoff 1.6c, ngspice-45) on the views of the committed design gives these worst figures on the extracted netlist. Other documents point to this table, and the supply figures at every corner and vref are in Supply of the sized comparator.
 
 | row | worst | where | limit | state |
 | --- | --- | --- | --- | --- |
-| delay_rise | 5.06 ns | ss_85c | 3 ns | out of reach |
-| delay_fall | 5.87 ns | ss_85c | 3 ns | out of reach |
-| icmr_rise | 5.08 ns | ss_85c, vref 0.85 V | 3 ns | out of reach |
-| icmr_fall | 6.13 ns | ss_85c, vref 0.5 V | 3 ns | out of reach |
-| hysteresis | 7.90 to 10.55 mV | ff_85c, ss_85c | 6 to 16 mV | met |
-| hysteresis_prediction | -1.96 % | ff_0c | 30 % | met |
-| supply_out_high / supply_out_low | 136.4 / 138.1 uA | ff_85c | 150 uA | met |
-| supply_icmr_out_high / supply_icmr_out_low | 143.1 / 144.5 uA | ff_85c, vref 0.85 V | 150 uA | met |
-| offset | 7.73 mV (7.19 mV at tt_0c) | tt_85c | 10 mV | met |
-| area | 1894.7 um2 | | 4000 um2 | met |
-| kickback (stretch) | 1.24 mV | ss_0c | 5 mV | met |
-| hysteresis_mismatch (stretch) | 4.97 mV | tt_0c | at least 6 mV | missed |
-| delay_mismatch (stretch) | 5.38 ns | tt_0c, sample 19 | 3 ns | missed |
+| delay_rise | 5.42 ns | ss_85c | 3 ns | out of reach |
+| delay_fall | 5.42 ns | ss_85c | 3 ns | out of reach |
+| icmr_rise | 5.44 ns | ss_85c, vref 0.85 V | 3 ns | out of reach |
+| icmr_fall | 5.64 ns | ss_85c, vref 0.5 V | 3 ns | out of reach |
+| hysteresis | 7.95 to 10.55 mV | ff_85c, ss_85c | 6 to 16 mV | met |
+| hysteresis_prediction | -2.54 % | ff_0c | 30 % | met |
+| supply_out_high / supply_out_low | 144.46 / 136.10 uA | ff_85c | 150 uA | met |
+| supply_icmr_out_high / supply_icmr_out_low | 144.65 / 142.96 uA | ff_85c, vref 0.85 V | 150 uA | met |
+| offset | 6.92 mV (6.56 mV at tt_0c) | tt_85c | 10 mV | met |
+| area | 1920.3 um2 | | 4000 um2 | met |
+| kickback (stretch) | 1.08 mV | ss_0c | 5 mV | met |
+| hysteresis_mismatch (stretch) | 5.24 mV | tt_0c | at least 6 mV | missed |
+| delay_mismatch (stretch) | 6.25 ns | tt_0c, sample 36 | 3 ns | missed |
 
-The offset row is met by the exact sign-off draw, 7.73 mV at tt_85c against 7.82 mV pooled over three seeds, and the upper trip point at 3 sigma (V_SPH plus offset) is 17.5 mV by the model. The search's evaluator read the worst delay 1.2 % under the sign-off run (6.056 against 6.128 ns, ss_85c with vref 0.5 V falling). Every device is in saturation at every corner and crossing (Crossings of the sized comparator, section Headroom). DRC, LVS, LEF and PEX pass.
+The offset row is met by the exact sign-off draw, 6.92 mV at tt_85c against 8.06 mV pooled over three seeds, and the upper trip point at 3 sigma (V_SPH plus offset) is 17.5 mV by the model. The search's evaluator read the worst delay 1.4 % under the sign-off run (5.566 against 5.643 ns, ss_85c with vref 0.5 V falling). Every device is in saturation at every corner and crossing (Crossings of the sized comparator, section Headroom). DRC, LVS, LEF and PEX pass.
 
 | device | before the search | committed |
 | --- | --- | --- |
@@ -168,14 +193,15 @@ The offset row is met by the exact sign-off draw, 7.73 mV at tt_85c against 7.82
 | M3C, M4C | 4/0.3 um, 2 fingers (k 1.0) | 12.65/0.3 um, 5 fingers (k 1.14) |
 | M5, M8 | 0.72/0.3 um, 2 fingers | 1.44/0.6 um, 2 fingers |
 | M6, M7 | 1.02/0.3 um, 2 fingers (r 1.417) | 2.02/0.6 um, 2 fingers (r 1.403) |
-| MBT | 32/1 um, 8 fingers (20 uA) | 22.14/1 um, 6 fingers (13.8 uA) |
-| MP1, MP2 | 1/0.2 um, 2 fingers | 2.52/0.13 um, 2 fingers |
+| MBT | 32/1 um, 8 fingers (20.0 uA by the mirror ratio) | 22.14/1 um, 6 fingers (9.41 uA by the tables) |
+| MP1, MP2 | 1/0.2 um, 2 fingers | 2.52/0.13 um, 2 fingers, MP1 on vom |
 | MN1, MN2 | 2/0.5 um | 1.98/0.5 um |
+| MDN, MDP | none | 0.3 and 0.5 um at 0.13 um |
 | MIN, MIP | 1 and 2 um at 0.13 um | 1.54 and 3.32 um at 0.13 um |
 
-The buffer is PMOS, and so is every point of the front. The global run's best NMOS point took 5.93 ns at an offset model of 9.70 mV, against 6.18 ns at 9.39 mV for its best PMOS point, so neither form led by much, and the refinement kept the form of the best objective, which was PMOS. A likely reason is that the offset aim asks for wide, long decision devices (1.44 um at L 0.6 um here), which hold vop and vom low enough for the PMOS pair and its tail, while the NMOS pair wants the nodes near 0.8 V and so narrow decision devices of more mismatch. The offset falls from 13.5 to 7.7 mV because the decision devices, the loads and the copies grew in area, and each group now gives 1.2 to 1.5 mV sigma (sizing.offset_sigma_mv of the design file). The delay grows from 3.95 to 6.13 ns at the worst case for the same reason, and because the input pair must stay in saturation at vref 0.85 V at fs_85c, which takes the wide loads of low V_SG that load dp and dm.
+The buffer is PMOS, and so is every point of the front. The global run's best NMOS point took 5.93 ns at an offset model of 9.70 mV, against 6.18 ns at 9.39 mV for its best PMOS point, so neither form led by much, and the refinement kept the form of the best objective, which was PMOS. A likely reason is that the offset aim asks for wide, long decision devices (1.44 um at L 0.6 um here), which hold vop and vom low enough for the PMOS pair and its tail, while the NMOS pair wants the nodes near 0.8 V and so narrow decision devices of more mismatch. The offset falls from 13.5 to 6.9 mV because the decision devices, the loads and the copies grew in area, and each group now gives 1.2 to 1.5 mV sigma (sizing.offset_sigma_mv of the design file). The global search and its refinement ran before the predriver, with a single inverter on bo and the supply bench of 50 mV.
 
-Without the clamp (the fault no_clamp of the same run) the rising delay grows by 14.7 to 23.4 % at vref 0.65 V, and the falling delay shrinks by 1.8 to 5.4 %.
+Without the clamp (the fault no_clamp of the same run) the rising delay grows by 13.3 to 20.3 % at vref 0.65 V, and the falling delay shrinks by 2.3 to 6.3 %.
 
 ## Design before the global search
 
@@ -210,15 +236,16 @@ The delay rows were missed by 18 to 34 % and the offset by 35 %, because that lo
 
 | model | known error | where |
 | --- | --- | --- |
-| delay of the search | the lumped netlist with benches/delay_search.sp against the full extraction with benches/delay.sp, NMOS-buffer point at ss_85c with vref 0.5 V: 3.826 against 3.844 ns rising and 4.125 against 4.104 ns falling (-0.5 and +0.5 %). The shorter windows alone move the falling delay at vref 0.85 V by +0.6 %. On the committed design the search read the worst case 1.2 % under the sign-off run | tests/test_search.py ``test_the_evaluator_against_the_full_extraction`` holds it to 3 % |
-| offset model | against the offset pooled over three seeds of 40 samples on the extracted netlists, -9.2 to +4.6 % on the six points below (it was -17 to +30 % on the seven points of Global sizing search of the comparator, before the tables held 0.45 and 0.6 um) | table below |
+| delay of the search | the lumped netlist with benches/delay_search.sp against the full extraction with benches/delay.sp, NMOS-buffer point at ss_85c with vref 0.5 V: 3.826 against 3.844 ns rising and 4.125 against 4.104 ns falling (-0.5 and +0.5 %). The shorter windows alone move the falling delay at vref 0.85 V by +0.6 %. On the committed design the search read the worst case 1.4 % under the sign-off run | tests/test_search.py ``test_the_evaluator_against_the_full_extraction`` holds it to 3 % |
+| offset model | against the offset pooled over three seeds of 40 samples on the extracted netlists, -9.2 to +4.6 % on the seven points below (it was -17 to +30 % on the seven points of Global sizing search of the comparator, before the tables held 0.45 and 0.6 um) | table below |
 | V_SPH | the prediction row of the sign-off run, section Result | ``signoff run signoff/comparator.toml`` |
 | node capacitance | cdd 26 to 32 % and cgg 4 to 6 % high for devices of two fingers, because the tables hold one finger. The search takes no delay from the tables | ``own:gmid_finger_capacitance`` |
 
 | point | offset model, mV | pooled, tt_0c / tt_85c, mV | model error |
 | --- | --- | --- | --- |
 | e75e96cdb3ce | 7.75 | 7.04 / 7.41 | +4.6 % |
-| 384ae4b22a51 (committed) | 7.82 | 7.31 / 7.82 | +0.1 % |
+| 384ae4b22a51 | 7.82 | 7.31 / 7.82 | +0.1 % |
+| 3461e7a08871 (committed, 384ae4b22a51 with the predriver) | 7.82 | 7.50 / 8.06 | -3.0 % |
 | 6dcaf365b8e8 | 8.16 | 7.51 / 8.17 | -0.1 % |
 | 55d6da13cd56 | 8.34 | 8.49 / 9.19 | -9.2 % |
 | c4ba4a7ae39e | 8.43 | 8.08 / 8.62 | -2.2 % |

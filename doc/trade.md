@@ -4,12 +4,12 @@ The comparator sized by the global search meets every binding row of the specifi
 
 ## Front of the search
 
-The front is every feasible candidate of the global run and its refinement (Sizing of the comparator, section Runs) that no other candidate beats on both worst delay and offset model. Feasible means V_SPH of 7 to 15 mV at six corners and three vrefs, supply under 147 uA, 2 mV of headroom on the input pair, the preamp tail, the copies and the buffer tail, the upper trip point at 3 sigma under 20 mV and the area under 4000 um2, all measured in the search. The worst delay is the search's figure on the lumped extracted netlist, the worst of the ten delays at ss_85c with vref 0.5, 0.65 and 0.85 V, at fs_85c with vref 0.85 V and at sf_85c with vref 0.5 V. The supply is at ff_85c, the worst of vref 0.5 and 0.85 V and of both output states. The pooled offset is the larger of tt_0c and tt_85c over three seeds of 40 samples on each point's full extracted netlist. The table is sizing.search.front of designs/comparator.json, and the plot is doc/trade-front.svg (`python3 doc/front_plot.py`).
+The front is every feasible candidate of the global run and its refinement (Sizing of the comparator, section Runs) that no other candidate beats on both worst delay and offset model. Feasible means V_SPH of 7 to 15 mV at six corners and three vrefs, supply under 147 uA, 2 mV of headroom on the input pair, the preamp tail, the copies and the buffer tail, the upper trip point at 3 sigma under 20 mV and the area under 4000 um2, all measured in the search. The worst delay is the search's figure on the lumped extracted netlist, the worst of the ten delays at ss_85c with vref 0.5, 0.65 and 0.85 V, at fs_85c with vref 0.85 V and at sf_85c with vref 0.5 V. The supply is at ff_85c, the worst of vref 0.5 and 0.85 V and of both output states. The pooled offset is the larger of tt_0c and tt_85c over three seeds of 40 samples on each point's full extracted netlist. The table is sizing.search.front of the design file of 166495f, kept as tests/cases/comparator_before_supply.json, and the plot is doc/trade-front.svg (`python3 doc/front_plot.py`). Every point of this front has a single inverter on bo, and the supply is that of the bench of 50 mV.
 
 | point | run, evaluation | worst delay, ns | offset model, mV | pooled offset, mV | supply, uA | area, um2 |
 | --- | --- | --- | --- | --- | --- | --- |
 | e75e96cdb3ce | refinement, 640 | 6.207 | 7.75 | 7.41 | 145.2 | 1745.9 |
-| 384ae4b22a51, committed | refinement, 624 | 6.056 | 7.82 | 7.82 | 145.1 | 1894.7 |
+| 384ae4b22a51, committed in 166495f | refinement, 624 | 6.056 | 7.82 | 7.82 | 145.1 | 1894.7 |
 | 6dcaf365b8e8 | refinement, 573 | 5.976 | 8.16 | 8.17 | 146.2 | 1883.3 |
 | 55d6da13cd56 | refinement, 617 | 5.974 | 8.34 | 9.19 | 145.0 | 1889.7 |
 | c4ba4a7ae39e | refinement, 594 | 5.884 | 8.43 | 8.62 | 140.8 | 1737.8 |
@@ -17,7 +17,7 @@ The front is every feasible candidate of the global run and its refinement (Sizi
 
 ![worst delay against offset](trade-front.svg)
 
-Every point of the front has the PMOS buffer and draws within 7 uA of the 147 uA constraint, so the front is at the supply limit. The committed point is the fastest whose pooled offset meets the aim of 8.1 mV. 6dcaf365b8e8 is 80 ps faster and misses the aim by 0.07 mV. Along the front, 1 mV less pooled offset costs about 0.3 ns. The global run alone reached 6.26 ns at a model of 9.15 mV and 7.53 ns at 8.41 mV, so the refinement moved the front by about 1.5 ns near the aim.
+Every point of the front has the PMOS buffer and draws within 7 uA of the 147 uA constraint, so the front is at the supply limit. 384ae4b22a51 is the fastest whose pooled offset meets the aim of 8.1 mV. The committed design is that point with a predriver, which takes 5.566 ns on the same delay cases (Sizing of the comparator, section Supply inside the hysteresis window). 6dcaf365b8e8 is 80 ps faster and misses the aim by 0.07 mV. Along the front, 1 mV less pooled offset costs about 0.3 ns. The global run alone reached 6.26 ns at a model of 9.15 mV and 7.53 ns at 8.41 mV, so the refinement moved the front by about 1.5 ns near the aim.
 
 The front lies 1.5 to 2 ns behind the points of the earlier studies at the same offset (4.41 ns at 9.66 mV for r441 of Global sizing search of the comparator, 4.11 ns at 10.18 mV for n06p of NMOS-input buffer with strong-inversion decision devices). Those points did not hold the headroom constraints, which the earlier design missed by up to 112 mV (Crossings of the sized comparator, as committed in 9962539), and did not include the delay cases at the crossings. The delay rows stay out of reach, and their pending rows give the committed point's figures.
 
@@ -98,7 +98,7 @@ The rows delay_rise, delay_fall, icmr_rise and icmr_fall carry out_of_reach in t
 | Delay attempt 3 | 19 sizes searched, each candidate extracted | Global sizing search of the comparator | 2.82 at 22.6 mV of offset, 4.41 with the offset row met |
 | Delay attempt 4 | NMOS-input buffer, long decision devices, k = 1.3 | NMOS-input buffer with strong-inversion decision devices | 3.94 or more, 4.1 to 4.8 near 10 mV |
 
-The runs of this report show what the decision devices of the design before the search can reach. That design gives 4.05 ns, and the best candidate that keeps the hysteresis, supply and area rows gives 3.87 ns (cross_1.00), with the offset of that design. Its loop kept r = 1.417, because it held 7 mV of predicted V_SPH at every corner and its prediction read 2 to 3 % under the trip bench. What every sizing of the topology can reach is shown by the global searches alone: the study's, without the headroom constraints, and the project's, whose committed point takes 6.13 ns at ss_85c with vref 0.5 V in the sign-off run, with every other binding row met (Sizing of the comparator, section Result).
+The runs of this report show what the decision devices of the design before the search can reach. That design gives 4.05 ns, and the best candidate that keeps the hysteresis, supply and area rows gives 3.87 ns (cross_1.00), with the offset of that design. Its loop kept r = 1.417, because it held 7 mV of predicted V_SPH at every corner and its prediction read 2 to 3 % under the trip bench. What every sizing of the topology can reach is shown by the global searches alone: the study's, without the headroom constraints, and the project's, whose point 384ae4b22a51 took 6.13 ns at ss_85c with vref 0.5 V in the sign-off run of 166495f, and 5.64 ns with the predriver of the committed design, with every other binding row met (Sizing of the comparator, section Result).
 
 ## Offset row: three attempts
 
@@ -108,4 +108,4 @@ The runs of this report show what the decision devices of the design before the 
 | 2 | M5 to M8 at L 0.6 um | 10.61 | 4.99 |
 | 3 | M5 to M8, loads and copies at L 0.6 um | 9.12 | 6.61 |
 
-In strong inversion the input-referred mismatch of a device falls as 1/L at a fixed current, whatever its width, so each halving of a group's share of the offset doubles its gate capacitance on its node. Attempt 3 meets the 10 mV limit but not the 7.69 mV aim that the sizing tool holds (the limit less 30 %), and its delay is 2.2 times the limit. With the other sizes of that design held, the offset row is therefore reachable only by giving up delay, and that design was sized for the delay side (DR12). The global search of the study met the offset row at 4.41 ns by changing every size together (Delay attempt 3). Since the second review the design keeps the offset row and lets the delay rows stand out of reach (DR20), and the committed design meets it at 7.73 mV (section Front of the search).
+In strong inversion the input-referred mismatch of a device falls as 1/L at a fixed current, whatever its width, so each halving of a group's share of the offset doubles its gate capacitance on its node. Attempt 3 meets the 10 mV limit but not the 7.69 mV aim that the sizing tool holds (the limit less 30 %), and its delay is 2.2 times the limit. With the other sizes of that design held, the offset row is therefore reachable only by giving up delay, and that design was sized for the delay side (DR12). The global search of the study met the offset row at 4.41 ns by changing every size together (Delay attempt 3). Since the second review the design keeps the offset row and lets the delay rows stand out of reach (DR20), and the committed design meets it (Sizing of the comparator, section Result).

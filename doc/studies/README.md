@@ -11,6 +11,7 @@ These decks measure the first-cut comparator beyond its sign-off benches. Each o
 | net wiring | `.venv/bin/python doc/studies/net_wiring.py [EXTRACTED]` | wiring capacitance of each net, its NET__* pieces summed, and of the whole cell | 3 s |
 | delay split | `.venv/bin/python doc/studies/delay_marks.py` | time from the input step to the crossing of each internal node | 25 s |
 | search log | `.venv/bin/python doc/studies/search_log.py build/search/points.jsonl` | the cost of each kind of evaluation, the convergence, the best point of each buffer form and the front of a sizing search (Sizing of the comparator) | 1 s |
+| output stage | `.venv/bin/python doc/studies/output_stage.py` | largest static current and worst delay on the schematic of the design of 166495f with other output stages (DR41) | 29 s |
 | candidates | `.venv/bin/python doc/studies/delay_trade.py [--offset]` | each candidate laid out, extracted and simulated at its binding corners (Delay, offset and supply of the sized comparator) | 2 min, 8 min with --offset |
 
 A study exits non-zero when a run fails or a figure is missing. The wiring study and the net wiring study without an argument call `signoff extract signoff/comparator.toml` themselves, which rewrites build/extracted/comparator.spice. The net wiring study counts a capacitor between two nets on both, and its figures for the committed layout, before and after the preamp nets were drawn short, are in Layout of the comparator, section Measurements.
@@ -80,3 +81,18 @@ The extracted netlist of the first cut with its capacitors removed, run on the d
 | schematic | ss_85c | 0.85 | | 2.926 | 2.980 |
 
 The extracted rows equal the figures of `signoff sim signoff/comparator.toml delay` at the same corners to the last printed digit. With every capacitor removed the extracted netlist is slightly faster than the schematic, and the cause was not looked into.
+
+## Output stage
+
+The design of 166495f (tests/cases/comparator_before_supply.json) on its schematic, with the output stage changed and nothing else, through the supply bench at the six corners and three vrefs and the delay bench at ss_85c and three vrefs. Each current is the largest over every corner and vref, and every largest current lies at ff_85c with vref 0.85 V. Widths are n / p in um at L 0.13 um, and the design of 166495f has the first row.
+
+| output stage | out high, uA | out low, uA | worst delay at ss_85c, ns |
+| --- | --- | --- | --- |
+| inverter 1.54 / 3.32, as built | 145.51 | 156.18 | 5.062 |
+| inverter 1.54 / 1.0 | 145.51 | 147.10 | 4.806 |
+| inverter 1.54 / 0.5 | 145.51 | 145.07 | 4.745 |
+| predriver 0.5 / 0.5, inverter 1.54 / 3.32 | 145.20 | 143.49 | 4.463 |
+| predriver 0.3 / 0.5, inverter 1.54 / 3.32 | 145.20 | 143.49 | 4.437 |
+| predriver 0.3 / 0.5, inverter 1.0 / 2.0 | 145.20 | 143.48 | 4.426 |
+
+A narrower inverter PMOS cuts the crossover current, but it slows the rising edge of out into 50 fF, and it still conducts at bo of about 0.89 V. The predriver takes the output inverter's gates off bo, so bo moves faster. With the predriver bo sits high while out is high, and the largest current with out high, which now holds the predriver's own crossover current, is 0.3 uA under that of the single inverter. The worst delay is the falling edge at vref 0.5 V in every row.
