@@ -93,7 +93,7 @@ class Inverter:
     polarities = {"n": "n", "p": "p"}
 
 
-# the predriver is optional; a design without one drives out from bo through the inverter alone
+# a design without the optional predriver drives out from bo through the inverter alone
 OPTIONAL_STAGES = ("predriver",)
 
 
