@@ -137,7 +137,7 @@ The global rows are from `.venv/bin/python doc/studies/search_log.py build/searc
 
 The loop from the committed design, `indecomp size --work build/loop -o build/loop/design.json --workers 7` on cores 1 to 7, took 5 min 55 s and 36.6 CPU-minutes (`time`): 15.9 core-minutes for its 16 evaluations, all laid out, and 20.5 for the pooled offset of one point. It wrote the committed design back, size for size, with the same worst delay (6.056 ns) and pooled offset (7.82 mV), because the point that it starts from is the best of its neighbourhood.
 
-The plan's budget is 300 core-minutes for about 700 evaluations. The evaluations alone took 390.1 core-minutes for 648, and the pooled offset costs about 40 evaluations a point, against the ten of the plan, because each of the 240 trip runs on the extracted netlist takes 5 s. The plan gives the loop from the committed design, with fresh tables and the pooled offset, 15 core-minutes, and it takes 40.7. Neither budget is met (``own:sizing_budget``).
+The plan's budget is 300 core-minutes for about 700 evaluations. The evaluations alone took 390.1 core-minutes for 648, and the pooled offset costs about 40 evaluations a point, against the ten of the plan, because each of the 240 trip runs on the extracted netlist takes 5 s. The plan gives the loop from the committed design, with fresh tables and the pooled offset, 15 core-minutes, and it took 40.7, and 51.2 without the tables when it pooled two points (section Supply inside the hysteresis window). Neither budget is met (``own:sizing_budget``).
 
 ## Supply inside the hysteresis window
 
@@ -153,13 +153,13 @@ The loop from that start, `indecomp size --start tests/cases/comparator_predrive
 | largest current with out high, extracted, ff_85c, vref 0.85 V | 144.8 uA with vp at vdd | 144.65 uA with vp at vdd |
 | worst delay of the search's cases, lumped extraction | 6.056 ns | 5.566 ns |
 | worst delay of the sign-off | 6.13 ns (icmr_fall) | 5.64 ns (icmr_fall) |
-| best delay row of the sign-off | 5.06 ns (delay_rise) | 5.42 ns (delay_rise and delay_fall) |
+| shortest of the four delay rows of the sign-off | 5.06 ns (delay_rise) | 5.42 ns (delay_rise and delay_fall) |
 | offset pooled over three seeds, tt_85c | 7.82 mV | 8.06 mV |
 | offset of the sign-off draw, tt_85c | 7.73 mV | 6.92 mV |
 | area | 1894.7 um2 | 1920.3 um2 |
 | buffer tail current as the search records it (MBT 22.14/1 um in both) | 13.8 uA, at 1.6 um a microampere | 9.41 uA, from the tables |
 
-The figures of 166495f are from its own sign-off run and from tests/test_supply_bench.py ``test_against_a_plain_sweep_of_the_extraction``. An operating point at tt and 27 C gives 9.43 uA in MBT of either design. The predriver costs the rising edge 0.36 ns at ss_85c and gives the falling edge 0.45 to 0.49 ns back, so the worst delay falls by 0.49 ns. The pooled offset rose by 0.24 mV, because the new layout orders the extracted devices differently (DR21), while the sizes of the input pair and the decision devices are unchanged.
+The figures of 166495f are from its own sign-off run and from tests/test_supply_bench.py `test_against_a_plain_sweep_of_the_extraction`. An operating point at tt and 27 C gives 9.43 uA in MBT of either design. The predriver costs the rising edge 0.36 ns at ss_85c and gives the falling edge 0.45 to 0.49 ns back, so the worst delay falls by 0.49 ns. The pooled offset rose by 0.24 mV, because the new layout orders the extracted devices differently (DR21), while the sizes of the input pair and the decision devices are unchanged.
 
 ## Result
 
