@@ -181,6 +181,12 @@ def test_a_start_up_excursion_is_left_out(workdir):
     assert 0 <= run.figure("kick_mv") < 0.01
 
 
+def test_a_glitch_before_the_falling_step_is_left_out(workdir):
+    # out falls about 0.1 ns into the step, so a window opened lead before that edge would take in this glitch
+    run = bench("kickback", KICK, workdir, stand_in(swing=0, glitch=0.1e-3, glitch_at=FALL_STEP - 1.3e-9))
+    assert 0 <= run.figure("kick_mv") < 0.01
+
+
 def test_a_glitch_at_the_rising_step_counts_in_full(workdir):
     # 0.1 mA for 20 ps puts 2 fC on 100 fF: 20 mV. A window that opens an edge late sees it 10 % lower.
     run = bench("kickback", KICK, workdir, stand_in(swing=0, glitch=0.1e-3, glitch_at=RISE_STEP))

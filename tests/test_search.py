@@ -17,7 +17,6 @@ CROSSINGS = ROOT / "signoff" / "crossings.toml"
 BEFORE = CASES / "comparator_before_search.json"
 # the committed design of 166495f with a predriver, the start of the loop that mended the supply
 PREDRIVER = CASES / "comparator_predriver_start.json"
-MARGIN = search.HEADROOM_MARGIN_MV
 STARTS = [DESIGN, NMOS_DESIGN, BEFORE, PREDRIVER]
 
 
@@ -93,6 +92,18 @@ def test_decode_draws_either_buffer_form(kits):
     assert pmos.buffer.polarity == "pmos" and pmos.bias.sink is not None and pmos.buffer.tail.polarity == "p"
 
 
+def test_an_nmos_point_decodes_on_the_committed_design(kits):
+    # the committed design's MB0 is 12 um and the NMOS point's 8 um; the buffer tail mirrors the point's own
+    point = Comparator.load(NMOS_DESIGN)
+    again = search.decode(search.encode(point, kits), Comparator.load(DESIGN), kits)
+    assert again.record()["bias"] == point.record()["bias"]
+    for key in ("pair", "load"):
+        assert again.record()["buffer"][key] == point.record()["buffer"][key], key
+    tail = again.buffer.tail
+    assert (tail.model, tail.ng, tail.l_um) == (point.buffer.tail.model, point.buffer.tail.ng, point.buffer.tail.l_um)
+    assert tail.w_um == pytest.approx(point.buffer.tail.w_um, rel=0.011)
+
+
 def test_decode_refuses_an_nmos_tail_without_headroom(kits):
     """The PMOS point's decision devices hold vop near 0.45 V, where an NMOS pair leaves its tail no drain voltage."""
     x = search.encode(Comparator.load(DESIGN), kits)
@@ -148,13 +159,20 @@ def test_each_constraint_just_past_and_just_inside(change, short):
 
 
 @pytest.mark.parametrize("group", ["pair", "tail", "copies", "buffer_tail"])
-@pytest.mark.parametrize("step, short", [(-0.01, True), (0.01, False)])
-def test_each_headroom_constraint_at_its_margin(group, step, short):
-    headroom = {"pair": 20.0, "tail": 20.0, "copies": 100.0, "buffer_tail": 20.0} | {group: MARGIN + step}
+@pytest.mark.parametrize("margin, short", [(1.99, True), (2.01, False)])
+def test_each_headroom_constraint_at_its_margin(group, margin, short):
+    headroom = {"pair": 20.0, "tail": 20.0, "copies": 100.0, "buffer_tail": 20.0} | {group: margin}
     found = search.shortfalls(figures(headroom_mv=headroom))
     assert ("headroom" in found) is short
     if short:
         assert found["headroom"] == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("offset, added", [(9.6, 0.2), (9.4, 0.0)])
+def test_the_offset_model_is_penalised_over_its_limit(offset, added):
+    # 2 ns for each mV over the limit
+    unjudged = search.objective(figures(offset_model_mv=None), 9.5)
+    assert search.objective(figures(offset_model_mv=offset), 9.5) == pytest.approx(unjudged + added)
 
 
 @pytest.mark.parametrize("missing", [{"supply_ua": None}, {"headroom_mv": None}, {"vsph_mv": None},
@@ -178,13 +196,63 @@ def test_headroom_groups_take_the_least_of_their_cases(order):
     assert groups["tail"] == -4.0 and groups["pair"] == -5.0 and groups["copies"] == 50.0
 
 
+# every case of each group written out, so that a group that drops a corner, a vref or a device is caught
+TEN = ("tt_0c", "tt_85c", "ss_0c", "ss_85c", "ff_0c", "ff_85c", "sf_0c", "sf_85c", "fs_0c", "fs_85c")
+SIX = TEN[:6]
+THREE = ("050", "065", "085")
+GROUP_CASES = ([("pair", name, "085", device) for name in TEN for device in ("m1", "m2")]
+               + [("tail", name, "050", "mb1") for name in TEN]
+               + [("copies", name, vref, device) for name in SIX for vref in THREE for device in ("m3c", "m4c")]
+               + [("buffer_tail", name, vref, "mbt") for name in SIX for vref in THREE])
+# cases that no group reads
+OUTSIDE = [(None, "tt_0c", "050", "m1"), (None, "ss_0c", "065", "m2"), (None, "ss_0c", "085", "mb1"),
+           (None, "sf_0c", "050", "m3c"), (None, "fs_85c", "085", "m4c"), (None, "sf_85c", "050", "mbt")]
+
+
+@pytest.mark.parametrize("group, name, vref, device", [pytest.param(*case, id="-".join(map(str, case)))
+                                                       for case in GROUP_CASES + OUTSIDE])
+def test_each_headroom_case_reaches_its_group(group, name, vref, device):
+    runs = {corner_name: {f"{each}_headroom_mv_{level}": 50.0 for each in ("m1", "m2", "mb1", "m3c", "m4c", "mbt")
+                          for level in THREE} for corner_name in TEN}
+    runs[name][f"{device}_headroom_mv_{vref}"] = -3.0
+    expected = {each: 50.0 for each in ("pair", "tail", "copies", "buffer_tail")}
+    if group:
+        expected[group] = -3.0
+    assert search.headroom_groups(runs) == expected
+
+
 def test_headroom_groups_with_a_case_missing():
     groups = search.headroom_groups({"tt_0c": {"m1_headroom_mv_085": 10.0}})
     assert set(groups.values()) == {None}
 
 
+# the offset model and the upper trip point
+
+@pytest.mark.parametrize("sigmas", [(2.0, 3.0), (3.0, 2.0)], ids=["tt_85c_worse", "tt_0c_worse"])
+def test_the_offset_model_takes_the_worse_typical_corner(monkeypatch, tmp_path, sigmas):
+    # stand-in kits by name; ff_85c is wider still and must not count
+    by_kit = {"tt_0c": sigmas[0], "tt_85c": sigmas[1], "ff_85c": 10.0}
+    monkeypatch.setattr(search, "offset_sigma", lambda design, kit, mismatch: {"total": by_kit[kit]})
+    evaluator = search.Evaluator(LIMITS, CROSSINGS, tmp_path / "tables", DESIGN, tmp_path)
+    evaluator._kits = {name: name for name in by_kit}
+    evaluator.mismatch = None
+    assert evaluator.offset_model(Comparator.load(DESIGN)) == pytest.approx(9.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_upper_trip_takes_the_widest_typical_window(order):
+    windows = dict([("tt_0c 0.5", 11.5), ("tt_85c 0.5", 9.0)][::order]) | {"ff_85c 0.5": 14.0}
+    assert search.upper_trip(windows, 8.0) == pytest.approx(19.5)
+
+
+@pytest.mark.parametrize("windows", [{"tt_0c 0.5": None, "tt_85c 0.5": 9.0, "ff_85c 0.5": 14.0},
+                                     {"tt_85c 0.5": 9.0, "ff_85c 0.5": 14.0}, {"ff_85c 0.5": 14.0}, {}])
+def test_the_upper_trip_without_a_typical_window_is_missing(windows):
+    assert search.upper_trip(windows, 8.0) is None
+
+
 def test_the_tail_constraint_fires_on_the_design_before_the_search(workdir, tmp_path):
-    # MB1 of the committed design before the search is 5.3 mV short of saturation at ss_0c with vref 0.5 V (DR26);
+    # MB1 of the design before the search is 5.3 mV short of saturation at ss_0c with vref 0.5 V (DR26);
     # the deck of three vrefs gives the same figure as the one-vref headroom bench
     cell = netlist(Comparator.load(BEFORE), tmp_path / "comparator.spice")
     three = spice.run(search.BENCHES / "headroom_vrefs.sp", workdir / "three", corner("ss_0c"), [cell]).values
@@ -246,6 +314,12 @@ def test_front_keeps_the_points_that_nothing_beats(order):
     records = [record(0, 4.5, 7.0), record(1, 4.6, 7.5), record(2, 4.2, 8.0), record(3, 4.0, 9.0),
                record(4, 4.1, 9.5)][::order]
     assert [item["name"] for item in search.front(records)] == ["p0", "p2", "p3"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_front_drops_an_equal_delay_of_more_offset(order):
+    records = [record(0, 4.2, 7.5), record(1, 4.2, 8.0), record(2, 4.0, 8.5)][::order]
+    assert [item["name"] for item in search.front(records)] == ["p0", "p2"]
 
 
 # the search itself, with a cheap objective in place of the evaluator
@@ -404,6 +478,26 @@ def test_pooled_offset_by_hand(monkeypatch, tmp_path):
     assert found["tt_85c"] == pytest.approx(2 + 3 * math.sqrt(6 / 8))
 
 
+def test_pooled_offset_of_a_negative_mean(monkeypatch, tmp_path):
+    monkeypatch.setattr(search, "_offset_sample", lambda job: (job[3] % 3 - 3.0, 0.0))
+    monkeypatch.setattr(search, "OFFSET_SAMPLES", 3)
+    found, _ = search.pooled_offset(tmp_path / "cell.spice", {"tt_0c": spice.corners(LIMITS)["tt_0c"]}, tmp_path)
+    # samples of -3, -2 and -1 mV: mean -2 and sample sigma sqrt(6 / 8)
+    assert found["tt_0c"] == pytest.approx(2 + 3 * math.sqrt(6 / 8))
+
+
+def test_pooled_offset_seeds(monkeypatch, tmp_path):
+    seeds = []
+
+    def kept(job):
+        seeds.append(job[3])
+        return 1.0, 0.0
+    monkeypatch.setattr(search, "_offset_sample", kept)
+    monkeypatch.setattr(search, "OFFSET_SAMPLES", 3)
+    search.pooled_offset(tmp_path / "cell.spice", {"tt_0c": spice.corners(LIMITS)["tt_0c"]}, tmp_path)
+    assert sorted(seeds) == [1001, 1002, 1003, 2001, 2002, 2003, 3001, 3002, 3003]
+
+
 def test_pooled_offset_with_a_sample_missing_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(search, "_offset_sample", lambda job: (None if job[3] == 2002 else 1.0, 0.0))
     monkeypatch.setattr(search, "OFFSET_SAMPLES", 3)
@@ -416,6 +510,27 @@ def test_the_pooled_runs_go_to_the_points_nearest_the_aim(order):
     points = [record(0, 4.0, 9.2), record(1, 4.2, 8.6), record(2, 4.4, 8.0), record(3, 4.6, 7.5), record(4, 4.9, 6.9)][::order]
     assert [item["name"] for item in search.to_pool(points, 2)] == ["p2", "p1"]
     assert "p0" not in [item["name"] for item in search.to_pool(points, 5)]
+
+
+def test_size_chooses_by_the_pooled_offset(monkeypatch, tmp_path, kits):
+    # the faster point meets the aim by its model and not pooled. Each point's pooled figures are left in the
+    # work folder as an earlier run would have, so nothing is simulated
+    work = tmp_path / "work"
+    (work / "pooled").mkdir(parents=True)
+    design = Comparator.load(DESIGN).record()
+    points = [record(0, 4.0, 8.0), record(1, 4.3, 7.5)]
+    for point, pooled in zip(points, (8.5, 7.9)):
+        point["design"] = design
+        (work / "pooled" / f"{point['name']}.json").write_text(
+            json.dumps({"offset_mv": {"tt_0c": pooled - 0.2, "tt_85c": pooled}, "cpu_s": 1.0}))
+    log = work / "points.jsonl"
+    log.write_text("".join(json.dumps(point) + "\n" for point in points))
+    monkeypatch.setattr(search, "load_kits", lambda limits, tables: kits)
+    monkeypatch.setattr(search, "describe", lambda design, chosen, *rest: chosen)
+    (tmp_path / "tables").mkdir()
+    chosen = search.size(LIMITS, CROSSINGS, tmp_path / "tables", [DESIGN], work, 16, 8, 1, 1, 2, None, "indecomp size",
+                         say=lambda text: None, from_log=log)
+    assert chosen["name"] == "p1" and chosen["figures"]["pooled_offset_mv"] == 7.9
 
 
 @pytest.mark.parametrize("order", [1, -1])

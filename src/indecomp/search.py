@@ -516,9 +516,7 @@ class Evaluator:
                 write_atomic(cell, subcircuit(design, "indecomp size search"))
                 figures.vsph_mv, figures.supply_ua = self.sweeps(cell, folder)
                 figures.headroom_mv = self.headroom(design, cell, folder)
-                tops = [value for key, value in figures.vsph_mv.items() if key.split()[0] in ("tt_0c", "tt_85c")]
-                if None not in tops:
-                    figures.upper_trip_mv = max(tops) + figures.offset_model_mv
+                figures.upper_trip_mv = upper_trip(figures.vsph_mv, figures.offset_model_mv)
                 short = shortfalls(figures)
                 if penalty(short) > SKIP_NS:
                     record["note"] = "short of " + ", ".join(sorted(short)) + "; no layout"
@@ -536,6 +534,16 @@ class Evaluator:
             record["objective"] = objective(figures, self.offset_limit_mv)
         record["cpu_s"] = round(cpu_seconds() - start, 2)
         return record
+
+
+def upper_trip(vsph_mv: dict, offset_model_mv: float) -> float | None:
+    """The widest window at the typical corners plus the offset model, or None when a typical corner or one of its
+    windows was not measured."""
+    typical = ("tt_0c", "tt_85c")
+    tops = {key: value for key, value in vsph_mv.items() if key.split()[0] in typical}
+    if None in tops.values() or {key.split()[0] for key in tops} != set(typical):
+        return None
+    return max(tops.values()) + offset_model_mv
 
 
 def headroom_groups(runs: dict[str, dict]) -> dict[str, float | None]:
