@@ -20,22 +20,26 @@ def run_folder(tmp_path, cases):
     return tmp_path
 
 
+DIGEST = "0123456789ab"
+
+
 def figures(high, high_at, low, low_at):
     return {"idd_out_high_ua": high, "idd_out_high_at_mv": high_at, "idd_out_low_ua": low, "idd_out_low_at_mv": low_at}
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_the_larger_current_of_each_state_in_both_orders(tmp_path, order):
+def test_each_case_keeps_its_own_figures(tmp_path, order):
     cases = dict(list({"ff_85c_vref_0.85": figures(144.65, 350.0, 142.96, 4.9),
-                       "ss_0c": figures(144.64, -4.4, 142.97, 3.6)}.items())[::order])
-    text = supply_table.table(run_folder(tmp_path, cases), {"version": "1.6c", "name": "comparator"})
-    assert "out high is 144.65 uA at ff_85c with vref 0.85 V (vp at vdd)" in text
-    assert "out low 142.97 uA at ss_0c with vref 0.65 V (+3.6 mV)" in text
+                       "ss_0c": figures(124.04, -4.4, 118.57, 3.6)}.items())[::order])
+    text = supply_table.table(run_folder(tmp_path, cases), {"version": "1.6c", "name": "comparator"}, DIGEST)
+    assert "| ff_85c | 0.85 | 144.65 | vp at vdd | 142.96 | +4.9 mV |" in text
+    assert "| ss_0c | 0.65 | 124.04 | -4.4 mV | 118.57 | +3.6 mV |" in text
+    assert f"design {DIGEST}, the file designs/comparator.json" in text
 
 
 def test_rows_in_the_order_of_the_corners(tmp_path):
     cases = {name: figures(140, 0, 130, 0) for name in ("ff_85c", "tt_85c", "tt_0c_vref_0.85", "tt_0c")}
-    text = supply_table.table(run_folder(tmp_path, cases), {})
+    text = supply_table.table(run_folder(tmp_path, cases), {}, DIGEST)
     rows = [line.split(" | ")[:2] for line in text.splitlines() if line.startswith("| tt") or line.startswith("| ff")]
     assert rows == [["| tt_0c", "0.65"], ["| tt_0c", "0.85"], ["| tt_85c", "0.65"], ["| ff_85c", "0.65"]]
 
@@ -56,12 +60,12 @@ def test_a_missing_or_garbled_run_fails(tmp_path, log, said):
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(log)
     with pytest.raises(supply_table.TableError, match=said):
-        supply_table.table(tmp_path, {})
+        supply_table.table(tmp_path, {}, DIGEST)
 
 
 def test_a_run_without_supply_runs_fails(tmp_path):
     with pytest.raises(supply_table.TableError, match="no supply runs"):
-        supply_table.table(tmp_path, {})
+        supply_table.table(tmp_path, {}, DIGEST)
     assert supply_table.main([str(tmp_path), str(tmp_path / "supply.md")]) == 1
     assert not (tmp_path / "supply.md").exists()
 
@@ -69,4 +73,12 @@ def test_a_run_without_supply_runs_fails(tmp_path):
 def test_a_folder_of_another_name_fails(tmp_path):
     (tmp_path / "spec" / "supply" / "corner_x").mkdir(parents=True)
     with pytest.raises(supply_table.TableError, match="gives no corner"):
-        supply_table.table(tmp_path, {})
+        supply_table.table(tmp_path, {}, DIGEST)
+
+
+def test_a_run_of_another_design_writes_nothing(tmp_path):
+    run = run_folder(tmp_path, {"tt_0c": figures(140, 0, 130, 0)})
+    (run / "report.json").write_text(json.dumps({"version": "1.6c", "name": "comparator",
+                                                 "inputs": {"build/spice/comparator.spice": "0" * 64}}))
+    assert supply_table.main([str(run), str(tmp_path / "supply.md")]) == 1
+    assert not (tmp_path / "supply.md").exists()

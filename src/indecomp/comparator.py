@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import hashlib
 import json
 import re
 from dataclasses import dataclass, fields, replace
@@ -269,3 +270,11 @@ class Comparator:
 
     def save(self, path: str | Path) -> None:
         Path(path).write_text(json.dumps(self.record(), indent=2) + "\n")
+
+
+def design_hash(path: str | Path) -> str:
+    """The first 12 hex digits of the SHA-256 of a design file, by which reports and views name the design."""
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
+    except OSError as error:
+        raise DesignError(f"{path}: can't read the design ({error.strerror})") from None
