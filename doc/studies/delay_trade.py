@@ -1,4 +1,6 @@
-"""Candidates against the committed design, each laid out, extracted and simulated at the corners that bind it.
+"""Candidates against the design in designs/comparator.json, each laid out, extracted and simulated at the corners that
+bind it. The candidates' sizes were chosen on the design before the global search, which that file held when the
+figures of Delay, offset and supply of the sized comparator were made.
 
 Usage: delay_trade.py [--offset] [--cores N] [CANDIDATE ...]   (default: every candidate)
 """

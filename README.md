@@ -15,7 +15,7 @@ The pair's output bo does not reach the far rail, because the pair's common sour
 | vdd | supply | 1.2 V |
 | vss | supply | ground and substrate |
 
-The specification is the table in `signoff/comparator.limits.toml`, a locked copy that the project never edits. Its binding rows must hold at tt, ss and ff, each at 0 and 85 C, on the extracted netlist. The four delay rows carry out_of_reach there, because they cannot be met together with the offset row in this topology at 150 uA, and `signoff run` requires their four records, which are under doc/attempts.
+The specification is the table in `signoff/comparator.limits.toml`, a locked copy that the project never edits. Its binding rows must hold at tt, ss and ff, each at 0 and 85 C, on the extracted netlist. The four delay rows carry out_of_reach there, because they cannot be met together with the offset row in this topology at 150 uA, and `signoff run` requires their four records, which are under doc/attempts. The figures of the committed design on its extracted netlist, every row at every corner with the rule checks and the faults, are in Sign-off figures of the comparator.
 
 ## Use on a fresh machine
 
@@ -26,7 +26,7 @@ make         # builds every view and runs the sign-off
 
 Both commands do their own set-up. They need these tools on PATH: python3 (3.11), ngspice, KLayout, Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the installed sign-off command. `signoff run signoff/comparator.toml` judges the views against the specification. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items, and each of them stands in `signoff/pending` with its reason.
 
-`.ci/run` does the same on a clean clone: it installs what it uses, runs `make test`, builds every view from source, runs `signoff run` whole and prints `signoff/pending`. It also builds the views of the NMOS-buffer point designs/comparator_nmos_buffer.json (`make nmos-buffer-views`, into build/nmos_buffer/) and runs the rule checks on them with `signoff run signoff/comparator_nmos_buffer.toml --only drc,lvs,lef,pex`. That point is not signed off, and its figures are in The NMOS-buffer point.
+`.ci/run` does the same on a clean clone: it installs what it uses, runs `make test`, builds every view from source, runs `signoff run` whole and prints `signoff/pending`. It then writes Sign-off figures of the comparator and Supply of the sized comparator again from the run it made (doc/result_table.py and doc/supply_table.py) and fails when either differs from the committed file, so the committed figures are those of the committed sources. It also builds the views of the NMOS-buffer point designs/comparator_nmos_buffer.json (`make nmos-buffer-views`, into build/nmos_buffer/) and runs the rule checks on them with `signoff run signoff/comparator_nmos_buffer.toml --only drc,lvs,lef,pex`. That point is not signed off, and its figures are in The NMOS-buffer point.
 
 ## Views
 
@@ -76,6 +76,8 @@ The faults of the sign-off configuration are planted by `signoff run` in a copy 
 | wide_cross_pair | M6 and M7 widened from 1.01 to 1.41 um a finger (39.6 %, the nearest point of the generator's 10 nm grid to 40 %), which takes r from 1.4028 to 1.9583 | spec:hysteresis |
 | no_clamp | the clamp MC removed from the netlist and the layout | spec:delay_rise |
 
+The figures of each fault's run against those of the design at every corner are in Sign-off figures of the comparator, section Faults.
+
 ## Repository
 
 | path | contents |
@@ -85,5 +87,5 @@ The faults of the sign-off configuration are planted by `signoff run` in a copy 
 | benches/ | ngspice testbenches, the post script of the trip bench and the scripts that write the trip, supply and headroom decks |
 | signoff/ | sign-off configurations (the committed design, the NMOS-buffer point and the crossings), locked limits and the pending list |
 | views/ | committed LEF |
-| doc/ | sizing report, first-cut report, trade and crossings reports, the supply report and its writer, the layout report and the report of the NMOS-buffer point, the design-review table (design_review.rst), the records of the rows out of reach (attempts/) and the studies (studies/, each script with the command that runs it) |
+| doc/ | the sign-off figures and the supply by corner, each with its writer, sizing report, first-cut report, trade and crossings reports, the layout report and the report of the NMOS-buffer point, the design-review table (design_review.rst), the records of the rows out of reach (attempts/) and the studies (studies/, each script with the command that runs it) |
 | tests/ | test suite, with cases/ for inputs the project writes, fixtures/ for files from elsewhere and faults/ for the fault patches |

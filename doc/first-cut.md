@@ -1,6 +1,6 @@
 # First-cut comparator
 
-The first cut was sized by hand calculation and short schematic sweeps before the sizing tool existed. It set the currents and the decision ratio, and it gave the layout, the testbenches and the sign-off something real to run on. Its design file is kept as tests/cases/first_cut_design.json, and designs/comparator.json now holds the sized design (Sizing of the comparator).
+The first cut was sized by hand calculation and short schematic sweeps before the sizing tool existed. It set the currents and the decision ratio, and it gave the layout, the testbenches and the sign-off something real to run on. Its design file is kept as tests/cases/first_cut_design.json, and the committed design is described in Sizing of the comparator.
 
 ## Currents
 
@@ -13,7 +13,7 @@ Every current is a copy of the 10 uA at `ibias`, mirrored from the NMOS diode MB
 | MBT | 4 x MB3 | 20 uA | buffer tail |
 | M3C, M4C | 1 x M3, M4 | 25 uA each at balance | decision circuit |
 
-The hand estimate of the static current is 10 + 50 + 50 + 5 + 20 = 135 uA, against 150 uA in the specification. The top of the measured range (ff_85c with out high) leaves no room for more current, and at vref 0.85 V the first cut is over the limit (see Results).
+The hand estimate of the static current is 10 + 50 + 50 + 5 + 20 = 135 uA, against 150 uA in the specification. The top of the measured range (ff_85c with out high) leaves no room for more current, and at vref 0.85 V the first cut is over the limit (section Results).
 
 ## Preamp and hysteresis
 
@@ -23,7 +23,7 @@ Small decision devices in strong inversion were chosen because the decision node
 
 ## Results
 
-The schematic figures are from `signoff sim signoff/comparator.toml BENCH --schematic --samples 0`, and the schematic offset from `signoff sim signoff/comparator.toml trip --schematic --corner tt_0c` with its 40 samples, both on the views of commit b707f72. The extracted figures are from `signoff run signoff/comparator.toml` (signoff 1.6c) at commit a9775ed, whose views are the same, except the supply at vref 0.5 and 0.85 V, which is from `signoff sim signoff/comparator.toml supply --at vref=0.5,0.85` on the views of commit 2e81739.
+The schematic figures are from `signoff sim signoff/comparator.toml BENCH --schematic --samples 0`, and the schematic offset from `signoff sim signoff/comparator.toml trip --schematic --corner tt_0c` with its 40 samples, both on the views of commit b707f72. The extracted figures are from `signoff run signoff/comparator.toml` (signoff 1.6c) at commit a9775ed, whose views are the same, except the supply at vref 0.5 and 0.85 V, which is from `signoff sim signoff/comparator.toml supply --at vref=0.5,0.85` on the views of commit 2e81739. At each of these commits designs/comparator.json held the first cut, with the same sizes as tests/cases/first_cut_design.json without the buffer's polarity field.
 
 | figure | schematic | extracted | limit |
 | --- | --- | --- | --- |

@@ -20,9 +20,9 @@ Rings of one supply are joined by a Metal2 bar 0.76 um wide over a ring side, vd
 
 ## Predriver
 
-The output stage stands at one end of the first bias row (MIN) and of the copies row (MIP). Without a predriver it stands at the left end, on the side of the pair device on vop, which drives bo. With a predriver the pair device on vom drives bo, so the buffer's two halves and the output stage change sides together and stand at the right end. Each pair gate then stays beside the copy on its own net, and vop and vom keep their mirrored wiring. MDN and MDP stand 0.3 um inside MIN and MIP with their bi terminals facing the output inverter's gates, so that bi stays between the two. MIN and MDN hang from the top of their row, which puts bo, bi and out in the channel under the decision row, one row nearer the buffer pair; upright, the same placement was 27 to 46 ps slower on every delay case at ss_85c. With the output stage on the right, ibias comes up the left edge, so MB1 turns its gate to the left. The bias devices stand beside the output stage or in rows of their own, whichever stacks lower.
+The output stage stands at one end of the first bias row (MIN) and of the copies row (MIP). Without a predriver it stands at the left end, on the side of the pair device on vop, which drives bo. With a predriver the pair device on vom drives bo, so the buffer's two halves and the output stage change sides together and stand at the right end. Each pair gate then stays beside the copy on its own net, and vop and vom keep their mirrored wiring. MDN and MDP stand 0.3 um inside MIN and MIP with their bi terminals facing the output inverter's gates, so that bi stays between the two. MIN and MDN hang from the top of their row, which puts bo, bi and out in the channel under the decision row, one row nearer the buffer pair. With the output stage on the right, ibias comes up the left edge, so MB1 turns its gate to the left. The bias devices stand beside the output stage or in rows of their own, whichever stacks lower.
 
-On the committed design the predriver grows the cell from 1894.7 to 1920.3 um2, only in height, because bi adds a trunk to two channels. The wiring below is from `signoff extract` and `.venv/bin/python doc/studies/net_wiring.py` on the views of tests/cases/comparator_before_supply.json (the design of 166495f) and of the committed design.
+The predriver makes the cell taller but no wider, because bi adds a trunk to two channels. The design of 166495f (61c010e7ad5e, tests/cases/comparator_before_supply.json) covered 1894.7 um2 in its own sign-off run at commit 4ad2a70, and the area of the committed design is in Sign-off figures of the comparator, section Rows. The wiring below is from `signoff extract` and `.venv/bin/python doc/studies/net_wiring.py` on the views of the design of 166495f and of the committed design (9a98a291eac8).
 
 | net | 166495f, fF | committed, fF |
 | --- | --- | --- |
@@ -40,17 +40,17 @@ A design without a predriver is drawn as before, byte for byte. tests/test_layou
 
 ## Preamp nets
 
-After vop and vom, the preamp drains cost the most delay. On the extracted netlist, 5 fF more on each of dp and dm lengthens the delay at ss_85c by 40 to 74 ps (Measurements, below). The layout keeps them short in three ways:
+After vop and vom, the preamp drains cost the most delay. On the extracted netlist of the design before the global search, 5 fF more on each of dp and dm lengthens the delay at ss_85c by 40 to 74 ps (Measurements, below). The layout keeps them short in three ways:
 
 - The lower pair row hangs upside down, so that the gates and drains of both rows meet in the one channel between the rows. Each half of the pair joins its four drains on one trunk there, and its sources face outward. The pair keeps its common centroid, because each row holds one unit of M1 and one of M2 on each side of the axis.
 - The loads and the clamp stand in the top row of the NWell, just under the pair's ring, and the copies stand under them. A drain trunk of the pair drops once through the lower pair row to the loads, and the gates of the copies take it one row further down.
-- The tail device MB1 stands in two rows above the pair, inside the pair's ring, so that the tail node never leaves it. Its bias ibias comes up the cell's edge from MB0. A few femtofarads of coupling onto ibias move it little, because MB0, MB1 and MB2 put about 97 um2 of gate, roughly 1 pF, on that node.
+- The tail device MB1 stands in two rows above the pair, inside the pair's ring, so that the tail node never leaves it. Its bias ibias comes up the cell's edge from MB0. A few femtofarads of coupling onto ibias move it little, because MB0, MB1 and MB2 of the committed design put about 142 um2 of gate on that node.
 
-The PMOS buffer's tail and MB3 have an NWell of their own below the NMOS region, because anywhere in the main NWell they would stand between the loads and the copies and lengthen dp and dm. bt then runs up the cell's edge, and its wiring grows from 7.2 to 18.9 fF, which costs nothing (Measurements, below).
+The PMOS buffer's tail and MB3 have an NWell of their own below the NMOS region, because anywhere in the main NWell they would stand between the loads and the copies and lengthen dp and dm. bt then runs up the cell's edge, and on the design before the global search its wiring grew from 7.2 to 18.9 fF, which cost nothing (Measurements, below).
 
 ## Measurements
 
-The before figures are from the views of commit 03a5a05 and the after figures from the views of commit 5104a82, both of the design before the global search (tests/cases/comparator_before_search.json), with signoff 1.6c and ngspice-45. The wiring is from `signoff extract signoff/comparator.toml comparator` and `.venv/bin/python doc/studies/net_wiring.py build/extracted/comparator.spice`, which sums the pieces of each net and counts a capacitor between two nets on both.
+The before figures are from the views of commit 03a5a05 and the after figures from the views of commit 5104a82, both of the design before the global search (b72b50b87a7f, tests/cases/comparator_before_search.json, whose sizes the design file of 03a5a05 holds without the buffer's polarity field), with signoff 1.6c and ngspice-45. The wiring is from `signoff extract signoff/comparator.toml comparator` and `.venv/bin/python doc/studies/net_wiring.py build/extracted/comparator.spice`, which sums the pieces of each net and counts a capacitor between two nets on both.
 
 | net | before, fF | after, fF |
 | --- | --- | --- |
@@ -71,7 +71,7 @@ The before figures are from the views of commit 03a5a05 and the after figures fr
 | vss | 67.27 | 68.49 |
 | all wiring | 131.71 | 136.52 |
 
-The delays at ss_85c, the corner of every worst delay, are from `signoff sim signoff/comparator.toml delay --corner ss_85c --at vref=0.5,0.65,0.85 --at od=0.02 --samples 0` before, and from the sign-off run of Sizing of the comparator, section Design before the global search, after. Both are on the extracted netlist.
+The delays at ss_85c, the corner of every worst delay, are from `signoff sim signoff/comparator.toml delay --corner ss_85c --at vref=0.5,0.65,0.85 --at od=0.02 --samples 0` before, and from the sign-off run on the views of commit 5104a82 after (Sizing of the comparator, section Design before the global search). Both are on the extracted netlist.
 
 | vref | rise before, ns | rise after, ns | fall before, ns | fall after, ns |
 | --- | --- | --- | --- | --- |
@@ -105,6 +105,6 @@ These were edits of the generator on top of commit 03a5a05, measured with the co
 | 5: as 1, with the loads row upright | 20.02 | 16.07 | 17.40 | 4.047 (rise, 0.85 V) | 0.40 |
 | 6: as 5, with the lower pair row upside down | 20.34 | 15.38 | 16.65 | 4.006 (rise, 0.85 V) | 0.30 |
 | 7: as 6, with a 0.2 um Metal2 bar joining the rings of each supply | 20.34 | 15.38 | 16.65 | 4.004 (rise, 0.85 V) | |
-| committed: as 7, with the bar 0.76 um wide | 20.34 | 15.38 | 16.65 | 4.005 (rise, 0.85 V) | 0.35 |
+| kept in 5104a82: as 7, with the bar 0.76 um wide | 20.34 | 15.38 | 16.65 | 4.005 (rise, 0.85 V) | 0.35 |
 
-Variant 3 put ibias beside bo (3.87 fF between them) and took bo from 4.1 to 8.0 fF, so the passing wires keep their first free place at the edge. The loads row upside down (variants 1 to 4) put the gates of the copies a row further from the drains of the pair than it saved on the loads. Variant 6 failed the sign-off's LVS, because the pair's ring reached the vss port only through the substrate once MB1 stood in it. Variants 1 to 5 have the same rings and were not run through it. With the 0.2 um bar of variant 7, MB1's sources sat 0.97 mV above MB0's at ss_85c, and the 0.76 um bar brings that to 0.45 mV.
+Variant 3 put ibias beside bo (3.87 fF between them) and took bo from 4.1 to 8.0 fF, so the passing wires keep their first free place at the edge. The loads row upside down (variants 1 to 4) put the gates of the copies a row further from the drains of the pair than it saved on the loads. Variant 6 failed the sign-off's LVS, because the pair's ring reached the vss port only through the substrate once MB1 stood in it. Variants 1 to 5 have the same rings and were not run through it. With the 0.2 um bar of variant 7, MB1's sources sat 0.97 mV above MB0's at ss_85c with vref 0.85 V on the extracted netlist, and the 0.76 um bar of 5104a82 brought that to 0.45 mV.

@@ -1,6 +1,6 @@
 # The NMOS-buffer point
 
-designs/comparator_nmos_buffer.json is the point n06p of the study NMOS-input buffer with strong-inversion decision devices, written by hand as a second design file with buffer.polarity nmos. Its buffer pair MN1 and MN2 is NMOS with the gates on vop and vom, its mirror load MP1 and MP2 is PMOS, and its tail MBT is an NMOS mirror of the bias diode MB0, so the pbias branch of MB2 and MB3 is gone. It is built, laid out, extracted and run through the delay, trip and supply testbenches, but it is not signed off. It is compared here with the design before the global search (tests/cases/comparator_before_search.json, Sizing of the comparator, section Design before the global search), from which it was derived. The global search weighed both forms and chose the PMOS buffer (Sizing of the comparator, section Result).
+designs/comparator_nmos_buffer.json is the point n06p of the study NMOS-input buffer with strong-inversion decision devices, written by hand as a second design file with buffer.polarity nmos. Its buffer pair MN1 and MN2 is NMOS with the gates on vop and vom, its mirror load MP1 and MP2 is PMOS, and its tail MBT is an NMOS mirror of the bias diode MB0, so the pbias branch of MB2 and MB3 is gone. It is built, laid out, extracted and run through the delay, trip and supply testbenches, but it is not signed off. It is compared here with the design before the global search (b72b50b87a7f, tests/cases/comparator_before_search.json, Sizing of the comparator, section Design before the global search), from which it was derived. The global search weighed both forms and chose the PMOS buffer (Sizing of the comparator, section Result).
 
 | devices | design before the search | NMOS-buffer point |
 | --- | --- | --- |
@@ -29,7 +29,7 @@ The views go to build/nmos_buffer/. signoff/comparator_nmos_buffer.toml includes
 
 ## Results
 
-The figures below were made by the commands above on the views of commit 5104a82 (signoff 1.6c, ngspice-45, one thread a run) and are on the extracted netlist, except the headroom, which is on the schematic. The run of the delay, trip and supply testbenches still had the post script of the trip testbench, so its hysteresis_prediction figures compared this point with the committed design's predictions and are left out.
+The figures below were made by the commands above on the views of this point (2841af2a5518) at commit 5104a82 (signoff 1.6c, ngspice-45, one thread a run) and are on the extracted netlist, except the headroom, which is on the schematic. The run of the delay, trip and supply testbenches still had the post script of the trip testbench, so its hysteresis_prediction figures compared this point with the predictions in designs/comparator.json, which then held the design before the global search, and are left out.
 
 | row | worst | where | limit | state |
 | --- | --- | --- | --- | --- |
@@ -44,11 +44,11 @@ The figures below were made by the commands above on the views of commit 5104a82
 | offset, tt_0c | 8.12 mV | 40 samples | 10 mV | met |
 | hysteresis_mismatch, tt_85c / tt_0c | 5.10 / 6.67 mV (mean - 3 sigma) | 40 samples | at least 6 mV | missed at tt_85c |
 
-Under the supply testbench of the whole hysteresis window (DR41), which came later, the point draws at most 144.27 uA with out high and 146.68 uA with out low, both at ff_85c with vref 0.85 V, inside the window (`signoff sim signoff/comparator_nmos_buffer.toml supply --samples 0 -j 6` on the views of this point as built by the change that added that testbench). The point keeps its single inverter on bo.
+Under the supply testbench of the whole hysteresis window (DR41), which came later, the point draws at most 144.27 uA with out high and 146.68 uA with out low, both at ff_85c with vref 0.85 V, inside the window (`signoff sim signoff/comparator_nmos_buffer.toml supply --samples 0 -j 6` on the views of this point at commit 8ed1eda, which added that testbench). The point keeps its single inverter on bo.
 
-V_SPH at each corner with vref 0.65 V is 10.15 mV at tt_0c, 8.20 mV at tt_85c, 10.20 mV at ss_0c, 8.00 mV at ss_85c, 9.40 mV at ff_0c and 7.30 mV at ff_85c. The worst delay, 4.10 ns, is 0.10 ns longer than that of the design before the search (Sizing of the comparator, section Design before the global search), and the offset is 4.4 mV lower at tt_85c. Both offset figures of this draw meet the row, which the design before the search misses, but pooled over three seeds the offset is 11.11 mV at tt_85c (Sizing of the comparator, section Limits of the models). The study gave 4.11 ns, 141.4 uA and 7.35 to 10.3 mV for this point on its schematic with the wiring of the design before the search, and 13.10 mV of offset on its own netlist at seed 1. The extracted figure of 9.16 mV comes from another device order, and DR21 gives the spread of one draw.
+V_SPH at each corner with vref 0.65 V is 10.15 mV at tt_0c, 8.20 mV at tt_85c, 10.20 mV at ss_0c, 8.00 mV at ss_85c, 9.40 mV at ff_0c and 7.30 mV at ff_85c. The worst delay, 4.10 ns, is 0.10 ns longer than that of the design before the search (Sizing of the comparator, section Design before the global search), and the offset is 4.4 mV lower at tt_85c. Both offset figures of this draw meet the row, which the design before the search misses, but pooled over three seeds the offset is 11.11 mV at tt_85c (Sizing of the comparator, section Limits of the models). The study NMOS-input buffer with strong-inversion decision devices gave 4.11 ns, 141.4 uA and 7.35 to 10.3 mV for this point on its schematic with the wiring of the design before the search, and 13.10 mV of offset on its own netlist at seed 1. The extracted figure of 9.16 mV comes from another device order, and DR21 gives the spread of one draw.
 
-The wiring of the decision nodes is as short as in the PMOS form, from `signoff extract signoff/comparator_nmos_buffer.toml comparator` and doc/studies/net_wiring.py: vop 4.80, vom 4.56, bo 4.59 and bd 4.09 fF, with tail 23.06, dp 15.39 and dm 16.67 fF.
+The wiring of the decision nodes is as short as in the PMOS form of the design before the global search at the same commit (Layout of the comparator, section Measurements). `signoff extract signoff/comparator_nmos_buffer.toml comparator` and `.venv/bin/python doc/studies/net_wiring.py build/extracted/comparator.spice` on the same views give vop 4.80, vom 4.56, bo 4.59 and bd 4.09 fF, with tail 23.06, dp 15.39 and dm 16.67 fF.
 
 ### Headroom of the NMOS tail
 

@@ -30,16 +30,16 @@ The fold is found by walking the state with vop high as vom rises, holding i_op 
 
 The share of the difference current matters at the top of the input range, where an input pair out of saturation loses it. On the first cut at ss_85c with vref 0.85 V the share is 0.661 against 0.763 at vref 0.65 V, and it raises the predicted V_SPH from 9.73 to 14.71 mV, against 14.15 mV from the trip bench on the schematic (`indecomp.sizing.predict` on tests/cases/first_cut_design.json with fresh tables, and benches/trip.sp on its netlist).
 
-| corner | predicted, mV | schematic, mV | error | extracted, mV | error |
-| --- | --- | --- | --- | --- | --- |
-| tt_0c | 8.98 | 9.05 | -0.7 % | 9.15 | -1.8 % |
-| tt_85c | 9.29 | 9.35 | -0.6 % | 9.45 | -1.7 % |
-| ss_0c | 9.46 | 9.55 | -0.9 % | 9.65 | -1.9 % |
-| ss_85c | 10.40 | 10.45 | -0.5 % | 10.55 | -1.5 % |
-| ff_0c | 8.23 | 8.35 | -1.4 % | 8.40 | -2.0 % |
-| ff_85c | 7.75 | 7.85 | -1.3 % | 7.90 | -1.9 % |
+| corner | predicted, mV | schematic, mV | error |
+| --- | --- | --- | --- |
+| tt_0c | 8.98 | 9.05 | -0.7 % |
+| tt_85c | 9.29 | 9.35 | -0.6 % |
+| ss_0c | 9.46 | 9.55 | -0.9 % |
+| ss_85c | 10.40 | 10.45 | -0.5 % |
+| ff_0c | 8.23 | 8.35 | -1.4 % |
+| ff_85c | 7.75 | 7.85 | -1.3 % |
 
-The table is at vref 0.65 V for the committed design. The predicted column is sizing.vsph_mv of designs/comparator.json, the schematic column the search's trip runs of the same point (sizing.search.figures), and the extracted column the trip bench of the sign-off run of section Result, against which benches/trip_post.py computes the row hysteresis_prediction.
+The table is at vref 0.65 V for the committed design. The predicted column is sizing.vsph_mv of designs/comparator.json, and the schematic column the loop's supply runs of the same point (sizing.search.figures), whose sweeps are those of the trip bench. Against the trip bench on the extracted netlist benches/trip_post.py computes the row hysteresis_prediction, whose figure at each corner is in Sign-off figures of the comparator, section By corner.
 
 ## Search
 
@@ -96,7 +96,7 @@ The search is scipy's differential evolution (strategy current-to-best/1/bin, mu
 After the search, the feasible candidates that no other beats on worst delay and offset model form the front. The offset of the points of the front whose model lies nearest the aim of 8.1 mV, none over 9 mV, is pooled over three seeds of 40 samples at tt_0c and tt_85c on each point's full extracted netlist (sample j of seed s draws with seed 1000 s + j). The chosen design is the fastest of them whose pooled offset meets 8.1 mV. Before it is committed, the exact sign-off draw must pass in `signoff run`.
 ## Runs
 
-The committed design comes from two runs in one work folder, build/search, with ngspice 45 and signoff as installed, on cores 1 to 7 (`taskset -c 1-7`, 7 workers).
+The sizes of the committed design, all but its predriver, come from two runs in one work folder, build/search, with ngspice 45 and signoff as installed, on cores 1 to 7 (`taskset -c 1-7`, 7 workers).
 
 | run | command | evaluations | laid out | feasible | core-minutes |
 | --- | --- | --- | --- | --- | --- |
@@ -104,7 +104,7 @@ The committed design comes from two runs in one work folder, build/search, with 
 | refinement | `indecomp size --start designs/comparator_nmos_buffer.json --refine build/search/points.jsonl --span 0.15 --evaluations 144 --population 12 --seed 16 --model-limit 8.3 --pooled 6 --workers 7 --work build/search` | 144 | 144 | 35 | 139.4 |
 | pooled offset | the same command's last step, on five points | 1200 trip runs | | | 105.4 |
 
-The second start of the global run, designs/comparator.json at the time, was the design of commit 9962539, which is kept as tests/cases/comparator_before_search.json and named by `make search`. The global run was stopped after its 504 evaluations, before its own pooled step, and the refinement took its log. `make search` runs both, the global one with `--pooled 0`, which writes the same log and stops there. The refinement stopped at its choice, where `indecomp.search.feasible` read the pooled figure as a size (fixed, and `test_choose_by_the_pooled_offset` covers it), and the committed file was written by the same command with `--from-log build/search/refine.jsonl`, which reads the evaluations and the pooled figures back from the work folder. The core-minutes are the CPU time of each evaluation and of its child processes, summed from the log.
+The second start of the global run, designs/comparator.json at the time, was the design of commit 9962539, which is kept as tests/cases/comparator_before_search.json and named by `make search`. The global run was stopped after its 504 evaluations, before its own pooled step, and the refinement took its log. `make search` runs both, the global one with `--pooled 0`, which writes the same log and stops there. The refinement stopped at its choice, where `indecomp.search.feasible` read the pooled figure as a size (fixed, and `test_choose_by_the_pooled_offset` covers it), and the design file of 166495f was written by the same command with `--from-log build/search/refine.jsonl`, which reads the evaluations and the pooled figures back from the work folder. The core-minutes are the CPU time of each evaluation and of its child processes, summed from the log.
 
 Two earlier global runs are not part of the result. With 0.02 ns/mV on the headroom and 0.2 ns/uA on the supply, 72 evaluations found no feasible point, because the best candidates gave up 40 to 90 mV of headroom for 1 to 2 ns of delay. With the weights of the table above and loads of at most 8 um and MB0 of at most 16 um, 400 evaluations found the first feasible point at evaluation 306 and a best of 6.23 ns at an offset model of 9.54 mV. A scan of the headroom alone on the NMOS-buffer point showed that the input pair at vref 0.85 V and the tail at vref 0.5 V hold 2 mV together only with loads near 8 um at L 0.13 um, which the offset model penalises, so the load range was widened to 16 um and MB0 given 24 um.
 
@@ -130,14 +130,14 @@ The global rows are from `.venv/bin/python doc/studies/search_log.py build/searc
 | part | core-minutes | for |
 | --- | --- | --- |
 | tables | 4.1 | 12 sweeps |
-| global search | 250.7 | 504 evaluations, 29.8 s each (6.3 s for the 102 stopped by the offset model, 28.5 s for the 289 stopped after the schematic runs, 57.4 s for the 107 laid out) |
+| global search | 250.7 | 504 evaluations, 29.8 s each on average and 57.4 s each for the 107 laid out |
 | refinement | 139.4 | 144 evaluations, all laid out |
 | pooled offset | 105.4 | five points, 19.5 to 22.5 core-minutes each |
 | all | 499.6 | |
 
-The loop from the committed design, `indecomp size --work build/loop -o build/loop/design.json --workers 7` on cores 1 to 7, took 5 min 55 s and 36.6 CPU-minutes (`time`): 15.9 core-minutes for its 16 evaluations, all laid out, and 20.5 for the pooled offset of one point. It wrote the committed design back, size for size, with the same worst delay (6.056 ns) and pooled offset (7.82 mV), because the point that it starts from is the best of its neighbourhood.
+The loop from the design of 166495f (tests/cases/comparator_before_supply.json), `indecomp size --work build/loop -o build/loop/design.json --workers 7` on cores 1 to 7 at that commit, took 5 min 55 s and 36.6 CPU-minutes (`time`): 15.9 core-minutes for its 16 evaluations, all laid out, and 20.5 for the pooled offset of one point. It wrote its start design back, size for size, with the same worst delay (6.056 ns) and pooled offset (7.82 mV), because the point that it starts from is the best of its neighbourhood.
 
-The plan's budget is 300 core-minutes for about 700 evaluations. The evaluations alone took 390.1 core-minutes for 648, and the pooled offset costs about 40 evaluations a point, against the ten of the plan, because each of the 240 trip runs on the extracted netlist takes 5 s. The plan gives the loop from the committed design, with fresh tables and the pooled offset, 15 core-minutes, and it took 40.7, and 51.2 without the tables when it pooled two points (section Supply inside the hysteresis window). Neither budget is met (``own:sizing_budget``).
+The plan's budget is 300 core-minutes for about 700 evaluations. The search took 495.5 core-minutes without the tables, and the evaluations alone 390.1 core-minutes for 648, and the pooled offset costs about 40 evaluations a point, against the ten of the plan, because each of the 240 trip runs on the extracted netlist takes 5 s. The plan gives the loop from the committed design, with fresh tables and the pooled offset, 15 core-minutes. The loop from the design of 166495f took 40.7 with the tables, and the loop that gave the committed design 51.2 without them, because it pooled two points (section Supply inside the hysteresis window). Neither budget is met (``own:sizing_budget``).
 
 ## Supply inside the hysteresis window
 
@@ -149,39 +149,23 @@ The loop from that start, `indecomp size --start tests/cases/comparator_predrive
 
 | figure | 166495f | committed |
 | --- | --- | --- |
-| largest current with out low, extracted, ff_85c, vref 0.85 V | 155.3 uA at +8.1 mV | 142.96 uA at +4.9 mV |
-| largest current with out high, extracted, ff_85c, vref 0.85 V | 144.8 uA with vp at vdd | 144.65 uA with vp at vdd |
+| largest current with out low, extracted, ff_85c, vref 0.85 V | 155.3 uA at +8.1 mV | Supply of the sized comparator |
+| largest current with out high, extracted, ff_85c, vref 0.85 V | 144.8 uA with vp at vdd | Supply of the sized comparator |
 | worst delay of the search's cases, lumped extraction | 6.056 ns | 5.566 ns |
-| worst delay of the sign-off | 6.13 ns (icmr_fall) | 5.64 ns (icmr_fall) |
-| shortest of the four delay rows of the sign-off | 5.06 ns (delay_rise) | 5.42 ns (delay_rise and delay_fall) |
+| worst delay of the sign-off | 6.13 ns (icmr_fall) | Sign-off figures of the comparator |
+| shortest of the four delay rows of the sign-off | 5.06 ns (delay_rise) | Sign-off figures of the comparator |
 | offset pooled over three seeds, tt_85c | 7.82 mV | 8.06 mV |
-| offset of the sign-off draw, tt_85c | 7.73 mV | 6.92 mV |
-| area | 1894.7 um2 | 1920.3 um2 |
+| offset of the sign-off draw, tt_85c | 7.73 mV | Sign-off figures of the comparator |
+| area | 1894.7 um2 | Sign-off figures of the comparator |
 | buffer tail current as the search records it (MBT 22.14/1 um in both) | 13.8 uA, at 1.6 um a microampere | 9.41 uA, from the tables |
 
-The figures of 166495f are from its own sign-off run and from tests/test_supply_bench.py `test_against_a_plain_sweep_of_the_extraction`. An operating point at tt and 27 C gives 9.43 uA in MBT of either design. The predriver costs the rising edge 0.36 ns at ss_85c and gives the falling edge 0.45 to 0.49 ns back, so the worst delay falls by 0.49 ns. The pooled offset rose by 0.24 mV, because the new layout orders the extracted devices differently (DR21), while the sizes of the input pair and the decision devices are unchanged.
+The figures of 166495f are from its own sign-off run (signoff 1.6c, on tests/cases/comparator_before_supply.json) and from tests/test_supply_bench.py `test_against_a_plain_sweep_of_the_extraction`. Those of the committed design are from the loop's record in its design file, except where the table names a generated document. An operating point at tt and 27 C gives 9.43 uA in MBT of either design. Against the sign-off run of 166495f, the predriver costs the rising edge 0.36 ns at ss_85c and gives the falling edge 0.45 to 0.49 ns back, so the worst delay falls by 0.49 ns. The pooled offset rose by 0.24 mV, because the new layout orders the extracted devices differently (DR21), while the sizes of the input pair and the decision devices are unchanged.
 
 ## Result
 
-`signoff run signoff/comparator.toml -j 7` (signoff 1.6c, ngspice-45) on the views of the committed design gives these worst figures on the extracted netlist. Other documents point to this table, and the supply figures at every corner and vref are in Supply of the sized comparator.
+The figures of the committed design on its extracted netlist, every row of the specification at every corner, the rule checks and the faults, are in Sign-off figures of the comparator, which doc/result_table.py writes from the sign-off run. The supply at every corner and vref is in Supply of the sized comparator. The four delay rows are out of reach and every other binding row is met. Of the stretch rows, hysteresis_mismatch and delay_mismatch are missed and the two rows at 10 mV have no value at some corners, because a trip point there lies so near 10 mV or beyond it that out switches late or not at all within the bench's phase.
 
-| row | worst | where | limit | state |
-| --- | --- | --- | --- | --- |
-| delay_rise | 5.42 ns | ss_85c | 3 ns | out of reach |
-| delay_fall | 5.42 ns | ss_85c | 3 ns | out of reach |
-| icmr_rise | 5.44 ns | ss_85c, vref 0.85 V | 3 ns | out of reach |
-| icmr_fall | 5.64 ns | ss_85c, vref 0.5 V | 3 ns | out of reach |
-| hysteresis | 7.95 to 10.55 mV | ff_85c, ss_85c | 6 to 16 mV | met |
-| hysteresis_prediction | -2.54 % | ff_0c | 30 % | met |
-| supply_out_high / supply_out_low | 144.46 / 136.10 uA | ff_85c | 150 uA | met |
-| supply_icmr_out_high / supply_icmr_out_low | 144.65 / 142.96 uA | ff_85c, vref 0.85 V | 150 uA | met |
-| offset | 6.92 mV (6.56 mV at tt_0c) | tt_85c | 10 mV | met |
-| area | 1920.3 um2 | | 4000 um2 | met |
-| kickback (stretch) | 1.08 mV | ss_0c | 5 mV | met |
-| hysteresis_mismatch (stretch) | 5.24 mV | tt_0c | at least 6 mV | missed |
-| delay_mismatch (stretch) | 6.25 ns | tt_0c, sample 36 | 3 ns | missed |
-
-The offset row is met by the exact sign-off draw, 6.92 mV at tt_85c against 8.06 mV pooled over three seeds, and the upper trip point at 3 sigma (V_SPH plus offset) is 17.5 mV by the model. The search's evaluator read the worst delay 1.4 % under the sign-off run (5.566 against 5.643 ns, ss_85c with vref 0.5 V falling). Every device is in saturation at every corner and crossing (Crossings of the sized comparator, section Headroom). DRC, LVS, LEF and PEX pass.
+The offset row is met by the exact sign-off draw, against 8.06 mV pooled over three seeds, and the upper trip point at 3 sigma (V_SPH plus offset) is 17.5 mV by the model (sizing.search.figures.upper_trip_mv). The search's evaluator read the worst delay of its cases as 5.566 ns, 1.4 % under the sign-off run's icmr_fall at ss_85c with vref 0.5 V, the same case. The search held V_DS - V_DSAT of at least 2 mV on M1, M2, MB1, M3C, M4C and MBT on the schematic, and the headroom testbench measured M1, M2, MB1 and MBT on the schematic at every corner and crossing (Crossings of the sized comparator, section Headroom). No other device's saturation is measured.
 
 | device | before the search | committed |
 | --- | --- | --- |
@@ -199,9 +183,9 @@ The offset row is met by the exact sign-off draw, 6.92 mV at tt_85c against 8.06
 | MDN, MDP | none | 0.3 and 0.5 um at 0.13 um |
 | MIN, MIP | 1 and 2 um at 0.13 um | 1.54 and 3.32 um at 0.13 um |
 
-The buffer is PMOS, and so is every point of the front. The global run's best NMOS point took 5.93 ns at an offset model of 9.70 mV, against 6.18 ns at 9.39 mV for its best PMOS point, so neither form led by much, and the refinement kept the form of the best objective, which was PMOS. A likely reason is that the offset aim asks for wide, long decision devices (1.44 um at L 0.6 um here), which hold vop and vom low enough for the PMOS pair and its tail, while the NMOS pair wants the nodes near 0.8 V and so narrow decision devices of more mismatch. The offset falls from 13.5 to 6.9 mV because the decision devices, the loads and the copies grew in area, and each group now gives 1.2 to 1.5 mV sigma (sizing.offset_sigma_mv of the design file). The global search and its refinement ran before the predriver, with a single inverter on bo and the supply bench of 50 mV.
+The buffer is PMOS, and so is every point of the front. The global run's best NMOS point took 5.93 ns at an offset model of 9.70 mV, against 6.18 ns at 9.39 mV for its best PMOS point, so neither form led by much, and the refinement kept the form of the best objective, which was PMOS. A likely reason is that the offset aim asks for wide, long decision devices (1.44 um at L 0.6 um here), which hold vop and vom low enough for the PMOS pair and its tail, while the NMOS pair wants the nodes near 0.8 V and so narrow decision devices of more mismatch. The design before the search missed the offset row with 13.5 mV (section Design before the global search), and the committed design meets it because the decision devices, the loads and the copies grew in area, so that each group now gives 1.2 to 1.5 mV sigma (sizing.offset_sigma_mv of the design file). The global search and its refinement ran before the predriver, with a single inverter on bo and the supply bench of 50 mV.
 
-Without the clamp (the fault no_clamp of the same run) the rising delay grows by 13.3 to 20.3 % at vref 0.65 V, and the falling delay shrinks by 2.3 to 6.3 %.
+The fault no_clamp of every sign-off run gives the delays without the clamp at each corner (Sign-off figures of the comparator, section Faults).
 
 ## Design before the global search
 
@@ -238,7 +222,7 @@ The delay rows were missed by 18 to 34 % and the offset by 35 %, because that lo
 | --- | --- | --- |
 | delay of the search | the lumped netlist with benches/delay_search.sp against the full extraction with benches/delay.sp, NMOS-buffer point at ss_85c with vref 0.5 V: 3.826 against 3.844 ns rising and 4.125 against 4.104 ns falling (-0.5 and +0.5 %). The shorter windows alone move the falling delay at vref 0.85 V by +0.6 %. On the committed design the search read the worst case 1.4 % under the sign-off run | tests/test_search.py ``test_the_evaluator_against_the_full_extraction`` holds it to 3 % |
 | offset model | against the offset pooled over three seeds of 40 samples on the extracted netlists, -9.2 to +4.6 % on the seven points below (it was -17 to +30 % on the seven points of Global sizing search of the comparator, before the tables held 0.45 and 0.6 um) | table below |
-| V_SPH | the prediction row of the sign-off run, section Result | ``signoff run signoff/comparator.toml`` |
+| V_SPH | the row hysteresis_prediction of Sign-off figures of the comparator | ``signoff run signoff/comparator.toml`` |
 | node capacitance | cdd 26 to 32 % and cgg 4 to 6 % high for devices of two fingers, because the tables hold one finger. The search takes no delay from the tables | ``own:gmid_finger_capacitance`` |
 
 | point | offset model, mV | pooled, tt_0c / tt_85c, mV | model error |

@@ -1,6 +1,6 @@
 # Delay, offset and supply of the sized comparator
 
-The comparator sized by the global search meets every binding row of the specification on the extracted netlist except the four delay rows, which carry out_of_reach in the locked limits with the records under doc/attempts. This report gives the trade between delay and offset (DR12, DR20) as the front of that search, and keeps the candidates that were tried on the design before the search, which show where its delay went.
+The comparator sized by the global search meets every binding row of the specification on the extracted netlist except the four delay rows, which carry out_of_reach in the locked limits with the records under doc/attempts (Sign-off figures of the comparator, section Rows). This report gives the trade between delay and offset (DR12, DR20) as the front of that search, and keeps the candidates that were tried on the design of commit db9f7b0, whose sizes are those of the design before the search. They show where the delay of that design went.
 
 ## Front of the search
 
@@ -9,7 +9,7 @@ The front is every feasible candidate of the global run and its refinement (Sizi
 | point | run, evaluation | worst delay, ns | offset model, mV | pooled offset, mV | supply, uA | area, um2 |
 | --- | --- | --- | --- | --- | --- | --- |
 | e75e96cdb3ce | refinement, 640 | 6.207 | 7.75 | 7.41 | 145.2 | 1745.9 |
-| 384ae4b22a51, committed in 166495f | refinement, 624 | 6.056 | 7.82 | 7.82 | 145.1 | 1894.7 |
+| 384ae4b22a51, the design of 166495f | refinement, 624 | 6.056 | 7.82 | 7.82 | 145.1 | 1894.7 |
 | 6dcaf365b8e8 | refinement, 573 | 5.976 | 8.16 | 8.17 | 146.2 | 1883.3 |
 | 55d6da13cd56 | refinement, 617 | 5.974 | 8.34 | 9.19 | 145.0 | 1889.7 |
 | c4ba4a7ae39e | refinement, 594 | 5.884 | 8.43 | 8.62 | 140.8 | 1737.8 |
@@ -19,11 +19,11 @@ The front is every feasible candidate of the global run and its refinement (Sizi
 
 Every point of the front has the PMOS buffer and draws within 7 uA of the 147 uA constraint, so the front is at the supply limit. 384ae4b22a51 is the fastest whose pooled offset meets the aim of 8.1 mV. The committed design is that point with a predriver, which takes 5.566 ns on the same delay cases (Sizing of the comparator, section Supply inside the hysteresis window). 6dcaf365b8e8 is 80 ps faster and misses the aim by 0.07 mV. Along the front, 1 mV less pooled offset costs about 0.3 ns. The global run alone reached 6.26 ns at a model of 9.15 mV and 7.53 ns at 8.41 mV, so the refinement moved the front by about 1.5 ns near the aim.
 
-The front lies 1.5 to 2 ns behind the points of the earlier studies at the same offset (4.41 ns at 9.66 mV for r441 of Global sizing search of the comparator, 4.11 ns at 10.18 mV for n06p of NMOS-input buffer with strong-inversion decision devices). Those points did not hold the headroom constraints, which the earlier design missed by up to 112 mV (Crossings of the sized comparator, as committed in 9962539), and did not include the delay cases at the crossings. The delay rows stay out of reach, and their pending rows give the committed point's figures.
+The front lies 1.5 to 2 ns behind the points of the earlier studies at the same offset (4.41 ns at 9.66 mV for r441 of Global sizing search of the comparator, 4.11 ns at 10.18 mV for n06p of NMOS-input buffer with strong-inversion decision devices). Those points did not hold the headroom constraints, which the design before the search missed by up to 112 mV (Crossings of the sized comparator, as committed in 9962539), and did not include the delay cases at the crossings. The delay rows stay out of reach, and the committed design's delays are in Sign-off figures of the comparator (section Rows).
 
 ## Where the delay goes
 
-The delay bench on the extracted netlist of the design before the search (tests/cases/comparator_before_search.json), split at the crossings of its internal nodes (`doc/studies/delay_marks.py ss_85c 0.5 ss_85c 0.85 tt_0c 0.65`, times from the crossing of vref by vp).
+The delay bench on the extracted netlist of the design of commit db9f7b0, split at the crossings of its internal nodes (`doc/studies/delay_marks.py ss_85c 0.5 ss_85c 0.85 tt_0c 0.65` at that commit, times from the crossing of vref by vp). That design has the sizes of the design before the search (tests/cases/comparator_before_search.json) on the compact decision group, before the preamp nets were drawn short, and its views are those of the column before in Layout of the comparator (section Measurements).
 
 | corner | vref, V | edge | dp = dm, ns | vop = vom, ns | bo at vdd/2, ns | out at vdd/2, ns |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -36,7 +36,7 @@ The delay bench on the extracted netlist of the design before the search (tests/
 
 The decision stage, from dp = dm to vop = vom, takes 2.0 to 2.8 ns at ss_85c, which is 57 to 70 % of the delay. The buffer takes 0.5 to 0.65 ns and the inverter 0.3 to 0.35 ns. The slew of the tail node from a high input, which Feasibility of the section 27.1 comparator at 150 uA (section What the runs showed) named as the cause of the worst falling edge, is over before dp and dm cross (0.73 ns).
 
-The wiring is still the largest single part. The wiring study on the same views (`doc/studies/wiring_removed.py`) gives, at ss_85c with vref 0.85 V:
+The wiring is still the largest single part. The wiring study on the same views (`doc/studies/wiring_removed.py` at commit db9f7b0) gives, at ss_85c with vref 0.85 V:
 
 | netlist | wiring removed, fF | rise / fall, ns |
 | --- | --- | --- |
@@ -49,30 +49,30 @@ Both wiring-removed netlists are under the 3 ns limit, so these runs alone do no
 
 ## Analysis
 
-The losing decision node climbs from about 10 mV to the threshold of the cross-coupled device on the current left past the trip point, dI = (1 + r)/2 k g_m (od - V_trip). The overdrive is fixed at 20 mV, and V_trip at the worst corner is set by the spread of V_SPH, because V_SPH must stay above 6 mV (7 mV with the plan's margin) at ff_85c. With the committed r of 1.417 the spread is 8.2 mV at ff_85c to 13.4 mV at ss_85c with vref 0.85 V (``signoff run signoff/comparator.toml``), which leaves 6.6 mV of drive at the worst corner.
+The analysis is of the design of commit db9f7b0. The losing decision node climbs from about 10 mV to the threshold of the cross-coupled device on the current left past the trip point, dI = (1 + r)/2 k g_m (od - V_trip). The overdrive is fixed at 20 mV, and V_trip at the worst corner is set by the spread of V_SPH, because V_SPH must stay above 6 mV (7 mV with the plan's margin) at ff_85c. With r = 1.417 of that design the spread is 8.2 mV at ff_85c to 13.4 mV at ss_85c with vref 0.85 V (row db9f7b0 of section Candidates), which leaves 6.6 mV of drive at the worst corner.
 
-This hand calculation takes g_m = 0.5387 mS for one input device at ss_85c (Studies of the first cut, section Input pair at balance, whose pair and tail current are within 4 % of the sized design) and k = 1.
+This hand calculation takes g_m = 0.5387 mS for one input device at ss_85c (Studies of the first cut, section Input pair at balance, whose pair and tail current are within 4 % of those of that design) and k = 1.
 
 | quantity | value |
 | --- | --- |
 | dI = (1 + 1.417)/2 x 0.5387 mS x 6.6 mV | 4.3 uA |
 | time per femtofarad on the node for a swing of 0.4 V | 0.093 ns/fF |
-| wiring on vop and on vom (``signoff extract signoff/comparator.toml``, pieces summed per net) | 5.0 and 4.97 fF |
+| wiring on vop and on vom (``signoff extract signoff/comparator.toml`` at commit db9f7b0, pieces summed per net) | 5.0 and 4.97 fF |
 | climb on the wiring alone | 0.46 ns |
 
 The devices on the node add their own capacitance, so the climb is longer than 0.46 ns, and it comes before the regeneration, the preamp and the buffer. The three ways to shorten it are each bounded.
 
 - More drive past the trip point needs a smaller V_SPH at the worst corner. V_SPH falls with r at every corner together, and the floor at ff_85c is reached at r = 1.389 (cross_1.00 below, 7.05 mV).
-- More decision current needs k g_m larger. k loads dp and dm with the gates of the copies (DR11), and g_m needs I_SS. The supply is 143.3 uA against 150 uA, so neither can grow by more than a few percent.
+- More decision current needs k g_m larger. k loads dp and dm with the gates of the copies (DR11), and g_m needs I_SS. That design draws 143.3 uA at ff_85c with vref 0.85 V against the 150 uA limit, so neither can grow by more than a few percent.
 - Less capacitance on vop and vom is limited by the devices themselves once the wiring is at its floor, and any offset bought with decision-device area adds to it.
 
 ## Candidates
 
-Each candidate is the design before the search with the changes given, laid out by the project's generator, extracted with `signoff extract` and simulated on the extracted netlist (`doc/studies/delay_trade.py --cores 4`, offsets with `--offset`, signoff 1.6c, ngspice-45). Delays are rise / fall at ss_85c, the worst corner. V_SPH is given at its least (ff_85c, vref 0.65 V) and greatest (ss_85c, vref 0.85 V) corners. The supply is with out high and low at ff_85c with vref 0.85 V. Offset is |mean| + 3 sigma of 40 mismatch samples at tt_85c, which was the worse of the two offset corners in every sign-off run.
+Each candidate is the design of commit db9f7b0 with the changes given, laid out by the project's generator of that commit, extracted with `signoff extract` and simulated on the extracted netlist (`doc/studies/delay_trade.py --cores 4` at commit db9f7b0, offsets with `--offset`, signoff 1.6c, ngspice-45). The script starts from designs/comparator.json and prints it unchanged as the row committed, named db9f7b0 here. Run at a later commit, it starts from the design of that commit. Delays are rise / fall at ss_85c, the worst corner. V_SPH is given at its least (ff_85c, vref 0.65 V) and greatest (ss_85c, vref 0.85 V) corners. The supply is with out high and low at ff_85c with vref 0.85 V. Offset is |mean| + 3 sigma of 40 mismatch samples at tt_85c, which was the worse of the two offset corners in every sign-off run.
 
 | candidate | changes | r | vref 0.5 V, ns | vref 0.65 V, ns | vref 0.85 V, ns | V_SPH, mV | supply, uA | offset, mV |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| committed | | 1.417 | 3.53 / 4.05 | 3.56 / 3.85 | 4.03 / 3.97 | 8.20 to 13.40 | 143.3 / 139.2 | 14.89 |
+| db9f7b0 | none | 1.417 | 3.53 / 4.05 | 3.56 / 3.85 | 4.03 / 3.97 | 8.20 to 13.40 | 143.3 / 139.2 | 14.89 |
 | first_cut_buffer | buffer mirror 4/0.5 um, inverter 2 and 4 um | 1.417 | 3.59 / 4.15 | 3.62 / 3.96 | 4.09 / 4.08 | 8.20 to 13.40 | 143.3 / 139.8 | |
 | small_buffer_pair | MP1, MP2 0.5/0.2 um | 1.417 | 3.57 / 4.07 | 3.59 / 3.88 | 4.02 / 3.99 | 8.20 to 13.40 | 143.0 / 135.0 | |
 | short_tail | MB0 and MB1 at L 1 um | 1.417 | 3.59 / 4.04 | 3.58 / 3.84 | 4.00 / 3.94 | 8.20 to 13.35 | 149.3 / 142.9 | |
@@ -85,7 +85,7 @@ Each candidate is the design before the search with the changes given, laid out 
 | decision_l_0.6 | M5 to M8 at L 0.6 um | 1.417 | 4.29 / 4.93 | 4.31 / 4.76 | 4.92 / 4.99 | 8.45 to 12.90 | 142.8 / 134.9 | 10.61 |
 | decision_and_mirrors_l_0.6 | M5 to M8, loads and copies at L 0.6 um | 1.417 | 5.76 / 6.61 | 5.80 / 6.42 | 6.23 / 6.41 | 9.60 to 13.85 | 142.4 / 134.3 | 9.12 |
 
-The design before the search (the row committed) is the one that the earlier `indecomp size` loop wrote, with the buffer's mirror and the inverter halved after first_cut_buffer was measured. cross_0.98 and copies_1.5 are faster but miss the hysteresis and supply rows. The 40-sample offset of the committed design varies by about 0.6 mV between layouts (14.30 and 14.89 mV), because the order of the devices in the extracted netlist decides which device draws which sample.
+The sizes of db9f7b0 are those that the earlier `indecomp size` loop wrote, with the buffer's mirror and the inverter halved after first_cut_buffer was measured, and they are the sizes of the design before the search. cross_0.98 and copies_1.5 are faster but miss the hysteresis and supply rows. The same input pair, loads, copies and decision devices read 14.30 mV of 40-sample offset in the sign-off run of commit a4d3025, on the layout before the compact decision group, and 14.89 mV here, because the order of the devices in the extracted netlist decides which device draws which sample.
 
 ## Delay rows: the records
 
@@ -98,9 +98,11 @@ The rows delay_rise, delay_fall, icmr_rise and icmr_fall carry out_of_reach in t
 | Delay attempt 3 | 19 sizes searched, each candidate extracted | Global sizing search of the comparator | 2.82 at 22.6 mV of offset, 4.41 with the offset row met |
 | Delay attempt 4 | NMOS-input buffer, long decision devices, k = 1.3 | NMOS-input buffer with strong-inversion decision devices | 3.94 or more, 4.1 to 4.8 near 10 mV |
 
-The runs of this report show what the decision devices of the design before the search can reach. That design gives 4.05 ns, and the best candidate that keeps the hysteresis, supply and area rows gives 3.87 ns (cross_1.00), with the offset of that design. Its loop kept r = 1.417, because it held 7 mV of predicted V_SPH at every corner and its prediction read 2 to 3 % under the trip bench. What every sizing of the topology can reach is shown by the global searches alone: the study's, without the headroom constraints, and the project's, whose point 384ae4b22a51 took 6.13 ns at ss_85c with vref 0.5 V in the sign-off run of 166495f, and 5.64 ns with the predriver of the committed design, with every other binding row met (Sizing of the comparator, section Result).
+The runs of this report show what the decision devices of the design of db9f7b0 can reach. That design gives 4.05 ns, and the best candidate that keeps the hysteresis, supply and area rows gives 3.87 ns (cross_1.00), with the offset of that design. The loop that sized it kept r = 1.417, because it held 7 mV of predicted V_SPH at every corner and its prediction read 2 to 3 % under the trip bench. What every sizing of the topology can reach is shown by the global searches alone: the study's, without the headroom constraints, and the project's, whose point 384ae4b22a51 took 6.13 ns at ss_85c with vref 0.5 V in the sign-off run of 166495f. The committed design is that point with a predriver, and its delays are in Sign-off figures of the comparator (section Rows).
 
 ## Offset row: three attempts
+
+The three attempts are candidates of section Candidates, on the design of commit db9f7b0.
 
 | attempt | lever | offset at tt_85c, mV | worst delay, ns |
 | --- | --- | --- | --- |
@@ -108,4 +110,4 @@ The runs of this report show what the decision devices of the design before the 
 | 2 | M5 to M8 at L 0.6 um | 10.61 | 4.99 |
 | 3 | M5 to M8, loads and copies at L 0.6 um | 9.12 | 6.61 |
 
-In strong inversion the input-referred mismatch of a device falls as 1/L at a fixed current, whatever its width, so each halving of a group's share of the offset doubles its gate capacitance on its node. Attempt 3 meets the 10 mV limit but not the 7.69 mV aim that the sizing tool holds (the limit less 30 %), and its delay is 2.2 times the limit. With the other sizes of that design held, the offset row is therefore reachable only by giving up delay, and that design was sized for the delay side (DR12). The global search of the study met the offset row at 4.41 ns by changing every size together (Delay attempt 3). Since the second review the design keeps the offset row and lets the delay rows stand out of reach (DR20), and the committed design meets it (Sizing of the comparator, section Result).
+In strong inversion the input-referred mismatch of a device falls as 1/L at a fixed current, whatever its width, so each halving of a group's share of the offset doubles its gate capacitance on its node. Attempt 3 meets the 10 mV limit but not the aim of 7.69 mV that the loop which sized that design held (the limit over 1.3, from its 30 % margin), and its delay is 2.2 times the limit. With the other sizes of that design held, the offset row is therefore reachable only by giving up delay, and that design was sized for the delay side (DR12). The global search of the study met the offset row at 4.41 ns by changing every size together (Delay attempt 3). Since the second review the design keeps the offset row and lets the delay rows stand out of reach (DR20). The present search aims at 8.1 mV pooled over three seeds (section Front of the search), and the committed design meets the offset row (Sign-off figures of the comparator, section Rows).

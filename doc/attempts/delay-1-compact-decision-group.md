@@ -4,7 +4,7 @@ This is the first of the four records that the delay rows delay_rise, delay_fall
 
 ## Change
 
-In the layout of commit d2b259d the decision devices were placed apart from the copies and the buffer pair. The decision devices M5 to M8 now hang from the top of the NMOS region, mirrored about the vertical axis, and face the copies M3C and M4C and the buffer pair across the NWell edge. Other nets keep their Metal2 off the group, and the vop and vom trunks keep 0.8 um from the ring. The device sizes were not changed.
+In the layout of commit d2b259d the decision devices were placed apart from the copies and the buffer pair. The decision devices M5 to M8 now hang from the top of the NMOS region, mirrored about the vertical axis, and face the copies M3C and M4C and the buffer pair across the NWell edge. Other nets keep their Metal2 off the group, and the vop and vom trunks keep 0.8 um from the ring. The design is that of commit d2b259d, sized by the earlier `indecomp size` loop, and its sizes were not changed.
 
 ## Runs
 
@@ -19,4 +19,4 @@ The wiring of each net is the sum of the capacitors that `signoff extract signof
 
 ## What it shows
 
-The worst delay fell from 5.36 to 4.15 ns, 38 % over the 3 ns limit. The wiring on vop and vom is now about that of the devices on them, and the Global sizing search of the comparator (section Wiring floor of vop, vom, bo and bd) puts its floor at about 2.6 fF a net. Layout alone does not close the rows: with the vop and vom wiring removed altogether the same devices still give 2.94 / 2.92 ns at ss_85c with vref 0.85 V, only just under the limit (Delay, offset and supply of the sized comparator, section Where the delay goes).
+The worst delay fell from 5.36 to 4.15 ns, 38 % over the 3 ns limit. The wiring on vop and vom is now about that of the devices on them, and the Global sizing search of the comparator (section Wiring floor of vop, vom, bo and bd) puts its floor at about 2.6 fF a net. Layout alone does not close the rows. With the vop and vom wiring removed altogether, the design of commit db9f7b0, which has the same decision devices and the halved buffer mirror and inverter, still gives 2.94 / 2.92 ns at ss_85c with vref 0.85 V, only just under the limit (Delay, offset and supply of the sized comparator, section Where the delay goes).

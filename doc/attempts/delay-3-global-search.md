@@ -4,7 +4,7 @@ This is the third record of the delay rows. The run is a study made at the secon
 
 ## Change
 
-The search varied 19 sizes of the topology at once: both tail currents, the input pair (W, L and finger width), the loads, the copy ratio k, the clamp, the decision diodes, the buffer pair and load and the inverter. The cross-coupled width was fitted at each point to the least V_SPH. Each of 1162 candidates was laid out with the project's generator and extracted with `signoff extract`, and its six ss_85c delays ran on a lumped copy of the extraction that reads 0.7 to 1.3 % under the full one (section Evaluator). The search was a Latin hypercube start followed by differential evolution with fixed seeds, once with the offset model as a penalty and once without it (section Search).
+The search started from the design of commit db9f7b0 with its cross width fitted again (point p1) and varied 19 sizes of the topology at once: both tail currents, the input pair (W, L and finger width), the loads, the copy ratio k, the clamp, the decision diodes, the buffer pair and load and the inverter. The cross-coupled width was fitted at each point to the least V_SPH. Each of 1162 candidates was laid out with the project's generator and extracted with `signoff extract`, and its six ss_85c delays ran on a lumped copy of the extraction that reads 0.7 to 1.3 % under the full one (section Evaluator). The search was a Latin hypercube start followed by differential evolution with fixed seeds, once with the offset model as a penalty and once without it (section Search).
 
 ## Figures
 

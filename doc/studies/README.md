@@ -1,6 +1,6 @@
 # Studies of the first cut
 
-These decks measure the first-cut comparator beyond its sign-off benches. Each one answers a question of the first-cut report or of the design-review table, and none of them is a sign-off bench or gates anything. Every study runs from the project root after `make views`, through the project's ngspice runner (one thread and one folder a run, seed 1 unless stated), and writes its runs under build/studies/. The figures below were printed by these commands on the first-cut views (designs/comparator.json as committed with this folder), with ngspice 45 and signoff 1.6c.
+These decks measure the comparator beyond its sign-off benches, most of them on the first cut. Each one answers a question of the first-cut report or of the design-review table, and none of them is a sign-off bench or gates anything. Every study runs from the project root after `make views`, through the project's ngspice runner (one thread and one folder a run, seed 1 unless stated), and writes its runs under build/studies/. Unless a section names another design, the figures below were printed by these commands on the views of commit 0899b3f, which added this folder, with ngspice 45 and signoff 1.6c. At that commit designs/comparator.json held the first cut, with the sizes of tests/cases/first_cut_design.json and no buffer polarity field. Except the search log and the output stage study, each study reads designs/comparator.json or the views that `make views` builds from it, so run today it measures the committed design.
 
 | study | command | question | wall time |
 | --- | --- | --- | --- |
@@ -14,7 +14,7 @@ These decks measure the first-cut comparator beyond its sign-off benches. Each o
 | output stage | `.venv/bin/python doc/studies/output_stage.py` | largest static current and worst delay on the schematic of the design of 166495f with other output stages (DR41) | 29 s |
 | candidates | `.venv/bin/python doc/studies/delay_trade.py [--offset]` | each candidate laid out, extracted and simulated at its binding corners (Delay, offset and supply of the sized comparator) | 2 min, 8 min with --offset |
 
-A study exits non-zero when a run fails or a figure is missing. The wiring study and the net wiring study without an argument call `signoff extract signoff/comparator.toml` themselves, which rewrites build/extracted/comparator.spice. The net wiring study counts a capacitor between two nets on both, and its figures for the committed layout, before and after the preamp nets were drawn short, are in Layout of the comparator, section Measurements.
+A study exits non-zero when a run fails or a figure is missing. The wiring study and the net wiring study without an argument call `signoff extract signoff/comparator.toml` themselves, which rewrites build/extracted/comparator.spice. The net wiring study counts a capacitor between two nets on both. Its figures for the design before the global search, before and after the preamp nets were drawn short, are in Layout of the comparator, section Measurements, and those for the design of 166495f and the committed design in section Predriver.
 
 ## Input pair at balance
 
@@ -45,7 +45,7 @@ At tt_0c, vp ramps up from vref - 25 mV to vref + 25 mV and is then held, and th
 | 2 | 2.85 |
 | 20 | 1.52 |
 
-The delay bench gives 1.857 ns at this corner (tpd_rise_ns, vp stepped from 0 V to vref + 20 mV). A model that switches one step delay after the trip point would therefore be 3.85 ns early at 0.2 mV/ns and 9.8 ns early at 0.02 mV/ns. At 20 mV/ns the ramp delay is shorter than the step delay, because the ramp starts 25 mV below vref rather than at 0 V and ends 25 mV above it.
+The delay bench on the schematic gives 1.857 ns at this corner (tpd_rise_ns, vp stepped from 0 V to vref + 20 mV). A model that switches one step delay after the trip point would therefore be 3.85 ns early at 0.2 mV/ns and 9.8 ns early at 0.02 mV/ns. At 20 mV/ns the ramp delay is shorter than the step delay, because the ramp starts 25 mV below vref rather than at 0 V and ends 25 mV above it.
 
 ## Offset by device group
 
@@ -84,7 +84,7 @@ The extracted rows equal the figures of `signoff sim signoff/comparator.toml del
 
 ## Output stage
 
-The design of 166495f (tests/cases/comparator_before_supply.json) on its schematic, with the output stage changed and nothing else, through the supply bench at the six corners and three vrefs and the delay bench at ss_85c and three vrefs. Each current is the largest over every corner and vref, and every largest current lies at ff_85c with vref 0.85 V. Widths are n / p in um at L 0.13 um, and the design of 166495f has the first row.
+The design of 166495f (61c010e7ad5e, tests/cases/comparator_before_supply.json) on its schematic, with the output stage changed and nothing else, through the supply bench at the six corners and three vrefs and the delay bench at ss_85c and three vrefs. Each current is the largest over every corner and vref, and every largest current lies at ff_85c with vref 0.85 V. Widths are n / p in um at L 0.13 um, and the design of 166495f has the first row.
 
 | output stage | out high, uA | out low, uA | worst delay at ss_85c, ns |
 | --- | --- | --- | --- |
