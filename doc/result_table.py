@@ -350,16 +350,21 @@ def document(run: Path, design: Path = ROOT / DESIGN, limits_path: Path = ROOT /
     ]).rstrip("\n") + "\n"
 
 
-def main(arguments: list[str]) -> int:
+def write_table(arguments: list[str], default: str, make, name: str) -> int:
+    """Writes the table that make gives for the run folder of arguments[0] to arguments[1], or nothing on an error."""
     run = Path(arguments[0]) if arguments else Path("build/signoff/comparator")
-    out = Path(arguments[1]) if len(arguments) > 1 else Path("doc/result.md")
+    out = Path(arguments[1]) if len(arguments) > 1 else Path(default)
     try:
-        text = document(run)
+        text = make(run)
     except TableError as error:
-        print(f"result_table: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     out.write_text(text)
     return 0
+
+
+def main(arguments: list[str]) -> int:
+    return write_table(arguments, "doc/result.md", document, "result_table")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from result_table import DESIGN, TableError, check_design, read_json  # noqa: E402
+from result_table import DESIGN, TableError, check_design, read_json, write_table  # noqa: E402
 
 FIGURES = ("idd_out_high_ua", "idd_out_high_at_mv", "idd_out_low_ua", "idd_out_low_at_mv")
 LINE = re.compile(r"^\s*(idd_out_(?:high|low)_(?:ua|at_mv))\s*=\s*(\S+)\s*$")
@@ -84,17 +84,13 @@ def table(run: Path, report: dict, digest: str, default_vref: float = 0.65) -> s
         *lines, ""])
 
 
+def from_run(run: Path) -> str:
+    report = read_json(run / "report.json")
+    return table(run, report, check_design(report, DESIGN))
+
+
 def main(arguments: list[str]) -> int:
-    run = Path(arguments[0]) if arguments else Path("build/signoff/comparator")
-    out = Path(arguments[1]) if len(arguments) > 1 else Path("doc/supply.md")
-    try:
-        report = read_json(run / "report.json")
-        text = table(run, report, check_design(report, DESIGN))
-    except TableError as error:
-        print(f"supply_table: {error}", file=sys.stderr)
-        return 1
-    out.write_text(text)
-    return 0
+    return write_table(arguments, "doc/supply.md", from_run, "supply_table")
 
 
 if __name__ == "__main__":
