@@ -174,7 +174,9 @@ def states(spec: dict, rows: dict) -> tuple[dict[str, str], dict[str, str]]:
     return found, said
 
 
-def log_figures(log: Path) -> dict[str, float]:
+def log_figures(log: Path, names: tuple[str, ...], required: tuple[str, ...] = ()) -> dict[str, float]:
+    """The figures of names that a run's log prints, each once or always alike; a garbled one fails, and so does a
+    required one that is missing."""
     try:
         text = log.read_text(errors="replace")
     except OSError as error:
@@ -182,11 +184,18 @@ def log_figures(log: Path) -> dict[str, float]:
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                continue
+        if not match or match[1] not in names:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise TableError(f"{log}: {match[1]} is not a number: {match[2]!r}") from None
+        if not math.isfinite(value) or match[1] in found and found[match[1]] != value:
+            raise TableError(f"{log}: {match[1]} reads {match[2]!r}")
+        found[match[1]] = value
+    missing = [name for name in required if name not in found]
+    if missing:
+        raise TableError(f"{log}: no {', '.join(missing)}")
     return found
 
 
@@ -199,7 +208,7 @@ def from_logs(run: Path, row: dict, corners: list[str], note: str) -> list[dict]
     key, value = next(iter(at.items()))
     cases = []
     for corner in corners:
-        found = log_figures(run / "spec" / bench / f"{corner}_{key}_{value:g}" / "run.log")
+        found = log_figures(run / "spec" / bench / f"{corner}_{key}_{value:g}" / "run.log", (figure,))
         cases.append({"kind": "corner", "where": corner, "corner": corner, "value": found.get(figure)})
     missing = sum(case["value"] is None for case in cases)
     match = NO_VALUE.match(note)
@@ -238,7 +247,8 @@ def fault_tables(run: Path, report: dict, config: dict, rows: dict, values: dict
         bench = failing["figure"].split(".")[0]
         shown = [row for row in rows.values() if row["figure"].split(".")[0] == bench and not row.get("at")
                  and not row.get("samples") and not row.get("stretch")]
-        logs = {corner: log_figures(run / "faults" / fault["name"] / "run" / "spec" / bench / corner / "run.log")
+        names = tuple(row["figure"].split(".")[1] for row in shown)
+        logs = {corner: log_figures(run / "faults" / fault["name"] / "run" / "spec" / bench / corner / "run.log", names)
                 for corner in corners}
         table = [f"| {fault['name']} | " + " | ".join(corners) + " |", "| --- |" + " --- |" * len(corners)]
         for row in shown:

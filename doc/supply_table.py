@@ -2,42 +2,21 @@
 with the input where it was drawn, from the supply runs of a sign-off run. Run from the project's root after
 `signoff run signoff/comparator.toml`: python3 doc/supply_table.py [build/signoff/comparator] [doc/supply.md]"""
 
-import math
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from result_table import DESIGN, TableError, check_design, read_json, write_table  # noqa: E402
+from result_table import DESIGN, TableError, check_design, log_figures, read_json, write_table  # noqa: E402
 
 FIGURES = ("idd_out_high_ua", "idd_out_high_at_mv", "idd_out_low_ua", "idd_out_low_at_mv")
-LINE = re.compile(r"^\s*(idd_out_(?:high|low)_(?:ua|at_mv))\s*=\s*(\S+)\s*$")
 CASE = re.compile(r"^(?P<corner>[a-z]{2}_\d+c)(?:_vref_(?P<vref>[\d.]+))?$")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 def figures(log: Path) -> dict[str, float]:
-    try:
-        text = log.read_text(errors="replace")
-    except OSError as error:
-        raise TableError(f"{log}: can't read the run ({error.strerror})") from None
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise TableError(f"{log}: {match[1]} is not a number: {match[2]!r}") from None
-        if not math.isfinite(value) or match[1] in found and found[match[1]] != value:
-            raise TableError(f"{log}: {match[1]} reads {match[2]!r}")
-        found[match[1]] = value
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise TableError(f"{log}: no {', '.join(missing)}")
-    return found
+    return log_figures(log, FIGURES, FIGURES)
 
 
 def cases(run: Path, default_vref: float) -> list[dict]:

@@ -186,6 +186,20 @@ def test_a_missing_file_of_the_run_fails(tmp_path, missing, said):
         result_table.document(run, DESIGN)
 
 
+@pytest.mark.parametrize("log, line, said", [
+    ("spec/delay/tt_0c_od_0.01/run.log", "tpd_rise_ns = 12.8z", "tpd_rise_ns is not a number: '12.8z'"),
+    ("spec/delay/tt_0c_od_0.01/run.log", "tpd_fall_ns = nan", "tpd_fall_ns reads 'nan'"),
+    ("faults/no_clamp/run/spec/delay/ss_0c/run.log", "tpd_rise_ns = 5.5", "tpd_rise_ns reads '5.5'"),
+    ("faults/wide_cross_pair/run/spec/trip/ff_0c/run.log", "hysteresis_mv = 2o", "hysteresis_mv is not a number"),
+])
+def test_a_garbled_figure_in_a_run_fails(tmp_path, log, line, said):
+    # a second, different value of a figure that the log already holds is garbled too
+    run = run_folder(tmp_path)
+    edit(run / log, lambda text: text + line + "\n")
+    with pytest.raises(result_table.TableError, match=said):
+        result_table.document(run, DESIGN)
+
+
 def test_a_10_mv_run_that_disagrees_with_the_report_fails(tmp_path):
     # the report says that one rising run gave no value; a log with every value disagrees
     run = run_folder(tmp_path, TEN_MV | {"ss_85c": (20.0, None)})
