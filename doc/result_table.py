@@ -305,8 +305,13 @@ def document(run: Path, design: Path = ROOT / DESIGN, limits_path: Path = ROOT /
             cases = from_logs(run, row, corners, said[name])
         ordered[name] = cases
         measured = [case for case in cases if case["value"] is not None]
-        chosen = worst(measured, row)
         recorded = figures.get(f"spec.{name}")
+        if not measured:
+            if recorded is not None:
+                raise TableError(f"row {name}: no run gave a value, where the report gives {recorded:g}")
+            summary.append(f"| {name} | {limit_text(row)} | no value | none of {len(cases)} runs | {state[name]} |")
+            continue
+        chosen = worst(measured, row)
         if recorded is not None and not math.isclose(recorded, chosen["value"], rel_tol=1e-9, abs_tol=1e-12):
             raise TableError(f"row {name}: values.csv gives {chosen['value']:g} worst, the report {recorded:g}")
         where = chosen["where"] + (f", {len(cases) - len(measured)} of {len(cases)} runs without a value"

@@ -200,6 +200,14 @@ def test_a_garbled_figure_in_a_run_fails(tmp_path, log, line, said):
         result_table.document(run, DESIGN)
 
 
+def test_a_row_whose_every_run_gave_no_value(tmp_path):
+    run = run_folder(tmp_path, {corner: (None, fall) for corner, (rise, fall) in TEN_MV.items()})
+    report(run, lambda found: found["checks"]["spec"]["notes"].__setitem__(
+        5, "stretch row delay_rise_10mv, not measured: 6 of 6 runs gave no value: at every corner"))
+    text = result_table.document(run, DESIGN)
+    assert "| delay_rise_10mv | at most 1.5 ns | no value | none of 6 runs | not measured (stretch) |" in text
+
+
 def test_a_10_mv_run_that_disagrees_with_the_report_fails(tmp_path):
     # the report says that one rising run gave no value; a log with every value disagrees
     run = run_folder(tmp_path, TEN_MV | {"ss_85c": (20.0, None)})
