@@ -350,7 +350,9 @@ def document(run: Path, design: Path = ROOT / DESIGN, limits_path: Path = ROOT /
         f"{report['version']}, verdict {report['verdict']}) on design {digest}, the file {DESIGN}. Edit the script, not "
         f"this file.", "",
         f"Every figure is of the extracted netlist of the built layout. Unless a table says otherwise, each run is at the "
-        f"corner parameters of the limits file ({common}). Other documents point to these tables.", "",
+        f"corner parameters of the limits file ({common}). The delay, trip, supply and ramp testbenches drive vp and vm "
+        f"from ideal sources, and only the kickback testbench uses rsource. A source resistance therefore adds to every "
+        f"delay in these tables. Other documents point to these tables.", "",
         "## Rows", "", *summary, "",
         "## By corner", "",
         "The supply at each corner and vref, with the input where it was drawn, is in Supply of the sized comparator.", "",

@@ -47,7 +47,7 @@ Build a single view with, for example, `.venv/bin/python -m indecomp.cli netlist
 
 | bench | deck | figures |
 | --- | --- | --- |
-| delay | benches/delay.sp | tpd_rise_ns, tpd_fall_ns |
+| delay | benches/delay.sp, vp and vm from ideal sources | tpd_rise_ns, tpd_fall_ns |
 | trip | benches/trip.sp, with the post script benches/trip_post.py | trip_rise_mv, trip_fall_mv, hysteresis_mv, offset_mv, and hysteresis_error_pct against the prediction in the design file |
 | supply | benches/supply.sp | idd_out_high_ua, idd_out_low_ua, and idd_out_high_at_mv and idd_out_low_at_mv, vp - vm where each was drawn. Also the trip figures of its own sweeps |
 | ramp | benches/ramp.sp | edges_up, edges_down |
